@@ -1,0 +1,47 @@
+BUILD       := build
+VERILATOR   ?= verilator
+CXX         ?= g++
+NGSPICE_SRC ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts/src)
+
+COSIM_TOP := sar_cal_cosim
+COSIM_RTL := rtl/sar_cal_cosim.sv rtl/sar_cal.sv
+COSIM_OBJ := $(BUILD)/$(COSIM_TOP)_obj
+COSIM_LIB := $(BUILD)/$(COSIM_TOP).so
+
+.PHONY: cosim clean-cosim
+
+# D_COSIM LIBRARY
+
+cosim: $(COSIM_LIB)
+
+# These are the steps of ngspice's vlnggen script, run here because vlnggen names its
+# output after a .v source and ours are .sv.
+$(COSIM_LIB): $(COSIM_RTL)
+	rm -rf $(COSIM_OBJ)
+	$(VERILATOR) --cc --Mdir $(COSIM_OBJ) --prefix Vlng --top-module $(COSIM_TOP) $(COSIM_RTL)
+	sed -n 's/.*VL_INOUT\([0-9]*\)(&\([^)]*)\).*/VL_DATA(\1,\2/p' $(COSIM_OBJ)/Vlng.h > $(COSIM_OBJ)/inouts.h
+	sed -n '/VL_INOUT/!s/.*VL_IN\([0-9]*\)(&\([^)]*)\).*/VL_DATA(\1,\2/p' $(COSIM_OBJ)/Vlng.h > $(COSIM_OBJ)/inputs.h
+	sed -n 's/.*VL_OUT\([0-9]*\)(&\([^)]*)\).*/VL_DATA(\1,\2/p' $(COSIM_OBJ)/Vlng.h > $(COSIM_OBJ)/outputs.h
+	$(VERILATOR) --cc --build --exe --Mdir $(COSIM_OBJ) --prefix Vlng --top-module $(COSIM_TOP) \
+	    -CFLAGS -fpic -CFLAGS -I$(NGSPICE_SRC) \
+	    $(NGSPICE_SRC)/verilator_main.cpp $(NGSPICE_SRC)/verilator_shim.cpp $(COSIM_RTL)
+	$(CXX) --shared $(COSIM_OBJ)/verilator_shim.o $(COSIM_OBJ)/verilated.o \
+	    $(COSIM_OBJ)/verilated_threads.o $(COSIM_OBJ)/Vlng__ALL.a -pthread -o $@
+
+clean-cosim:
+	rm -rf $(COSIM_OBJ) $(COSIM_LIB)
+
+# BENCHES AND TESTS
+
+.PHONY: chain test pytest signoff
+
+chain: cosim
+	signoff sim signoff/odimix.toml chain --corner tt
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: cosim
+	signoff run signoff/odimix.toml
+
+test: pytest signoff

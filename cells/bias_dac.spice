@@ -1,0 +1,530 @@
+.subckt bias_dac IREF CODE4 CODE3 CODE2 CODE1 CODE0 VBR VBG RD IBT VDD VSS
+* Every MOS has ng=1, so ad=as=w*0.34u and pd=ps=2*(w+0.34u).
+
+* CURRENT MIRRORS
+* Unit NMOS w=4u l=2u, unit PMOS w=8u l=2u: long channels for matching and output resistance.
+xmref IREF IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; diode, 10 uA from the bench
+xmfeed pgate IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; 10 uA into the PMOS diode
+xmpd0 pgate pgate VDD VDD sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; five units, 2 uA each
+xmpd1 pgate pgate VDD VDD sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmpd2 pgate pgate VDD VDD sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmpd3 pgate pgate VDD VDD sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmpd4 pgate pgate VDD VDD sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmrd RD pgate VDD VDD sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; one unit, 2 uA, Vsd >= 0.2 V
+xmbt0 IBT IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; two units, 20 uA
+xmbt1 IBT IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* CODE COMPLEMENTS
+* The replica tree takes the true bits straight from the pins. The gate tree gets its own
+* true and complement bits so its wide gates do not slow the replica code edges.
+xirep0 code0_bar_rep CODE0 VDD VSS sg13g2_inv_1
+xirep1 code1_bar_rep CODE1 VDD VSS sg13g2_inv_1
+xirep2 code2_bar_rep CODE2 VDD VSS sg13g2_inv_1
+xirep3 code3_bar_rep CODE3 VDD VSS sg13g2_inv_1
+xirep4 code4_bar_rep CODE4 VDD VSS sg13g2_inv_1
+xigate0 code0_bar_gate CODE0 VDD VSS sg13g2_inv_1
+xigatet0 code0_gate code0_bar_gate VDD VSS sg13g2_inv_1
+xigate1 code1_bar_gate CODE1 VDD VSS sg13g2_inv_1
+xigatet1 code1_gate code1_bar_gate VDD VSS sg13g2_inv_1
+xigate2 code2_bar_gate CODE2 VDD VSS sg13g2_inv_1
+xigatet2 code2_gate code2_bar_gate VDD VSS sg13g2_inv_1
+xigate3 code3_bar_gate CODE3 VDD VSS sg13g2_inv_1
+xigatet3 code3_gate code3_bar_gate VDD VSS sg13g2_inv_1
+xigate4 code4_bar_gate CODE4 VDD VSS sg13g2_inv_1
+xigatet4 code4_gate code4_bar_gate VDD VSS sg13g2_inv_1
+
+* REPLICA STRING
+* 80 equal units of about 200 ohm: 32 below tap 0, 31 between the taps, 17 above tap 31.
+xrrep0 VSS rep_low1 VSS rppd w=2u l=1.3u b=0
+xrrep1 rep_low1 rep_low2 VSS rppd w=2u l=1.3u b=0
+xrrep2 rep_low2 rep_low3 VSS rppd w=2u l=1.3u b=0
+xrrep3 rep_low3 rep_low4 VSS rppd w=2u l=1.3u b=0
+xrrep4 rep_low4 rep_low5 VSS rppd w=2u l=1.3u b=0
+xrrep5 rep_low5 rep_low6 VSS rppd w=2u l=1.3u b=0
+xrrep6 rep_low6 rep_low7 VSS rppd w=2u l=1.3u b=0
+xrrep7 rep_low7 rep_low8 VSS rppd w=2u l=1.3u b=0
+xrrep8 rep_low8 rep_low9 VSS rppd w=2u l=1.3u b=0
+xrrep9 rep_low9 rep_low10 VSS rppd w=2u l=1.3u b=0
+xrrep10 rep_low10 rep_low11 VSS rppd w=2u l=1.3u b=0
+xrrep11 rep_low11 rep_low12 VSS rppd w=2u l=1.3u b=0
+xrrep12 rep_low12 rep_low13 VSS rppd w=2u l=1.3u b=0
+xrrep13 rep_low13 rep_low14 VSS rppd w=2u l=1.3u b=0
+xrrep14 rep_low14 rep_low15 VSS rppd w=2u l=1.3u b=0
+xrrep15 rep_low15 rep_low16 VSS rppd w=2u l=1.3u b=0
+xrrep16 rep_low16 rep_low17 VSS rppd w=2u l=1.3u b=0
+xrrep17 rep_low17 rep_low18 VSS rppd w=2u l=1.3u b=0
+xrrep18 rep_low18 rep_low19 VSS rppd w=2u l=1.3u b=0
+xrrep19 rep_low19 rep_low20 VSS rppd w=2u l=1.3u b=0
+xrrep20 rep_low20 rep_low21 VSS rppd w=2u l=1.3u b=0
+xrrep21 rep_low21 rep_low22 VSS rppd w=2u l=1.3u b=0
+xrrep22 rep_low22 rep_low23 VSS rppd w=2u l=1.3u b=0
+xrrep23 rep_low23 rep_low24 VSS rppd w=2u l=1.3u b=0
+xrrep24 rep_low24 rep_low25 VSS rppd w=2u l=1.3u b=0
+xrrep25 rep_low25 rep_low26 VSS rppd w=2u l=1.3u b=0
+xrrep26 rep_low26 rep_low27 VSS rppd w=2u l=1.3u b=0
+xrrep27 rep_low27 rep_low28 VSS rppd w=2u l=1.3u b=0
+xrrep28 rep_low28 rep_low29 VSS rppd w=2u l=1.3u b=0
+xrrep29 rep_low29 rep_low30 VSS rppd w=2u l=1.3u b=0
+xrrep30 rep_low30 rep_low31 VSS rppd w=2u l=1.3u b=0
+xrrep31 rep_low31 rep_tap0 VSS rppd w=2u l=1.3u b=0
+xrrep32 rep_tap0 rep_tap1 VSS rppd w=2u l=1.3u b=0
+xrrep33 rep_tap1 rep_tap2 VSS rppd w=2u l=1.3u b=0
+xrrep34 rep_tap2 rep_tap3 VSS rppd w=2u l=1.3u b=0
+xrrep35 rep_tap3 rep_tap4 VSS rppd w=2u l=1.3u b=0
+xrrep36 rep_tap4 rep_tap5 VSS rppd w=2u l=1.3u b=0
+xrrep37 rep_tap5 rep_tap6 VSS rppd w=2u l=1.3u b=0
+xrrep38 rep_tap6 rep_tap7 VSS rppd w=2u l=1.3u b=0
+xrrep39 rep_tap7 rep_tap8 VSS rppd w=2u l=1.3u b=0
+xrrep40 rep_tap8 rep_tap9 VSS rppd w=2u l=1.3u b=0
+xrrep41 rep_tap9 rep_tap10 VSS rppd w=2u l=1.3u b=0
+xrrep42 rep_tap10 rep_tap11 VSS rppd w=2u l=1.3u b=0
+xrrep43 rep_tap11 rep_tap12 VSS rppd w=2u l=1.3u b=0
+xrrep44 rep_tap12 rep_tap13 VSS rppd w=2u l=1.3u b=0
+xrrep45 rep_tap13 rep_tap14 VSS rppd w=2u l=1.3u b=0
+xrrep46 rep_tap14 rep_tap15 VSS rppd w=2u l=1.3u b=0
+xrrep47 rep_tap15 rep_tap16 VSS rppd w=2u l=1.3u b=0
+xrrep48 rep_tap16 rep_tap17 VSS rppd w=2u l=1.3u b=0
+xrrep49 rep_tap17 rep_tap18 VSS rppd w=2u l=1.3u b=0
+xrrep50 rep_tap18 rep_tap19 VSS rppd w=2u l=1.3u b=0
+xrrep51 rep_tap19 rep_tap20 VSS rppd w=2u l=1.3u b=0
+xrrep52 rep_tap20 rep_tap21 VSS rppd w=2u l=1.3u b=0
+xrrep53 rep_tap21 rep_tap22 VSS rppd w=2u l=1.3u b=0
+xrrep54 rep_tap22 rep_tap23 VSS rppd w=2u l=1.3u b=0
+xrrep55 rep_tap23 rep_tap24 VSS rppd w=2u l=1.3u b=0
+xrrep56 rep_tap24 rep_tap25 VSS rppd w=2u l=1.3u b=0
+xrrep57 rep_tap25 rep_tap26 VSS rppd w=2u l=1.3u b=0
+xrrep58 rep_tap26 rep_tap27 VSS rppd w=2u l=1.3u b=0
+xrrep59 rep_tap27 rep_tap28 VSS rppd w=2u l=1.3u b=0
+xrrep60 rep_tap28 rep_tap29 VSS rppd w=2u l=1.3u b=0
+xrrep61 rep_tap29 rep_tap30 VSS rppd w=2u l=1.3u b=0
+xrrep62 rep_tap30 rep_tap31 VSS rppd w=2u l=1.3u b=0
+xrrep63 rep_tap31 rep_high1 VSS rppd w=2u l=1.3u b=0
+xrrep64 rep_high1 rep_high2 VSS rppd w=2u l=1.3u b=0
+xrrep65 rep_high2 rep_high3 VSS rppd w=2u l=1.3u b=0
+xrrep66 rep_high3 rep_high4 VSS rppd w=2u l=1.3u b=0
+xrrep67 rep_high4 rep_high5 VSS rppd w=2u l=1.3u b=0
+xrrep68 rep_high5 rep_high6 VSS rppd w=2u l=1.3u b=0
+xrrep69 rep_high6 rep_high7 VSS rppd w=2u l=1.3u b=0
+xrrep70 rep_high7 rep_high8 VSS rppd w=2u l=1.3u b=0
+xrrep71 rep_high8 rep_high9 VSS rppd w=2u l=1.3u b=0
+xrrep72 rep_high9 rep_high10 VSS rppd w=2u l=1.3u b=0
+xrrep73 rep_high10 rep_high11 VSS rppd w=2u l=1.3u b=0
+xrrep74 rep_high11 rep_high12 VSS rppd w=2u l=1.3u b=0
+xrrep75 rep_high12 rep_high13 VSS rppd w=2u l=1.3u b=0
+xrrep76 rep_high13 rep_high14 VSS rppd w=2u l=1.3u b=0
+xrrep77 rep_high14 rep_high15 VSS rppd w=2u l=1.3u b=0
+xrrep78 rep_high15 rep_high16 VSS rppd w=2u l=1.3u b=0
+xrrep79 rep_high16 VDD VSS rppd w=2u l=1.3u b=0
+
+* REPLICA TREE
+* Each PMOS bulk is tied to its upper node to remove body effect, which at slow_cold
+* otherwise leaves a dead zone near mid-supply. Cwrep is that shared n-well plus wire.
+* level 1, bit 0
+xnrep1_0 rep_tap0 code0_bar_rep rep1_0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_0 rep_tap0 CODE0 rep1_0 rep1_0 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep1_1 rep_tap1 CODE0 rep1_0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_1 rep_tap1 code0_bar_rep rep1_0 rep1_0 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep1_0 rep1_0 VSS 4f
+xnrep1_2 rep_tap2 code0_bar_rep rep1_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_2 rep_tap2 CODE0 rep1_1 rep1_1 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep1_3 rep_tap3 CODE0 rep1_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_3 rep_tap3 code0_bar_rep rep1_1 rep1_1 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep1_1 rep1_1 VSS 4f
+xnrep1_4 rep_tap4 code0_bar_rep rep1_2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_4 rep_tap4 CODE0 rep1_2 rep1_2 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep1_5 rep_tap5 CODE0 rep1_2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_5 rep_tap5 code0_bar_rep rep1_2 rep1_2 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep1_2 rep1_2 VSS 4f
+xnrep1_6 rep_tap6 code0_bar_rep rep1_3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_6 rep_tap6 CODE0 rep1_3 rep1_3 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep1_7 rep_tap7 CODE0 rep1_3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_7 rep_tap7 code0_bar_rep rep1_3 rep1_3 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep1_3 rep1_3 VSS 4f
+xnrep1_8 rep_tap8 code0_bar_rep rep1_4 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_8 rep_tap8 CODE0 rep1_4 rep1_4 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep1_9 rep_tap9 CODE0 rep1_4 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_9 rep_tap9 code0_bar_rep rep1_4 rep1_4 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep1_4 rep1_4 VSS 4f
+xnrep1_10 rep_tap10 code0_bar_rep rep1_5 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_10 rep_tap10 CODE0 rep1_5 rep1_5 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep1_11 rep_tap11 CODE0 rep1_5 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_11 rep_tap11 code0_bar_rep rep1_5 rep1_5 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep1_5 rep1_5 VSS 4f
+xnrep1_12 rep_tap12 code0_bar_rep rep1_6 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_12 rep_tap12 CODE0 rep1_6 rep1_6 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep1_13 rep_tap13 CODE0 rep1_6 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_13 rep_tap13 code0_bar_rep rep1_6 rep1_6 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep1_6 rep1_6 VSS 4f
+xnrep1_14 rep_tap14 code0_bar_rep rep1_7 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_14 rep_tap14 CODE0 rep1_7 rep1_7 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep1_15 rep_tap15 CODE0 rep1_7 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_15 rep_tap15 code0_bar_rep rep1_7 rep1_7 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep1_7 rep1_7 VSS 4f
+xnrep1_16 rep_tap16 code0_bar_rep rep1_8 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_16 rep_tap16 CODE0 rep1_8 rep1_8 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep1_17 rep_tap17 CODE0 rep1_8 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_17 rep_tap17 code0_bar_rep rep1_8 rep1_8 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep1_8 rep1_8 VSS 4f
+xnrep1_18 rep_tap18 code0_bar_rep rep1_9 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_18 rep_tap18 CODE0 rep1_9 rep1_9 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep1_19 rep_tap19 CODE0 rep1_9 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_19 rep_tap19 code0_bar_rep rep1_9 rep1_9 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep1_9 rep1_9 VSS 4f
+xnrep1_20 rep_tap20 code0_bar_rep rep1_10 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_20 rep_tap20 CODE0 rep1_10 rep1_10 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep1_21 rep_tap21 CODE0 rep1_10 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_21 rep_tap21 code0_bar_rep rep1_10 rep1_10 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep1_10 rep1_10 VSS 4f
+xnrep1_22 rep_tap22 code0_bar_rep rep1_11 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_22 rep_tap22 CODE0 rep1_11 rep1_11 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep1_23 rep_tap23 CODE0 rep1_11 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_23 rep_tap23 code0_bar_rep rep1_11 rep1_11 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep1_11 rep1_11 VSS 4f
+xnrep1_24 rep_tap24 code0_bar_rep rep1_12 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_24 rep_tap24 CODE0 rep1_12 rep1_12 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep1_25 rep_tap25 CODE0 rep1_12 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_25 rep_tap25 code0_bar_rep rep1_12 rep1_12 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep1_12 rep1_12 VSS 4f
+xnrep1_26 rep_tap26 code0_bar_rep rep1_13 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_26 rep_tap26 CODE0 rep1_13 rep1_13 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep1_27 rep_tap27 CODE0 rep1_13 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_27 rep_tap27 code0_bar_rep rep1_13 rep1_13 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep1_13 rep1_13 VSS 4f
+xnrep1_28 rep_tap28 code0_bar_rep rep1_14 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_28 rep_tap28 CODE0 rep1_14 rep1_14 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep1_29 rep_tap29 CODE0 rep1_14 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_29 rep_tap29 code0_bar_rep rep1_14 rep1_14 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep1_14 rep1_14 VSS 4f
+xnrep1_30 rep_tap30 code0_bar_rep rep1_15 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_30 rep_tap30 CODE0 rep1_15 rep1_15 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep1_31 rep_tap31 CODE0 rep1_15 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_31 rep_tap31 code0_bar_rep rep1_15 rep1_15 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep1_15 rep1_15 VSS 4f
+* level 2, bit 1
+xnrep2_0 rep1_0 code1_bar_rep rep2_0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep2_0 rep1_0 CODE1 rep2_0 rep2_0 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep2_1 rep1_1 CODE1 rep2_0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep2_1 rep1_1 code1_bar_rep rep2_0 rep2_0 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep2_0 rep2_0 VSS 4f
+xnrep2_2 rep1_2 code1_bar_rep rep2_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep2_2 rep1_2 CODE1 rep2_1 rep2_1 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep2_3 rep1_3 CODE1 rep2_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep2_3 rep1_3 code1_bar_rep rep2_1 rep2_1 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep2_1 rep2_1 VSS 4f
+xnrep2_4 rep1_4 code1_bar_rep rep2_2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep2_4 rep1_4 CODE1 rep2_2 rep2_2 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep2_5 rep1_5 CODE1 rep2_2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep2_5 rep1_5 code1_bar_rep rep2_2 rep2_2 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep2_2 rep2_2 VSS 4f
+xnrep2_6 rep1_6 code1_bar_rep rep2_3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep2_6 rep1_6 CODE1 rep2_3 rep2_3 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep2_7 rep1_7 CODE1 rep2_3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep2_7 rep1_7 code1_bar_rep rep2_3 rep2_3 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep2_3 rep2_3 VSS 4f
+xnrep2_8 rep1_8 code1_bar_rep rep2_4 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep2_8 rep1_8 CODE1 rep2_4 rep2_4 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep2_9 rep1_9 CODE1 rep2_4 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep2_9 rep1_9 code1_bar_rep rep2_4 rep2_4 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep2_4 rep2_4 VSS 4f
+xnrep2_10 rep1_10 code1_bar_rep rep2_5 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep2_10 rep1_10 CODE1 rep2_5 rep2_5 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep2_11 rep1_11 CODE1 rep2_5 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep2_11 rep1_11 code1_bar_rep rep2_5 rep2_5 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep2_5 rep2_5 VSS 4f
+xnrep2_12 rep1_12 code1_bar_rep rep2_6 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep2_12 rep1_12 CODE1 rep2_6 rep2_6 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep2_13 rep1_13 CODE1 rep2_6 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep2_13 rep1_13 code1_bar_rep rep2_6 rep2_6 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep2_6 rep2_6 VSS 4f
+xnrep2_14 rep1_14 code1_bar_rep rep2_7 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep2_14 rep1_14 CODE1 rep2_7 rep2_7 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep2_15 rep1_15 CODE1 rep2_7 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep2_15 rep1_15 code1_bar_rep rep2_7 rep2_7 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep2_7 rep2_7 VSS 4f
+* level 3, bit 2
+xnrep3_0 rep2_0 code2_bar_rep rep3_0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep3_0 rep2_0 CODE2 rep3_0 rep3_0 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep3_1 rep2_1 CODE2 rep3_0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep3_1 rep2_1 code2_bar_rep rep3_0 rep3_0 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep3_0 rep3_0 VSS 4f
+xnrep3_2 rep2_2 code2_bar_rep rep3_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep3_2 rep2_2 CODE2 rep3_1 rep3_1 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep3_3 rep2_3 CODE2 rep3_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep3_3 rep2_3 code2_bar_rep rep3_1 rep3_1 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep3_1 rep3_1 VSS 4f
+xnrep3_4 rep2_4 code2_bar_rep rep3_2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep3_4 rep2_4 CODE2 rep3_2 rep3_2 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep3_5 rep2_5 CODE2 rep3_2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep3_5 rep2_5 code2_bar_rep rep3_2 rep3_2 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep3_2 rep3_2 VSS 4f
+xnrep3_6 rep2_6 code2_bar_rep rep3_3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep3_6 rep2_6 CODE2 rep3_3 rep3_3 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep3_7 rep2_7 CODE2 rep3_3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep3_7 rep2_7 code2_bar_rep rep3_3 rep3_3 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep3_3 rep3_3 VSS 4f
+* level 4, bit 3
+xnrep4_0 rep3_0 code3_bar_rep rep4_0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep4_0 rep3_0 CODE3 rep4_0 rep4_0 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep4_1 rep3_1 CODE3 rep4_0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep4_1 rep3_1 code3_bar_rep rep4_0 rep4_0 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep4_0 rep4_0 VSS 4f
+xnrep4_2 rep3_2 code3_bar_rep rep4_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep4_2 rep3_2 CODE3 rep4_1 rep4_1 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep4_3 rep3_3 CODE3 rep4_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep4_3 rep3_3 code3_bar_rep rep4_1 rep4_1 sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep4_1 rep4_1 VSS 4f
+* level 5, bit 4
+xnrep5_0 rep4_0 code4_bar_rep VBR VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep5_0 rep4_0 CODE4 VBR VBR sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xnrep5_1 rep4_1 CODE4 VBR VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep5_1 rep4_1 code4_bar_rep VBR VBR sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+cwrep5_0 VBR VSS 4f
+
+* GATE STRING
+* 80 equal units of about 200 ohm: 32 below tap 0, 31 between the taps, 17 above tap 31.
+xrgate0 VSS gate_low1 VSS rppd w=2u l=1.3u b=0
+xrgate1 gate_low1 gate_low2 VSS rppd w=2u l=1.3u b=0
+xrgate2 gate_low2 gate_low3 VSS rppd w=2u l=1.3u b=0
+xrgate3 gate_low3 gate_low4 VSS rppd w=2u l=1.3u b=0
+xrgate4 gate_low4 gate_low5 VSS rppd w=2u l=1.3u b=0
+xrgate5 gate_low5 gate_low6 VSS rppd w=2u l=1.3u b=0
+xrgate6 gate_low6 gate_low7 VSS rppd w=2u l=1.3u b=0
+xrgate7 gate_low7 gate_low8 VSS rppd w=2u l=1.3u b=0
+xrgate8 gate_low8 gate_low9 VSS rppd w=2u l=1.3u b=0
+xrgate9 gate_low9 gate_low10 VSS rppd w=2u l=1.3u b=0
+xrgate10 gate_low10 gate_low11 VSS rppd w=2u l=1.3u b=0
+xrgate11 gate_low11 gate_low12 VSS rppd w=2u l=1.3u b=0
+xrgate12 gate_low12 gate_low13 VSS rppd w=2u l=1.3u b=0
+xrgate13 gate_low13 gate_low14 VSS rppd w=2u l=1.3u b=0
+xrgate14 gate_low14 gate_low15 VSS rppd w=2u l=1.3u b=0
+xrgate15 gate_low15 gate_low16 VSS rppd w=2u l=1.3u b=0
+xrgate16 gate_low16 gate_low17 VSS rppd w=2u l=1.3u b=0
+xrgate17 gate_low17 gate_low18 VSS rppd w=2u l=1.3u b=0
+xrgate18 gate_low18 gate_low19 VSS rppd w=2u l=1.3u b=0
+xrgate19 gate_low19 gate_low20 VSS rppd w=2u l=1.3u b=0
+xrgate20 gate_low20 gate_low21 VSS rppd w=2u l=1.3u b=0
+xrgate21 gate_low21 gate_low22 VSS rppd w=2u l=1.3u b=0
+xrgate22 gate_low22 gate_low23 VSS rppd w=2u l=1.3u b=0
+xrgate23 gate_low23 gate_low24 VSS rppd w=2u l=1.3u b=0
+xrgate24 gate_low24 gate_low25 VSS rppd w=2u l=1.3u b=0
+xrgate25 gate_low25 gate_low26 VSS rppd w=2u l=1.3u b=0
+xrgate26 gate_low26 gate_low27 VSS rppd w=2u l=1.3u b=0
+xrgate27 gate_low27 gate_low28 VSS rppd w=2u l=1.3u b=0
+xrgate28 gate_low28 gate_low29 VSS rppd w=2u l=1.3u b=0
+xrgate29 gate_low29 gate_low30 VSS rppd w=2u l=1.3u b=0
+xrgate30 gate_low30 gate_low31 VSS rppd w=2u l=1.3u b=0
+xrgate31 gate_low31 gate_tap0 VSS rppd w=2u l=1.3u b=0
+xrgate32 gate_tap0 gate_tap1 VSS rppd w=2u l=1.3u b=0
+xrgate33 gate_tap1 gate_tap2 VSS rppd w=2u l=1.3u b=0
+xrgate34 gate_tap2 gate_tap3 VSS rppd w=2u l=1.3u b=0
+xrgate35 gate_tap3 gate_tap4 VSS rppd w=2u l=1.3u b=0
+xrgate36 gate_tap4 gate_tap5 VSS rppd w=2u l=1.3u b=0
+xrgate37 gate_tap5 gate_tap6 VSS rppd w=2u l=1.3u b=0
+xrgate38 gate_tap6 gate_tap7 VSS rppd w=2u l=1.3u b=0
+xrgate39 gate_tap7 gate_tap8 VSS rppd w=2u l=1.3u b=0
+xrgate40 gate_tap8 gate_tap9 VSS rppd w=2u l=1.3u b=0
+xrgate41 gate_tap9 gate_tap10 VSS rppd w=2u l=1.3u b=0
+xrgate42 gate_tap10 gate_tap11 VSS rppd w=2u l=1.3u b=0
+xrgate43 gate_tap11 gate_tap12 VSS rppd w=2u l=1.3u b=0
+xrgate44 gate_tap12 gate_tap13 VSS rppd w=2u l=1.3u b=0
+xrgate45 gate_tap13 gate_tap14 VSS rppd w=2u l=1.3u b=0
+xrgate46 gate_tap14 gate_tap15 VSS rppd w=2u l=1.3u b=0
+xrgate47 gate_tap15 gate_tap16 VSS rppd w=2u l=1.3u b=0
+xrgate48 gate_tap16 gate_tap17 VSS rppd w=2u l=1.3u b=0
+xrgate49 gate_tap17 gate_tap18 VSS rppd w=2u l=1.3u b=0
+xrgate50 gate_tap18 gate_tap19 VSS rppd w=2u l=1.3u b=0
+xrgate51 gate_tap19 gate_tap20 VSS rppd w=2u l=1.3u b=0
+xrgate52 gate_tap20 gate_tap21 VSS rppd w=2u l=1.3u b=0
+xrgate53 gate_tap21 gate_tap22 VSS rppd w=2u l=1.3u b=0
+xrgate54 gate_tap22 gate_tap23 VSS rppd w=2u l=1.3u b=0
+xrgate55 gate_tap23 gate_tap24 VSS rppd w=2u l=1.3u b=0
+xrgate56 gate_tap24 gate_tap25 VSS rppd w=2u l=1.3u b=0
+xrgate57 gate_tap25 gate_tap26 VSS rppd w=2u l=1.3u b=0
+xrgate58 gate_tap26 gate_tap27 VSS rppd w=2u l=1.3u b=0
+xrgate59 gate_tap27 gate_tap28 VSS rppd w=2u l=1.3u b=0
+xrgate60 gate_tap28 gate_tap29 VSS rppd w=2u l=1.3u b=0
+xrgate61 gate_tap29 gate_tap30 VSS rppd w=2u l=1.3u b=0
+xrgate62 gate_tap30 gate_tap31 VSS rppd w=2u l=1.3u b=0
+xrgate63 gate_tap31 gate_high1 VSS rppd w=2u l=1.3u b=0
+xrgate64 gate_high1 gate_high2 VSS rppd w=2u l=1.3u b=0
+xrgate65 gate_high2 gate_high3 VSS rppd w=2u l=1.3u b=0
+xrgate66 gate_high3 gate_high4 VSS rppd w=2u l=1.3u b=0
+xrgate67 gate_high4 gate_high5 VSS rppd w=2u l=1.3u b=0
+xrgate68 gate_high5 gate_high6 VSS rppd w=2u l=1.3u b=0
+xrgate69 gate_high6 gate_high7 VSS rppd w=2u l=1.3u b=0
+xrgate70 gate_high7 gate_high8 VSS rppd w=2u l=1.3u b=0
+xrgate71 gate_high8 gate_high9 VSS rppd w=2u l=1.3u b=0
+xrgate72 gate_high9 gate_high10 VSS rppd w=2u l=1.3u b=0
+xrgate73 gate_high10 gate_high11 VSS rppd w=2u l=1.3u b=0
+xrgate74 gate_high11 gate_high12 VSS rppd w=2u l=1.3u b=0
+xrgate75 gate_high12 gate_high13 VSS rppd w=2u l=1.3u b=0
+xrgate76 gate_high13 gate_high14 VSS rppd w=2u l=1.3u b=0
+xrgate77 gate_high14 gate_high15 VSS rppd w=2u l=1.3u b=0
+xrgate78 gate_high15 gate_high16 VSS rppd w=2u l=1.3u b=0
+xrgate79 gate_high16 VDD VSS rppd w=2u l=1.3u b=0
+
+* GATE TREE
+* Each PMOS bulk is tied to its upper node to remove body effect, which at slow_cold
+* otherwise leaves a dead zone near mid-supply. Cwgate is that shared n-well plus wire.
+* level 1, bit 0
+xngate1_0 gate_tap0 code0_bar_gate gate1_0 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_0 gate_tap0 code0_gate gate1_0 gate1_0 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate1_1 gate_tap1 code0_gate gate1_0 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_1 gate_tap1 code0_bar_gate gate1_0 gate1_0 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate1_0 gate1_0 VSS 6f
+xngate1_2 gate_tap2 code0_bar_gate gate1_1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_2 gate_tap2 code0_gate gate1_1 gate1_1 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate1_3 gate_tap3 code0_gate gate1_1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_3 gate_tap3 code0_bar_gate gate1_1 gate1_1 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate1_1 gate1_1 VSS 6f
+xngate1_4 gate_tap4 code0_bar_gate gate1_2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_4 gate_tap4 code0_gate gate1_2 gate1_2 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate1_5 gate_tap5 code0_gate gate1_2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_5 gate_tap5 code0_bar_gate gate1_2 gate1_2 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate1_2 gate1_2 VSS 6f
+xngate1_6 gate_tap6 code0_bar_gate gate1_3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_6 gate_tap6 code0_gate gate1_3 gate1_3 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate1_7 gate_tap7 code0_gate gate1_3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_7 gate_tap7 code0_bar_gate gate1_3 gate1_3 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate1_3 gate1_3 VSS 6f
+xngate1_8 gate_tap8 code0_bar_gate gate1_4 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_8 gate_tap8 code0_gate gate1_4 gate1_4 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate1_9 gate_tap9 code0_gate gate1_4 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_9 gate_tap9 code0_bar_gate gate1_4 gate1_4 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate1_4 gate1_4 VSS 6f
+xngate1_10 gate_tap10 code0_bar_gate gate1_5 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_10 gate_tap10 code0_gate gate1_5 gate1_5 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate1_11 gate_tap11 code0_gate gate1_5 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_11 gate_tap11 code0_bar_gate gate1_5 gate1_5 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate1_5 gate1_5 VSS 6f
+xngate1_12 gate_tap12 code0_bar_gate gate1_6 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_12 gate_tap12 code0_gate gate1_6 gate1_6 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate1_13 gate_tap13 code0_gate gate1_6 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_13 gate_tap13 code0_bar_gate gate1_6 gate1_6 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate1_6 gate1_6 VSS 6f
+xngate1_14 gate_tap14 code0_bar_gate gate1_7 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_14 gate_tap14 code0_gate gate1_7 gate1_7 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate1_15 gate_tap15 code0_gate gate1_7 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_15 gate_tap15 code0_bar_gate gate1_7 gate1_7 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate1_7 gate1_7 VSS 6f
+xngate1_16 gate_tap16 code0_bar_gate gate1_8 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_16 gate_tap16 code0_gate gate1_8 gate1_8 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate1_17 gate_tap17 code0_gate gate1_8 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_17 gate_tap17 code0_bar_gate gate1_8 gate1_8 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate1_8 gate1_8 VSS 6f
+xngate1_18 gate_tap18 code0_bar_gate gate1_9 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_18 gate_tap18 code0_gate gate1_9 gate1_9 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate1_19 gate_tap19 code0_gate gate1_9 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_19 gate_tap19 code0_bar_gate gate1_9 gate1_9 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate1_9 gate1_9 VSS 6f
+xngate1_20 gate_tap20 code0_bar_gate gate1_10 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_20 gate_tap20 code0_gate gate1_10 gate1_10 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate1_21 gate_tap21 code0_gate gate1_10 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_21 gate_tap21 code0_bar_gate gate1_10 gate1_10 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate1_10 gate1_10 VSS 6f
+xngate1_22 gate_tap22 code0_bar_gate gate1_11 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_22 gate_tap22 code0_gate gate1_11 gate1_11 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate1_23 gate_tap23 code0_gate gate1_11 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_23 gate_tap23 code0_bar_gate gate1_11 gate1_11 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate1_11 gate1_11 VSS 6f
+xngate1_24 gate_tap24 code0_bar_gate gate1_12 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_24 gate_tap24 code0_gate gate1_12 gate1_12 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate1_25 gate_tap25 code0_gate gate1_12 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_25 gate_tap25 code0_bar_gate gate1_12 gate1_12 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate1_12 gate1_12 VSS 6f
+xngate1_26 gate_tap26 code0_bar_gate gate1_13 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_26 gate_tap26 code0_gate gate1_13 gate1_13 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate1_27 gate_tap27 code0_gate gate1_13 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_27 gate_tap27 code0_bar_gate gate1_13 gate1_13 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate1_13 gate1_13 VSS 6f
+xngate1_28 gate_tap28 code0_bar_gate gate1_14 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_28 gate_tap28 code0_gate gate1_14 gate1_14 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate1_29 gate_tap29 code0_gate gate1_14 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_29 gate_tap29 code0_bar_gate gate1_14 gate1_14 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate1_14 gate1_14 VSS 6f
+xngate1_30 gate_tap30 code0_bar_gate gate1_15 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_30 gate_tap30 code0_gate gate1_15 gate1_15 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate1_31 gate_tap31 code0_gate gate1_15 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate1_31 gate_tap31 code0_bar_gate gate1_15 gate1_15 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate1_15 gate1_15 VSS 6f
+* level 2, bit 1
+xngate2_0 gate1_0 code1_bar_gate gate2_0 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate2_0 gate1_0 code1_gate gate2_0 gate2_0 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate2_1 gate1_1 code1_gate gate2_0 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate2_1 gate1_1 code1_bar_gate gate2_0 gate2_0 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate2_0 gate2_0 VSS 6f
+xngate2_2 gate1_2 code1_bar_gate gate2_1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate2_2 gate1_2 code1_gate gate2_1 gate2_1 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate2_3 gate1_3 code1_gate gate2_1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate2_3 gate1_3 code1_bar_gate gate2_1 gate2_1 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate2_1 gate2_1 VSS 6f
+xngate2_4 gate1_4 code1_bar_gate gate2_2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate2_4 gate1_4 code1_gate gate2_2 gate2_2 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate2_5 gate1_5 code1_gate gate2_2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate2_5 gate1_5 code1_bar_gate gate2_2 gate2_2 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate2_2 gate2_2 VSS 6f
+xngate2_6 gate1_6 code1_bar_gate gate2_3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate2_6 gate1_6 code1_gate gate2_3 gate2_3 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate2_7 gate1_7 code1_gate gate2_3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate2_7 gate1_7 code1_bar_gate gate2_3 gate2_3 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate2_3 gate2_3 VSS 6f
+xngate2_8 gate1_8 code1_bar_gate gate2_4 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate2_8 gate1_8 code1_gate gate2_4 gate2_4 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate2_9 gate1_9 code1_gate gate2_4 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate2_9 gate1_9 code1_bar_gate gate2_4 gate2_4 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate2_4 gate2_4 VSS 6f
+xngate2_10 gate1_10 code1_bar_gate gate2_5 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate2_10 gate1_10 code1_gate gate2_5 gate2_5 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate2_11 gate1_11 code1_gate gate2_5 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate2_11 gate1_11 code1_bar_gate gate2_5 gate2_5 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate2_5 gate2_5 VSS 6f
+xngate2_12 gate1_12 code1_bar_gate gate2_6 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate2_12 gate1_12 code1_gate gate2_6 gate2_6 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate2_13 gate1_13 code1_gate gate2_6 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate2_13 gate1_13 code1_bar_gate gate2_6 gate2_6 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate2_6 gate2_6 VSS 6f
+xngate2_14 gate1_14 code1_bar_gate gate2_7 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate2_14 gate1_14 code1_gate gate2_7 gate2_7 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate2_15 gate1_15 code1_gate gate2_7 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate2_15 gate1_15 code1_bar_gate gate2_7 gate2_7 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate2_7 gate2_7 VSS 6f
+* level 3, bit 2
+xngate3_0 gate2_0 code2_bar_gate gate3_0 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate3_0 gate2_0 code2_gate gate3_0 gate3_0 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate3_1 gate2_1 code2_gate gate3_0 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate3_1 gate2_1 code2_bar_gate gate3_0 gate3_0 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate3_0 gate3_0 VSS 6f
+xngate3_2 gate2_2 code2_bar_gate gate3_1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate3_2 gate2_2 code2_gate gate3_1 gate3_1 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate3_3 gate2_3 code2_gate gate3_1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate3_3 gate2_3 code2_bar_gate gate3_1 gate3_1 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate3_1 gate3_1 VSS 6f
+xngate3_4 gate2_4 code2_bar_gate gate3_2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate3_4 gate2_4 code2_gate gate3_2 gate3_2 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate3_5 gate2_5 code2_gate gate3_2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate3_5 gate2_5 code2_bar_gate gate3_2 gate3_2 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate3_2 gate3_2 VSS 6f
+xngate3_6 gate2_6 code2_bar_gate gate3_3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate3_6 gate2_6 code2_gate gate3_3 gate3_3 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate3_7 gate2_7 code2_gate gate3_3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate3_7 gate2_7 code2_bar_gate gate3_3 gate3_3 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate3_3 gate3_3 VSS 6f
+* level 4, bit 3
+xngate4_0 gate3_0 code3_bar_gate gate4_0 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate4_0 gate3_0 code3_gate gate4_0 gate4_0 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate4_1 gate3_1 code3_gate gate4_0 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate4_1 gate3_1 code3_bar_gate gate4_0 gate4_0 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate4_0 gate4_0 VSS 6f
+xngate4_2 gate3_2 code3_bar_gate gate4_1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate4_2 gate3_2 code3_gate gate4_1 gate4_1 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate4_3 gate3_3 code3_gate gate4_1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate4_3 gate3_3 code3_bar_gate gate4_1 gate4_1 sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate4_1 gate4_1 VSS 6f
+* level 5, bit 4
+xngate5_0 gate4_0 code4_bar_gate VBG VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate5_0 gate4_0 code4_gate VBG VBG sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xngate5_1 gate4_1 code4_gate VBG VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpgate5_1 gate4_1 code4_bar_gate VBG VBG sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+cwgate5_0 VBG VSS 6f
+
+.ends bias_dac

@@ -1,0 +1,30 @@
+// Five-bit successive-approximation search that sets the replica gate bias code.
+module sar_cal (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       cmp,
+    output logic       done,
+    output logic [4:0] code
+);
+
+    logic [4:0] trial;  // one-hot bit under test, zero when idle
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code  <= '0;
+            trial <= '0;
+            done  <= 1'b0;
+        end else if (start) begin
+            code  <= 5'b10000;
+            trial <= 5'b10000;
+            done  <= 1'b0;
+        end else if (trial != '0) begin
+            // keep or clear the bit under test, then set the next one
+            code  <= (cmp ? code : code & ~trial) | (trial >> 1);
+            trial <= trial >> 1;
+            done  <= trial[0];
+        end
+    end
+
+endmodule

@@ -1,0 +1,19 @@
+#!/usr/bin/env bash
+# Installs what the benches, tests and builds use, then builds the logic's d_cosim library.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+export DEBIAN_FRONTEND=noninteractive
+missing=()
+for tool in make g++ patch; do
+  command -v "$tool" >/dev/null || missing+=("$tool")
+done
+if [ ${#missing[@]} -gt 0 ]; then
+  apt-get update -q
+  apt-get install -y -q --no-install-recommends make g++ patch
+fi
+for tool in ngspice verilator signoff; do
+  command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH; it comes with the machine and can't be installed here" >&2; exit 1; }
+done
+python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+make cosim
