@@ -7,7 +7,7 @@ comparator: 1 mV decisions at 0.22 V and 0.33 V common mode
 vdd vdd 0 {vdd}
 
 * CLOCK
-vclk clks 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+vclk clks 0 pulse({vdd} 0 20n 100p 100p 9.9n 20n)
 rclk clks clkb 50
 xclk clk clkb vdd 0 sg13g2_buf_1
 
@@ -40,24 +40,24 @@ compose expect values 1 1 1 1 0 0 0 1 1 1 2 2 0 0 0 1 1 1 0 0 0
 let errors = 0
 let worst = 0
 let k = 1
-while k <= 20
+while k le 20
   let tf = -1
   meas tran tf when v(clk)=$&half fall=$&k
-  if tf < 0
+  if tf lt 0
     let errors = errors + 1
   end
   let e = expect[k]
-  if e < 2
+  if e lt 2
     let ts = tf + 5n
     let early = -1
     meas tran early find v(out) at=$&ts
     let ts = tf + 15n
     let held = -1
     meas tran held find v(out) at=$&ts
-    if (early > half) ne e
+    if (early gt half) ne e
       let errors = errors + 1
     end
-    if (held > half) ne e
+    if (held gt half) ne e
       let errors = errors + 1
     end
     let prev = expect[k-1]
@@ -65,13 +65,13 @@ while k <= 20
       let tc = -1
       meas tran tc when v(out)=$&half td=$&tf cross=1
       let d = tc - tf
-      if tc < 0
+      if tc lt 0
         let d = 20n
       end
-      if d > 10n
+      if d gt 10n
         let d = 20n
       end
-      if d > worst
+      if d gt worst
         let worst = d
       end
     end

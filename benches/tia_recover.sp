@@ -1,0 +1,52 @@
+odimix tia_recover: IF amplifier released from outputs forced to VDD, switches off
+.include ../cells/tia.spice
+.include ../cells/vref.spice
+.include ../cells/core.spice
+.include ../cells/core_caps.spice
+.include ../cells/rf_match.spice
+
+* SUPPLY AND REFERENCES
+vdd vdd 0 {vdd}
+xvref vicm vrd vocm vdd 0 vref
+* The bias DAC's sink is an ideal 20 uA with 1 Mohm beside it. Without the shunt
+* the operating point needs gmin stepping to reach the diode at IBT.
+ibt ibt 0 20u
+rbt ibt 0 1meg
+
+* MIXER, SWITCHES OFF
+vbg vbg 0 {0.40*vdd}
+vlo dip 0 0
+xcore rf mdp mdn gp gn dip dip drvp drvn 0 vicm vicm vdd 0 core
+xcaps drvp drvn gp gn vbg mdp mdn 0 core_caps
+xmatch rfin rf 0 rf_match
+rsrc rfin 0 50
+
+* IF AMPLIFIER AND LOAD
+xtia mdp mdn ifp ifn vicm vocm ibt vdd 0 tia
+rload ifp ifn 10k
+cload ifp ifn 2p
+
+* FORCING SWITCHES, OPEN AT 50 NS
+vhold hold 0 pwl(0 1 50n 1 51n 0)
+sp ifp vdd hold 0 force
+sn ifn vdd hold 0 force
+.model force sw vt=0.5 vh=0.1 ron=1 roff=1g
+
+.save v(ifp) v(ifn) v(vocm)
+.control
+tran 20p 400n
+let limit = 0.02*v(vocm)
+let errp = abs(v(ifp) - v(vocm))
+let errn = abs(v(ifn) - v(vocm))
+let err = errp
+let err = (errp gt errn) * errp + (errp le errn) * errn
+* last moment either output is out of the 2 % band
+meas tran t_out when err=limit cross=last
+let tia_recover_ns = 1e9*(t_out - 50n)
+if err[length(err)-1] gt limit[length(limit)-1]
+  let tia_recover_ns = 1e6
+end
+meas tran ripple_dm pp v(ifp) from=200n to=400n
+print tia_recover_ns
+.endc
+.end

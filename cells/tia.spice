@@ -1,0 +1,110 @@
+.subckt tia INP INN OUTP OUTN VICM VOCM IBT VDD VSS
+* Junction areas and perimeters follow w and ng with 0.34 um diffusion strips
+* and the drains on the inner strips.
+
+* BIAS
+xm0 IBT IBT VDD VDD sg13_lv_pmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; holds IBT, 10 uA/um for every PMOS source
+xm1 TAIL IBT VDD VDD sg13_lv_pmos w=50u l=0.26u ng=25 ad=8.84p as=8.84p pd=60.84u ps=60.84u  ; input pair tail, 500 uA
+xm2 OUTP IBT VDD VDD sg13_lv_pmos w=180u l=0.26u ng=18 ad=30.6p as=34p pd=186.12u ps=206.8u  ; output source, 1.8 mA
+xm3 OUTN IBT VDD VDD sg13_lv_pmos w=180u l=0.26u ng=18 ad=30.6p as=34p pd=186.12u ps=206.8u
+xm4 CTAIL IBT VDD VDD sg13_lv_pmos w=4u l=0.26u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u  ; CMFB amplifier tail, 40 uA
+xm6 BTAIL IBT VDD VDD sg13_lv_pmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; shift replica amplifier, 20 uA
+
+* INPUT STAGE
+xm10 S1N INP TAIL TAIL sg13_lv_pmos w=60u l=0.13u ng=12 ad=10.2p as=11.9p pd=64.08u ps=74.76u  ; PMOS because the inputs sit at 0.21 VDD
+xm11 S1P INN TAIL TAIL sg13_lv_pmos w=60u l=0.13u ng=12 ad=10.2p as=11.9p pd=64.08u ps=74.76u
+xm12 S1P CM1 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.4p as=5.1p pd=21.36u ps=32.04u  ; 250 uA
+xm13 S1N CM1 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.4p as=5.1p pd=21.36u ps=32.04u
+xr10 S1P CM1 VSS rppd w=1u l=15u b=0  ; loads are diodes for the common mode only
+xr11 S1N CM1 VSS rppd w=1u l=15u b=0
+
+* OUTPUT STAGE
+xm20 OUTP S1P VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16 ad=13.6p as=15.3p pd=85.44u ps=96.12u  ; four input loads, 1 mA
+xm21 OUTN S1N VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16 ad=13.6p as=15.3p pd=85.44u ps=96.12u
+xm22 OUTP CMO VSS VSS sg13_lv_nmos w=72u l=0.13u ng=4 ad=12.24p as=18.36p pd=73.36u ps=110.04u  ; common-mode pull-down, recovers from high outputs
+xm23 OUTN CMO VSS VSS sg13_lv_nmos w=72u l=0.13u ng=4 ad=12.24p as=18.36p pd=73.36u ps=110.04u
+
+* COMPENSATION
+xr20 S1P ZP VSS rppd w=2u l=2u b=0  ; 290 ohm nulling resistor, zero in the left half plane
+xc20 ZP OUTP cap_cmim w=25u l=25u  ; 0.94 pF Miller capacitor
+xr21 S1N ZN VSS rppd w=2u l=2u b=0
+xc21 ZN OUTN cap_cmim w=25u l=25u
+
+* FEEDBACK
+xr30 OUTP INP VSS rppd w=2u l=6u b=0  ; Rf is two 810 ohm units in parallel, the unit of the replica and the sinks
+xr31 OUTP INP VSS rppd w=2u l=6u b=0
+xc30 OUTP INP cap_cmim w=25u l=25u  ; Cf 0.94 pF, under a fifth of Cd
+xr32 OUTN INN VSS rppd w=2u l=6u b=0
+xr33 OUTN INN VSS rppd w=2u l=6u b=0
+xc31 OUTN INN cap_cmim w=25u l=25u
+
+* COMMON-MODE FEEDBACK
+xr40 OUTP SNS VSS rppd w=1u l=38u b=0  ; 9.8 kohm, light against the 10 kohm load
+xr41 OUTN SNS VSS rppd w=1u l=38u b=0
+xm40 CD SNS CTAIL CTAIL sg13_lv_pmos w=10u l=1u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
+xm41 CMO VOCM CTAIL CTAIL sg13_lv_pmos w=10u l=1u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
+xm42 CD CD VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm43 CMO CD VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* LEVEL-SHIFT REPLICA
+* The replica strings start at the outputs rather than at VOCM, so the sinks
+* follow the actual output common mode and the inputs settle on VICM even
+* when the CMFB leaves an offset.
+xr50 OUTP p1 VSS rppd w=2u l=6u b=0  ; 16 Rf units a side, 1/32 of the sink current
+xr51 p1 p2 VSS rppd w=2u l=6u b=0
+xr52 p2 p3 VSS rppd w=2u l=6u b=0
+xr53 p3 p4 VSS rppd w=2u l=6u b=0
+xr54 p4 p5 VSS rppd w=2u l=6u b=0
+xr55 p5 p6 VSS rppd w=2u l=6u b=0
+xr56 p6 p7 VSS rppd w=2u l=6u b=0
+xr57 p7 p8 VSS rppd w=2u l=6u b=0
+xr58 p8 p9 VSS rppd w=2u l=6u b=0
+xr59 p9 p10 VSS rppd w=2u l=6u b=0
+xr60 p10 p11 VSS rppd w=2u l=6u b=0
+xr61 p11 p12 VSS rppd w=2u l=6u b=0
+xr62 p12 p13 VSS rppd w=2u l=6u b=0
+xr63 p13 p14 VSS rppd w=2u l=6u b=0
+xr64 p14 p15 VSS rppd w=2u l=6u b=0
+xr65 p15 BOT VSS rppd w=2u l=6u b=0
+xr66 OUTN q1 VSS rppd w=2u l=6u b=0
+xr67 q1 q2 VSS rppd w=2u l=6u b=0
+xr68 q2 q3 VSS rppd w=2u l=6u b=0
+xr69 q3 q4 VSS rppd w=2u l=6u b=0
+xr70 q4 q5 VSS rppd w=2u l=6u b=0
+xr71 q5 q6 VSS rppd w=2u l=6u b=0
+xr72 q6 q7 VSS rppd w=2u l=6u b=0
+xr73 q7 q8 VSS rppd w=2u l=6u b=0
+xr74 q8 q9 VSS rppd w=2u l=6u b=0
+xr75 q9 q10 VSS rppd w=2u l=6u b=0
+xr76 q10 q11 VSS rppd w=2u l=6u b=0
+xr77 q11 q12 VSS rppd w=2u l=6u b=0
+xr78 q12 q13 VSS rppd w=2u l=6u b=0
+xr79 q13 q14 VSS rppd w=2u l=6u b=0
+xr80 q14 q15 VSS rppd w=2u l=6u b=0
+xr81 q15 BOT VSS rppd w=2u l=6u b=0
+xm55 BD BOT BTAIL BTAIL sg13_lv_pmos w=10u l=1u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
+xm56 SG VICM BTAIL BTAIL sg13_lv_pmos w=10u l=1u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
+xm57 BD BD BS1 VSS sg13_lv_nmos w=1.6u l=0.26u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u  ; copies the replica sink, so SG sits at the load level
+xm58 SG BD BS2 VSS sg13_lv_nmos w=1.6u l=0.26u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
+xr90 BS1 VSS VSS rppd w=1u l=38u b=0
+xr91 BS2 VSS VSS rppd w=1u l=38u b=0
+xm59 BOT SG DB VSS sg13_lv_nmos w=5u l=0.26u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; 1/16 of a sink
+xc59 SG VSS cap_cmim w=20u l=20u  ; dominant pole of the replica loop
+xr92 DB d1 VSS rppd w=2u l=6u b=0
+xr93 d1 d2 VSS rppd w=2u l=6u b=0
+xr94 d2 d3 VSS rppd w=2u l=6u b=0
+xr95 d3 VSS VSS rppd w=2u l=6u b=0
+
+* LEVEL-SHIFT SINKS
+xm60 INP SG DP VSS sg13_lv_nmos w=80u l=0.26u ng=16 ad=13.6p as=15.3p pd=85.44u ps=96.12u  ; 16 replica sinks, 0.5 mA
+xr100 DP VSS VSS rppd w=2u l=6u b=0  ; 200 ohm degeneration, 0.1 V
+xr101 DP VSS VSS rppd w=2u l=6u b=0
+xr102 DP VSS VSS rppd w=2u l=6u b=0
+xr103 DP VSS VSS rppd w=2u l=6u b=0
+xm61 INN SG DN VSS sg13_lv_nmos w=80u l=0.26u ng=16 ad=13.6p as=15.3p pd=85.44u ps=96.12u
+xr104 DN VSS VSS rppd w=2u l=6u b=0
+xr105 DN VSS VSS rppd w=2u l=6u b=0
+xr106 DN VSS VSS rppd w=2u l=6u b=0
+xr107 DN VSS VSS rppd w=2u l=6u b=0
+
+.ends tia
