@@ -18,6 +18,7 @@ cosim: $(COSIM_LIB)
 # output after a .v source and ours are .sv.
 $(COSIM_LIB): $(COSIM_RTL)
 	rm -rf $(COSIM_OBJ)
+	mkdir -p $(COSIM_OBJ)
 	$(VERILATOR) --cc --Mdir $(COSIM_OBJ) --prefix Vlng --top-module $(COSIM_TOP) $(COSIM_RTL)
 	sed -n 's/.*VL_INOUT\([0-9]*\)(&\([^)]*)\).*/VL_DATA(\1,\2/p' $(COSIM_OBJ)/Vlng.h > $(COSIM_OBJ)/inouts.h
 	sed -n '/VL_INOUT/!s/.*VL_IN\([0-9]*\)(&\([^)]*)\).*/VL_DATA(\1,\2/p' $(COSIM_OBJ)/Vlng.h > $(COSIM_OBJ)/inputs.h

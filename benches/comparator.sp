@@ -7,13 +7,14 @@ comparator: 1 mV decisions at 0.22 V and 0.33 V common mode
 vdd vdd 0 {vdd}
 
 * CLOCK
+* The clock starts high so that the comparator begins in its reset phase.
 vclk clks 0 pulse({vdd} 0 20n 100p 100p 9.9n 20n)
 rclk clks clkb 50
 xclk clk clkb vdd 0 sg13g2_buf_1
 
 * INPUTS
-* Steps fall 0.5 ns after a rising edge. The fourth segment is a two-period settling
-* run after the common-mode step and is left unchecked.
+* The inputs step 0.5 ns after a rising clock edge. The fourth segment is a two-period
+* settling run after the common-mode step and is left unchecked.
 vp inps 0 pwl(0 {cma+dv}
 + 70.5n {cma+dv}  70.6n {cma-dv}
 + 130.5n {cma-dv} 130.6n {cma+dv}
@@ -48,20 +49,25 @@ while k le 20
   end
   let e = expect[k]
   if e lt 2
+    * decision 5 ns after the falling edge, and held through the reset
     let ts = tf + 5n
     let early = -1
     meas tran early find v(out) at=$&ts
     let ts = tf + 15n
     let held = -1
     meas tran held find v(out) at=$&ts
+    if early lt 0 or held lt 0
+      let errors = errors + 1
+    end
     if (early gt half) ne e
       let errors = errors + 1
     end
     if (held gt half) ne e
       let errors = errors + 1
     end
+    * delay where the output must change after a checked decision
     let prev = expect[k-1]
-    if e ne prev
+    if e ne prev and prev lt 2
       let tc = -1
       meas tran tc when v(out)=$&half td=$&tf cross=1
       let d = tc - tf

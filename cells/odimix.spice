@@ -11,14 +11,14 @@
 * LOGIC BRIDGES
 * Real edges: the XSPICE default of 1 ns would spend 5 % of a clock period per crossing.
 * Each code bit has a model of its own, so a bench can force one bit by its levels.
-.model logic_in adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p)
+.model logic_in adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=100p fall_delay=100p)
 .model done_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 .model code_bridge0 dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 .model code_bridge1 dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 .model code_bridge2 dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 .model code_bridge3 dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 .model code_bridge4 dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
-.model calibration_logic d_cosim(simulation="$ROOT/build/sar_cal_cosim.so")
+.model calibration_logic d_cosim simulation="$ROOT/build/sar_cal_cosim.so"
 
 .subckt odimix RFIN LOP LON IFP IFN CLK RST_N START DONE IREF VDD VSS
 
@@ -37,7 +37,7 @@ XCMP RD VRD CLKB CMP VDD VSS comparator
 * LOGIC INTERFACE
 XCLKBUF CLKB CLK VDD VSS sg13g2_buf_1
 ACLK [CLKB RST_N START CMP] [clk_d rst_n_d start_d cmp_d] logic_in
-ASAR [clk_d rst_n_d start_d cmp_d] [done_d code4_d code3_d code2_d code1_d code0_d] null calibration_logic
+ASAR [clk_d rst_n_d start_d cmp_d] [done_d code4_d code3_d code2_d code1_d code0_d] calibration_logic
 ADONE [done_d] [DONE_A] done_bridge
 ACODE4 [code4_d] [CODE4_A] code_bridge4
 ACODE3 [code3_d] [CODE3_A] code_bridge3

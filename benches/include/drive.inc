@@ -26,7 +26,9 @@ rlon lon_src lon 50
 
 * CLOCK, RESET AND START
 * Rising clock edges at 10 ns + k*20 ns, so START (from 20 ns) is sampled at 30 ns.
-vclk clk_src 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
+* The clock starts high, in the comparator's reset phase: with CLK low at the
+* operating point its sample capacitors float.
+vclk clk_src 0 pulse({vdd} 0 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
 vrst rst_src 0 pulse(0 {vdd} 5n {tedge} {tedge} 1 2)
 vstart start_src 0 pulse(0 {vdd} 20n {tedge} {tedge} {tclk-tedge} 1)
 rclk clk_src clk 50
