@@ -32,6 +32,13 @@ cn inn 0 2p           $ VRD decoupling
 xdut inp inn clk out vdd 0 comparator
 cl out 0 10f          $ logic input and wire
 
+* OPERATING POINT
+* Newton starts the clock path and the latch at their reset-phase levels. From zero the
+* chain of kit cells needed gmin stepping.
+.nodeset v(clk)={vdd} v(xdut.clkd)={vdd} v(xdut.clkdd)={vdd} v(xdut.track)={vdd}
++ v(xdut.clk_bar)=0 v(xdut.eq_slow)=0 v(xdut.eq)=0 v(xdut.eq_bar)={vdd}
++ v(xdut.xb)={vdd} v(xdut.yb)={vdd} v(xdut.latch)=0 v(xdut.latchb)={vdd} v(out)=0
+
 .control
 save v(clk) v(out) v(inp) v(inn) v(vdd)
 tran 10p 420n

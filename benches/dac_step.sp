@@ -1,18 +1,26 @@
-bias DAC code step, 16 LSB up and down
+bias DAC code step, 16 LSB and 1 LSB up and down, into the replica and the switch gates
 .include ../cells/bias_dac.spice
+.include ../cells/core.spice
+.include ../cells/core_caps.spice
+.include ../cells/vref.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vdac vdd_dac 0 {vdd}
-vicm vicm 0 {0.21*vdd}
 
 * CODE SEQUENCE
-* 0 to 30 ns code 0, to 60 ns code 31, to 180 ns code 8, to 300 ns code 24, then code 8.
-vsrc4 src4 0 pwl(0 0 30n 0 30.1n {vdd} 60n {vdd} 60.1n 0 180n 0 180.1n {vdd} 300n {vdd} 300.1n 0)
-vsrc3 src3 0 pwl(0 0 30n 0 30.1n {vdd})
-vsrc2 src2 0 pwl(0 0 30n 0 30.1n {vdd} 60n {vdd} 60.1n 0)
-vsrc1 src1 0 pwl(0 0 30n 0 30.1n {vdd} 60n {vdd} 60.1n 0)
-vsrc0 src0 0 pwl(0 0 30n 0 30.1n {vdd} 60n {vdd} 60.1n 0)
+* 0 to 30 ns code 0, to 60 ns code 31, to 180 ns code 8, to 300 ns code 24, to 420 ns
+* code 8, to 480 ns code 15, to 540 ns code 16, then code 15. The 15 and 16 steps change
+* every bit, the worst case of a 1 LSB step.
+vsrc4 src4 0 pwl(0 0 30n 0 30.1n {vdd} 60n {vdd} 60.1n 0 180n 0 180.1n {vdd} 300n {vdd} 300.1n 0
++ 480n 0 480.1n {vdd} 540n {vdd} 540.1n 0)
+vsrc3 src3 0 pwl(0 0 30n 0 30.1n {vdd} 480n {vdd} 480.1n 0 540n 0 540.1n {vdd})
+vsrc2 src2 0 pwl(0 0 30n 0 30.1n {vdd} 60n {vdd} 60.1n 0 420n 0 420.1n {vdd} 480n {vdd} 480.1n 0
++ 540n 0 540.1n {vdd})
+vsrc1 src1 0 pwl(0 0 30n 0 30.1n {vdd} 60n {vdd} 60.1n 0 420n 0 420.1n {vdd} 480n {vdd} 480.1n 0
++ 540n 0 540.1n {vdd})
+vsrc0 src0 0 pwl(0 0 30n 0 30.1n {vdd} 60n {vdd} 60.1n 0 420n 0 420.1n {vdd} 480n {vdd} 480.1n 0
++ 540n 0 540.1n {vdd})
 rsrc4 src4 in4 50
 rsrc3 src3 in3 50
 rsrc2 src2 in2 50
@@ -28,24 +36,47 @@ xbuf0 code0 in0 vdd 0 sg13g2_buf_1
 iref vdd iref 10u
 xdac iref code4 code3 code2 code1 code0 vbr vbg rd_dac ibt_dac vdd_dac 0 bias_dac
 
-* REPLICA LOAD
-vrd rd_dac rd 0
-xm3 rd vbr vicm 0 sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-cwvbr vbr 0 10f
+* REFERENCE STRING
+xref vicm vrd vocm vdd 0 vref
 
-* GATE NETWORK LOAD
-xrgp vbg gp 0 rppd w=1u l=11.4u b=0
-xrgn vbg gn 0 rppd w=1u l=11.4u b=0
-xcgp gp 0 cap_cmim w=31.6u l=31.6u
-xcgn gn 0 cap_cmim w=31.6u l=31.6u
+* REPLICA AND SWITCH GATES
+* The idle LO buffer rests its outputs at opposite rails. The resistors stand in for the
+* DC path of the TIA inputs.
+vrd rd_dac rd 0
+xcore rf mdp mdn gp gn 0 vdd drvp drvn vbr rd vicm vdd 0 core
+xcaps drvp drvn gp gn vbg mdp mdn 0 core_caps
+rtiap mdp vicm 1k
+rtian mdn vicm 1k
+rrf rf vicm 10k
+cwvbr vbr 0 10f
+cwvbg vbg 0 20f
+cwrd rd 0 10f
+cwvicm vicm 0 30f
+cwvrd vrd 0 20f
+cwvocm vocm 0 30f
 
 * TIA BIAS DIODE
 vibt vdd ibt_top 0
 xmibt ibt_dac ibt_dac ibt_top vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
+* OPERATING POINT
+* Newton starts the code lines at code 0 and the mirrors and the replica drain near their
+* levels at code 0. From zero the trees' drivers and, at slow_cold, the mirrors needed gmin
+* stepping.
+.nodeset v(iref)={0.5*vdd} v(xdac.pgate)={0.7*vdd} v(rd)={vdd} v(rd_dac)={vdd}
+.nodeset v(code0)=0 v(xdac.code0_bar_rep)={vdd} v(xdac.code0_in_rep)={vdd}
++ v(xdac.code0_rep)=0 v(xdac.code0_bar_gate)={vdd} v(xdac.code0_gate)=0 v(code1)=0
++ v(xdac.code1_bar_rep)={vdd} v(xdac.code1_in_rep)={vdd} v(xdac.code1_rep)=0
++ v(xdac.code1_bar_gate)={vdd} v(xdac.code1_gate)=0 v(code2)=0 v(xdac.code2_bar_rep)={vdd}
++ v(xdac.code2_in_rep)={vdd} v(xdac.code2_rep)=0 v(xdac.code2_bar_gate)={vdd}
++ v(xdac.code2_gate)=0 v(code3)=0 v(xdac.code3_bar_rep)={vdd} v(xdac.code3_in_rep)={vdd}
++ v(xdac.code3_rep)=0 v(xdac.code3_bar_gate)={vdd} v(xdac.code3_gate)=0 v(code4)=0
++ v(xdac.code4_bar_rep)={vdd} v(xdac.code4_in_rep)={vdd} v(xdac.code4_rep)=0
++ v(xdac.code4_bar_gate)={vdd} v(xdac.code4_gate)=0
+
 .control
 save v(vdd) v(vbr) v(vbg) v(code4) i(vdac) i(vrd) i(vibt)
-tran 100p 420n
+tran 100p 600n
 let supply = v(vdd)[0]
 let lsb = 0.0125*supply
 let half = lsb/2
@@ -75,6 +106,25 @@ meas tran last_down when err_down=half cross=last from=300n to=420n
 let settle_down = last_down-edge_down
 let dac_settle_ns = 1e9*max(settle_up, settle_down)
 
+* 1 LSB UP, CODE 15 TO 16
+let edge_up1 = 1
+let last_up1 = 2
+meas tran edge_up1 when v(code4)=supply/2 rise=1 from=470n to=500n
+meas tran final_up1 avg v(vbr) from=520n to=540n
+let err_up1 = abs(v(vbr)-final_up1)
+meas tran last_up1 when err_up1=half cross=last from=480n to=540n
+let settle_up1_ns = 1e9*(last_up1-edge_up1)
+
+* 1 LSB DOWN, CODE 16 TO 15
+let edge_down1 = 1
+let last_down1 = 2
+meas tran edge_down1 when v(code4)=supply/2 fall=1 from=530n to=560n
+meas tran final_down1 avg v(vbr) from=580n to=600n
+let err_down1 = abs(v(vbr)-final_down1)
+meas tran last_down1 when err_down1=half cross=last from=540n to=600n
+let settle_down1_ns = 1e9*(last_down1-edge_down1)
+let step_1lsb = (final_up1-final_down1)/lsb
+
 * GATE STRING AGAINST REPLICA STRING
 meas tran vbg_up find v(vbg) at=280n
 meas tran vbr_up find v(vbr) at=280n
@@ -91,12 +141,14 @@ let ibt_current_ua = 1e6*ibt_amp
 let dac_power_mw = 1e3*supply*(-dac_amp+10e-6+ibt_amp)
 
 echo "dac_settle_ns = $&dac_settle_ns"
+echo "dac_settle_1lsb_up_ns = $&settle_up1_ns"
+echo "dac_settle_1lsb_down_ns = $&settle_down1_ns"
+echo "dac_step_15_16_lsb = $&step_1lsb"
 echo "vbr_code0 = $&vbr_code0"
 echo "vbr_code31 = $&vbr_code31"
 echo "vbg_error_lsb = $&vbg_error_lsb"
 echo "rd_current_ua = $&rd_current_ua"
 echo "ibt_current_ua = $&ibt_current_ua"
 echo "dac_power_mw = $&dac_power_mw"
-echo "settle_up_ns = $&settle_up"
 .endc
 .end

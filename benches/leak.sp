@@ -2,7 +2,9 @@ odimix leak: LO power at the RF port into 50 ohm, no RF, over 20 LO periods
 .param frf=2.44g prf_dbm=-30 plo_dbm=0 rf_on=0
 .include include/drive.inc
 .include include/rf_port.inc
-.param win_start=300n win_stop={300n+20/flo}
+* The calibration clock keeps running, so the window lies between two of its edges: it
+* opens 0.8 ns after the rising edge at 190 ns and closes 0.9 ns before the falling one.
+.param win_start=190.8n win_stop={190.8n+20/flo}
 .csparam flo={flo}
 .csparam win_start={win_start}
 .csparam win_stop={win_stop}
@@ -12,7 +14,8 @@ odimix leak: LO power at the RF port into 50 ohm, no RF, over 20 LO periods
 + v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xdut.rd) v(xdut.vicm) v(xdut.vrd)
 
 .control
-tran 2p 310n
+set xtrtol=7
+tran 10p 200n 0 40p
 .include include/calibration.ctl
 linearize v(rfin)
 wrdata leak.data v(rfin)

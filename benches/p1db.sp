@@ -1,7 +1,7 @@
-odimix p1db: gain in five RF power steps, LO running, for the input compression point
+odimix p1db: gain in six RF power steps, LO running, for the input compression point
 .param frf=2.44g plo_dbm=0
 .include include/drive.inc
-.param win_start=300n win_width=50n win_pitch=60n steps=5
+.param win_start={lo_start+40n} win_width=50n win_pitch=55n steps=6
 .csparam frf={frf}
 .csparam flo={flo}
 .csparam win_start={win_start}
@@ -10,20 +10,27 @@ odimix p1db: gain in five RF power steps, LO running, for the input compression 
 .csparam steps={steps}
 
 * RF STEPS
-* The EMF steps 5 ns ahead of each window, so the IF settles inside the guard.
+* Available power -30, -10, -5, 0, +3 and +6 dBm. The EMF steps 5 ns ahead of each
+* window, so the IF settles inside the guard.
 .param p1={sqrt(8*50*1e-3*pwr(10, -30/10))}
-.param p2={sqrt(8*50*1e-3*pwr(10, -16/10))}
-.param p3={sqrt(8*50*1e-3*pwr(10, -12/10))}
-.param p4={sqrt(8*50*1e-3*pwr(10, -8/10))}
-.param p5={sqrt(8*50*1e-3*pwr(10, -4/10))}
-vamp amp 0 pwl(0 {p1} 355n {p1} 356n {p2} 415n {p2} 416n {p3} 475n {p3} 476n {p4} 535n {p4} 536n {p5})
+.param p2={sqrt(8*50*1e-3*pwr(10, -10/10))}
+.param p3={sqrt(8*50*1e-3*pwr(10, -5/10))}
+.param p4={sqrt(8*50*1e-3*pwr(10, 0/10))}
+.param p5={sqrt(8*50*1e-3*pwr(10, 3/10))}
+.param p6={sqrt(8*50*1e-3*pwr(10, 6/10))}
+.param s2={win_start+win_pitch-5n} s3={s2+win_pitch} s4={s3+win_pitch} s5={s4+win_pitch} s6={s5+win_pitch}
+.param run_stop={win_start+5*win_pitch+win_width}
+.csparam run_stop={run_stop}
+vamp amp 0 pwl(0 {p1} {s2} {p1} {s2+1n} {p2} {s3} {p2} {s3+1n} {p3} {s4} {p3} {s4+1n} {p4}
++ {s5} {p4} {s5+1n} {p5} {s6} {p5} {s6+1n} {p6})
 ramp amp 0 1meg
-brf src 0 v = (time > 200n) * v(amp) * sin(6.283185307 * {frf} * (time - 200n))
+brf src 0 v = (time > {rf_start}) * v(amp) * sin(6.283185307 * {frf} * (time - {rf_start}))
 rrf src rfin 50
 .save v(src) v(ifp) v(ifn)
 
 .control
-tran 2p 600n
+set xtrtol=7
+tran 10p $&run_stop 0 40p
 linearize v(src) v(ifp) v(ifn)
 wrdata p1db.data v(src) v(ifp) v(ifn)
 print frf flo win_start win_width win_pitch steps > p1db.params

@@ -42,6 +42,13 @@ cvrd VRD 0 2p          $ VRD decoupling
 * COMPARATOR
 xcmp RD VRD CLKBUF CMP vdd 0 comparator
 
+* OPERATING POINT
+* Newton starts the clock path and the latch at their reset-phase levels. From zero the
+* chain of kit cells needed gmin stepping.
+.nodeset v(CLKBUF)={vdd} v(xcmp.clkd)={vdd} v(xcmp.clkdd)={vdd} v(xcmp.track)={vdd}
++ v(xcmp.clk_bar)=0 v(xcmp.eq_slow)=0 v(xcmp.eq)=0 v(xcmp.eq_bar)={vdd}
++ v(xcmp.xb)={vdd} v(xcmp.yb)={vdd} v(xcmp.latch)=0 v(xcmp.latchb)={vdd} v(CMP)=0
+
 .control
 save v(CLKBUF) v(START) v(DONE) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(vdd)
 * results are kept in variables because every run opens a new plot

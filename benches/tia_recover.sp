@@ -4,19 +4,18 @@ odimix tia_recover: IF amplifier released from outputs forced to VDD, switches o
 .include ../cells/core.spice
 .include ../cells/core_caps.spice
 .include ../cells/rf_match.spice
+.include ../cells/bias_dac.spice
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
 xvref vicm vrd vocm vdd 0 vref
-* The bias DAC's sink is an ideal 20 uA with 1 Mohm beside it. Without the shunt
-* the operating point needs gmin stepping to reach the diode at IBT.
-ibt ibt 0 20u
-rbt ibt 0 1meg
+iref 0 iref 10u
 
-* MIXER, SWITCHES OFF
-vbg vbg 0 {0.40*vdd}
+* MIXER, SWITCHES OFF AT CODE 0
+vcode code 0 0
+xdac iref code code code code code vbr vbg rd ibt vdd 0 bias_dac
 vlo dip 0 0
-xcore rf mdp mdn gp gn dip dip drvp drvn 0 vicm vicm vdd 0 core
+xcore rf mdp mdn gp gn dip dip drvp drvn vbr rd vicm vdd 0 core
 xcaps drvp drvn gp gn vbg mdp mdn 0 core_caps
 xmatch rfin rf 0 rf_match
 rsrc rfin 0 50

@@ -17,14 +17,31 @@ xmrd RD pgate VDD VDD sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=
 xmbt0 IBT IREF VSS VSS sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; two units, 20 uA down to 0.3 V
 xmbt1 IBT IREF VSS VSS sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* CODE COMPLEMENTS
-* The replica tree takes the true bits straight from the pins. The gate tree gets its own
-* true and complement bits so its wide gates do not slow the replica code edges.
-xirep0 code0_bar_rep CODE0 VDD VSS sg13g2_inv_1
-xirep1 code1_bar_rep CODE1 VDD VSS sg13g2_inv_1
-xirep2 code2_bar_rep CODE2 VDD VSS sg13g2_inv_1
-xirep3 code3_bar_rep CODE3 VDD VSS sg13g2_inv_1
+* CODE DRIVERS
+* The replica tree gets its own strong drivers for both polarities. With kit inv_1 cells
+* the level-1 complement lines (16 PMOS of 16u) rose in about 3 ns and dipped below VSS, and
+* the charge they pushed into the string left VBR a full LSB off 10 ns after a major-carry
+* step. The true bits pass one more inverter, so the two polarities switch one gate delay
+* apart.
+xirep0 code0_bar_rep CODE0 VDD VSS sg13g2_inv_8  ; 16 PMOS of 16u a line
+xinrep0 code0_in_rep CODE0 VDD VSS sg13g2_inv_1
+xitrep0 code0_rep code0_in_rep VDD VSS sg13g2_inv_8
+xirep1 code1_bar_rep CODE1 VDD VSS sg13g2_inv_4  ; 8 PMOS of 16u a line
+xinrep1 code1_in_rep CODE1 VDD VSS sg13g2_inv_1
+xitrep1 code1_rep code1_in_rep VDD VSS sg13g2_inv_4
+xirep2 code2_bar_rep CODE2 VDD VSS sg13g2_inv_2  ; 4 PMOS of 16u a line
+xinrep2 code2_in_rep CODE2 VDD VSS sg13g2_inv_1
+xitrep2 code2_rep code2_in_rep VDD VSS sg13g2_inv_2
+xirep3 code3_bar_rep CODE3 VDD VSS sg13g2_inv_2  ; 2 PMOS of 24u a line
+xinrep3 code3_in_rep CODE3 VDD VSS sg13g2_inv_1
+xitrep3 code3_rep code3_in_rep VDD VSS sg13g2_inv_2
 xirep4 code4_bar_rep CODE4 VDD VSS sg13g2_inv_1
+xinrep4 code4_in_rep CODE4 VDD VSS sg13g2_inv_1
+xitrep4 code4_rep code4_in_rep VDD VSS sg13g2_inv_1
+
+* GATE TREE CODE
+* The gate tree gets its own true and complement bits so its wide gates do not slow the
+* replica code edges.
 xigate0 code0_bar_gate CODE0 VDD VSS sg13g2_inv_1
 xigatet0 code0_gate code0_bar_gate VDD VSS sg13g2_inv_1
 xigate1 code1_bar_gate CODE1 VDD VSS sg13g2_inv_1
@@ -37,252 +54,256 @@ xigate4 code4_bar_gate CODE4 VDD VSS sg13g2_inv_1
 xigatet4 code4_gate code4_bar_gate VDD VSS sg13g2_inv_1
 
 * REPLICA STRING
-* 80 equal units of about 200 ohm (16 kohm, 90 uW at 1.2 V): 32 below tap 0, 31 between
-* the taps and 17 above tap 31, so code n sits at (32+n)/80 of VDD.
-xrrep0 VSS rep_low1 VSS rppd w=2u l=1.3u b=0
-xrrep1 rep_low1 rep_low2 VSS rppd w=2u l=1.3u b=0
-xrrep2 rep_low2 rep_low3 VSS rppd w=2u l=1.3u b=0
-xrrep3 rep_low3 rep_low4 VSS rppd w=2u l=1.3u b=0
-xrrep4 rep_low4 rep_low5 VSS rppd w=2u l=1.3u b=0
-xrrep5 rep_low5 rep_low6 VSS rppd w=2u l=1.3u b=0
-xrrep6 rep_low6 rep_low7 VSS rppd w=2u l=1.3u b=0
-xrrep7 rep_low7 rep_low8 VSS rppd w=2u l=1.3u b=0
-xrrep8 rep_low8 rep_low9 VSS rppd w=2u l=1.3u b=0
-xrrep9 rep_low9 rep_low10 VSS rppd w=2u l=1.3u b=0
-xrrep10 rep_low10 rep_low11 VSS rppd w=2u l=1.3u b=0
-xrrep11 rep_low11 rep_low12 VSS rppd w=2u l=1.3u b=0
-xrrep12 rep_low12 rep_low13 VSS rppd w=2u l=1.3u b=0
-xrrep13 rep_low13 rep_low14 VSS rppd w=2u l=1.3u b=0
-xrrep14 rep_low14 rep_low15 VSS rppd w=2u l=1.3u b=0
-xrrep15 rep_low15 rep_low16 VSS rppd w=2u l=1.3u b=0
-xrrep16 rep_low16 rep_low17 VSS rppd w=2u l=1.3u b=0
-xrrep17 rep_low17 rep_low18 VSS rppd w=2u l=1.3u b=0
-xrrep18 rep_low18 rep_low19 VSS rppd w=2u l=1.3u b=0
-xrrep19 rep_low19 rep_low20 VSS rppd w=2u l=1.3u b=0
-xrrep20 rep_low20 rep_low21 VSS rppd w=2u l=1.3u b=0
-xrrep21 rep_low21 rep_low22 VSS rppd w=2u l=1.3u b=0
-xrrep22 rep_low22 rep_low23 VSS rppd w=2u l=1.3u b=0
-xrrep23 rep_low23 rep_low24 VSS rppd w=2u l=1.3u b=0
-xrrep24 rep_low24 rep_low25 VSS rppd w=2u l=1.3u b=0
-xrrep25 rep_low25 rep_low26 VSS rppd w=2u l=1.3u b=0
-xrrep26 rep_low26 rep_low27 VSS rppd w=2u l=1.3u b=0
-xrrep27 rep_low27 rep_low28 VSS rppd w=2u l=1.3u b=0
-xrrep28 rep_low28 rep_low29 VSS rppd w=2u l=1.3u b=0
-xrrep29 rep_low29 rep_low30 VSS rppd w=2u l=1.3u b=0
-xrrep30 rep_low30 rep_low31 VSS rppd w=2u l=1.3u b=0
-xrrep31 rep_low31 rep_tap0 VSS rppd w=2u l=1.3u b=0
-xrrep32 rep_tap0 rep_tap1 VSS rppd w=2u l=1.3u b=0
-xrrep33 rep_tap1 rep_tap2 VSS rppd w=2u l=1.3u b=0
-xrrep34 rep_tap2 rep_tap3 VSS rppd w=2u l=1.3u b=0
-xrrep35 rep_tap3 rep_tap4 VSS rppd w=2u l=1.3u b=0
-xrrep36 rep_tap4 rep_tap5 VSS rppd w=2u l=1.3u b=0
-xrrep37 rep_tap5 rep_tap6 VSS rppd w=2u l=1.3u b=0
-xrrep38 rep_tap6 rep_tap7 VSS rppd w=2u l=1.3u b=0
-xrrep39 rep_tap7 rep_tap8 VSS rppd w=2u l=1.3u b=0
-xrrep40 rep_tap8 rep_tap9 VSS rppd w=2u l=1.3u b=0
-xrrep41 rep_tap9 rep_tap10 VSS rppd w=2u l=1.3u b=0
-xrrep42 rep_tap10 rep_tap11 VSS rppd w=2u l=1.3u b=0
-xrrep43 rep_tap11 rep_tap12 VSS rppd w=2u l=1.3u b=0
-xrrep44 rep_tap12 rep_tap13 VSS rppd w=2u l=1.3u b=0
-xrrep45 rep_tap13 rep_tap14 VSS rppd w=2u l=1.3u b=0
-xrrep46 rep_tap14 rep_tap15 VSS rppd w=2u l=1.3u b=0
-xrrep47 rep_tap15 rep_tap16 VSS rppd w=2u l=1.3u b=0
-xrrep48 rep_tap16 rep_tap17 VSS rppd w=2u l=1.3u b=0
-xrrep49 rep_tap17 rep_tap18 VSS rppd w=2u l=1.3u b=0
-xrrep50 rep_tap18 rep_tap19 VSS rppd w=2u l=1.3u b=0
-xrrep51 rep_tap19 rep_tap20 VSS rppd w=2u l=1.3u b=0
-xrrep52 rep_tap20 rep_tap21 VSS rppd w=2u l=1.3u b=0
-xrrep53 rep_tap21 rep_tap22 VSS rppd w=2u l=1.3u b=0
-xrrep54 rep_tap22 rep_tap23 VSS rppd w=2u l=1.3u b=0
-xrrep55 rep_tap23 rep_tap24 VSS rppd w=2u l=1.3u b=0
-xrrep56 rep_tap24 rep_tap25 VSS rppd w=2u l=1.3u b=0
-xrrep57 rep_tap25 rep_tap26 VSS rppd w=2u l=1.3u b=0
-xrrep58 rep_tap26 rep_tap27 VSS rppd w=2u l=1.3u b=0
-xrrep59 rep_tap27 rep_tap28 VSS rppd w=2u l=1.3u b=0
-xrrep60 rep_tap28 rep_tap29 VSS rppd w=2u l=1.3u b=0
-xrrep61 rep_tap29 rep_tap30 VSS rppd w=2u l=1.3u b=0
-xrrep62 rep_tap30 rep_tap31 VSS rppd w=2u l=1.3u b=0
-xrrep63 rep_tap31 rep_high1 VSS rppd w=2u l=1.3u b=0
-xrrep64 rep_high1 rep_high2 VSS rppd w=2u l=1.3u b=0
-xrrep65 rep_high2 rep_high3 VSS rppd w=2u l=1.3u b=0
-xrrep66 rep_high3 rep_high4 VSS rppd w=2u l=1.3u b=0
-xrrep67 rep_high4 rep_high5 VSS rppd w=2u l=1.3u b=0
-xrrep68 rep_high5 rep_high6 VSS rppd w=2u l=1.3u b=0
-xrrep69 rep_high6 rep_high7 VSS rppd w=2u l=1.3u b=0
-xrrep70 rep_high7 rep_high8 VSS rppd w=2u l=1.3u b=0
-xrrep71 rep_high8 rep_high9 VSS rppd w=2u l=1.3u b=0
-xrrep72 rep_high9 rep_high10 VSS rppd w=2u l=1.3u b=0
-xrrep73 rep_high10 rep_high11 VSS rppd w=2u l=1.3u b=0
-xrrep74 rep_high11 rep_high12 VSS rppd w=2u l=1.3u b=0
-xrrep75 rep_high12 rep_high13 VSS rppd w=2u l=1.3u b=0
-xrrep76 rep_high13 rep_high14 VSS rppd w=2u l=1.3u b=0
-xrrep77 rep_high14 rep_high15 VSS rppd w=2u l=1.3u b=0
-xrrep78 rep_high15 rep_high16 VSS rppd w=2u l=1.3u b=0
-xrrep79 rep_high16 VDD VSS rppd w=2u l=1.3u b=0
+* 80 equal units of about 100 ohm (8 kohm, 180 uW at 1.2 V): 32 below tap 0, 31 between
+* the taps and 17 above tap 31, so code n sits at (32+n)/80 of VDD. At 16 kohm the charge
+* that the tree's inner nodes carry from one code to the next took about 5 ns to leave the
+* string, which kept VBR 0.15 LSB off 10 ns after a 1 LSB step.
+xrrep0 VSS rep_low1 VSS rppd w=4u l=1.3u b=0
+xrrep1 rep_low1 rep_low2 VSS rppd w=4u l=1.3u b=0
+xrrep2 rep_low2 rep_low3 VSS rppd w=4u l=1.3u b=0
+xrrep3 rep_low3 rep_low4 VSS rppd w=4u l=1.3u b=0
+xrrep4 rep_low4 rep_low5 VSS rppd w=4u l=1.3u b=0
+xrrep5 rep_low5 rep_low6 VSS rppd w=4u l=1.3u b=0
+xrrep6 rep_low6 rep_low7 VSS rppd w=4u l=1.3u b=0
+xrrep7 rep_low7 rep_low8 VSS rppd w=4u l=1.3u b=0
+xrrep8 rep_low8 rep_low9 VSS rppd w=4u l=1.3u b=0
+xrrep9 rep_low9 rep_low10 VSS rppd w=4u l=1.3u b=0
+xrrep10 rep_low10 rep_low11 VSS rppd w=4u l=1.3u b=0
+xrrep11 rep_low11 rep_low12 VSS rppd w=4u l=1.3u b=0
+xrrep12 rep_low12 rep_low13 VSS rppd w=4u l=1.3u b=0
+xrrep13 rep_low13 rep_low14 VSS rppd w=4u l=1.3u b=0
+xrrep14 rep_low14 rep_low15 VSS rppd w=4u l=1.3u b=0
+xrrep15 rep_low15 rep_low16 VSS rppd w=4u l=1.3u b=0
+xrrep16 rep_low16 rep_low17 VSS rppd w=4u l=1.3u b=0
+xrrep17 rep_low17 rep_low18 VSS rppd w=4u l=1.3u b=0
+xrrep18 rep_low18 rep_low19 VSS rppd w=4u l=1.3u b=0
+xrrep19 rep_low19 rep_low20 VSS rppd w=4u l=1.3u b=0
+xrrep20 rep_low20 rep_low21 VSS rppd w=4u l=1.3u b=0
+xrrep21 rep_low21 rep_low22 VSS rppd w=4u l=1.3u b=0
+xrrep22 rep_low22 rep_low23 VSS rppd w=4u l=1.3u b=0
+xrrep23 rep_low23 rep_low24 VSS rppd w=4u l=1.3u b=0
+xrrep24 rep_low24 rep_low25 VSS rppd w=4u l=1.3u b=0
+xrrep25 rep_low25 rep_low26 VSS rppd w=4u l=1.3u b=0
+xrrep26 rep_low26 rep_low27 VSS rppd w=4u l=1.3u b=0
+xrrep27 rep_low27 rep_low28 VSS rppd w=4u l=1.3u b=0
+xrrep28 rep_low28 rep_low29 VSS rppd w=4u l=1.3u b=0
+xrrep29 rep_low29 rep_low30 VSS rppd w=4u l=1.3u b=0
+xrrep30 rep_low30 rep_low31 VSS rppd w=4u l=1.3u b=0
+xrrep31 rep_low31 rep_tap0 VSS rppd w=4u l=1.3u b=0
+xrrep32 rep_tap0 rep_tap1 VSS rppd w=4u l=1.3u b=0
+xrrep33 rep_tap1 rep_tap2 VSS rppd w=4u l=1.3u b=0
+xrrep34 rep_tap2 rep_tap3 VSS rppd w=4u l=1.3u b=0
+xrrep35 rep_tap3 rep_tap4 VSS rppd w=4u l=1.3u b=0
+xrrep36 rep_tap4 rep_tap5 VSS rppd w=4u l=1.3u b=0
+xrrep37 rep_tap5 rep_tap6 VSS rppd w=4u l=1.3u b=0
+xrrep38 rep_tap6 rep_tap7 VSS rppd w=4u l=1.3u b=0
+xrrep39 rep_tap7 rep_tap8 VSS rppd w=4u l=1.3u b=0
+xrrep40 rep_tap8 rep_tap9 VSS rppd w=4u l=1.3u b=0
+xrrep41 rep_tap9 rep_tap10 VSS rppd w=4u l=1.3u b=0
+xrrep42 rep_tap10 rep_tap11 VSS rppd w=4u l=1.3u b=0
+xrrep43 rep_tap11 rep_tap12 VSS rppd w=4u l=1.3u b=0
+xrrep44 rep_tap12 rep_tap13 VSS rppd w=4u l=1.3u b=0
+xrrep45 rep_tap13 rep_tap14 VSS rppd w=4u l=1.3u b=0
+xrrep46 rep_tap14 rep_tap15 VSS rppd w=4u l=1.3u b=0
+xrrep47 rep_tap15 rep_tap16 VSS rppd w=4u l=1.3u b=0
+xrrep48 rep_tap16 rep_tap17 VSS rppd w=4u l=1.3u b=0
+xrrep49 rep_tap17 rep_tap18 VSS rppd w=4u l=1.3u b=0
+xrrep50 rep_tap18 rep_tap19 VSS rppd w=4u l=1.3u b=0
+xrrep51 rep_tap19 rep_tap20 VSS rppd w=4u l=1.3u b=0
+xrrep52 rep_tap20 rep_tap21 VSS rppd w=4u l=1.3u b=0
+xrrep53 rep_tap21 rep_tap22 VSS rppd w=4u l=1.3u b=0
+xrrep54 rep_tap22 rep_tap23 VSS rppd w=4u l=1.3u b=0
+xrrep55 rep_tap23 rep_tap24 VSS rppd w=4u l=1.3u b=0
+xrrep56 rep_tap24 rep_tap25 VSS rppd w=4u l=1.3u b=0
+xrrep57 rep_tap25 rep_tap26 VSS rppd w=4u l=1.3u b=0
+xrrep58 rep_tap26 rep_tap27 VSS rppd w=4u l=1.3u b=0
+xrrep59 rep_tap27 rep_tap28 VSS rppd w=4u l=1.3u b=0
+xrrep60 rep_tap28 rep_tap29 VSS rppd w=4u l=1.3u b=0
+xrrep61 rep_tap29 rep_tap30 VSS rppd w=4u l=1.3u b=0
+xrrep62 rep_tap30 rep_tap31 VSS rppd w=4u l=1.3u b=0
+xrrep63 rep_tap31 rep_high1 VSS rppd w=4u l=1.3u b=0
+xrrep64 rep_high1 rep_high2 VSS rppd w=4u l=1.3u b=0
+xrrep65 rep_high2 rep_high3 VSS rppd w=4u l=1.3u b=0
+xrrep66 rep_high3 rep_high4 VSS rppd w=4u l=1.3u b=0
+xrrep67 rep_high4 rep_high5 VSS rppd w=4u l=1.3u b=0
+xrrep68 rep_high5 rep_high6 VSS rppd w=4u l=1.3u b=0
+xrrep69 rep_high6 rep_high7 VSS rppd w=4u l=1.3u b=0
+xrrep70 rep_high7 rep_high8 VSS rppd w=4u l=1.3u b=0
+xrrep71 rep_high8 rep_high9 VSS rppd w=4u l=1.3u b=0
+xrrep72 rep_high9 rep_high10 VSS rppd w=4u l=1.3u b=0
+xrrep73 rep_high10 rep_high11 VSS rppd w=4u l=1.3u b=0
+xrrep74 rep_high11 rep_high12 VSS rppd w=4u l=1.3u b=0
+xrrep75 rep_high12 rep_high13 VSS rppd w=4u l=1.3u b=0
+xrrep76 rep_high13 rep_high14 VSS rppd w=4u l=1.3u b=0
+xrrep77 rep_high14 rep_high15 VSS rppd w=4u l=1.3u b=0
+xrrep78 rep_high15 rep_high16 VSS rppd w=4u l=1.3u b=0
+xrrep79 rep_high16 VDD VSS rppd w=4u l=1.3u b=0
 
 * REPLICA TREE
 * Each PMOS has its bulk on its upper node, because with body effect both devices are off
 * near 0.5*VDD at slow_cold. cwrep* is that node's n-well and wire.
-* PMOS 16u in the lower levels for low path resistance, 6u at the root to keep VBR light.
+* PMOS 16u in the lower levels for low path resistance. Near 0.5*VDD at slow_cold the PMOS
+* carry the settling alone, and 24u at level 4 and 12u at the root brought a 16 LSB step
+* down to code 8 from 8.1 to 6.0 ns.
 * level 1, bit 0
 xnrep1_0 rep1_0 code0_bar_rep rep_tap0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep1_0 rep1_0 CODE0 rep_tap0 rep1_0 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_1 rep1_0 CODE0 rep_tap1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_0 rep1_0 code0_rep rep_tap0 rep1_0 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep1_1 rep1_0 code0_rep rep_tap1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_1 rep1_0 code0_bar_rep rep_tap1 rep1_0 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_0 rep1_0 VSS 4f
 xnrep1_2 rep1_1 code0_bar_rep rep_tap2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep1_2 rep1_1 CODE0 rep_tap2 rep1_1 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_3 rep1_1 CODE0 rep_tap3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_2 rep1_1 code0_rep rep_tap2 rep1_1 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep1_3 rep1_1 code0_rep rep_tap3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_3 rep1_1 code0_bar_rep rep_tap3 rep1_1 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_1 rep1_1 VSS 4f
 xnrep1_4 rep1_2 code0_bar_rep rep_tap4 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep1_4 rep1_2 CODE0 rep_tap4 rep1_2 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_5 rep1_2 CODE0 rep_tap5 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_4 rep1_2 code0_rep rep_tap4 rep1_2 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep1_5 rep1_2 code0_rep rep_tap5 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_5 rep1_2 code0_bar_rep rep_tap5 rep1_2 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_2 rep1_2 VSS 4f
 xnrep1_6 rep1_3 code0_bar_rep rep_tap6 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep1_6 rep1_3 CODE0 rep_tap6 rep1_3 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_7 rep1_3 CODE0 rep_tap7 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_6 rep1_3 code0_rep rep_tap6 rep1_3 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep1_7 rep1_3 code0_rep rep_tap7 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_7 rep1_3 code0_bar_rep rep_tap7 rep1_3 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_3 rep1_3 VSS 4f
 xnrep1_8 rep1_4 code0_bar_rep rep_tap8 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep1_8 rep1_4 CODE0 rep_tap8 rep1_4 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_9 rep1_4 CODE0 rep_tap9 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_8 rep1_4 code0_rep rep_tap8 rep1_4 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep1_9 rep1_4 code0_rep rep_tap9 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_9 rep1_4 code0_bar_rep rep_tap9 rep1_4 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_4 rep1_4 VSS 4f
 xnrep1_10 rep1_5 code0_bar_rep rep_tap10 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep1_10 rep1_5 CODE0 rep_tap10 rep1_5 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_11 rep1_5 CODE0 rep_tap11 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_10 rep1_5 code0_rep rep_tap10 rep1_5 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep1_11 rep1_5 code0_rep rep_tap11 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_11 rep1_5 code0_bar_rep rep_tap11 rep1_5 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_5 rep1_5 VSS 4f
 xnrep1_12 rep1_6 code0_bar_rep rep_tap12 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep1_12 rep1_6 CODE0 rep_tap12 rep1_6 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_13 rep1_6 CODE0 rep_tap13 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_12 rep1_6 code0_rep rep_tap12 rep1_6 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep1_13 rep1_6 code0_rep rep_tap13 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_13 rep1_6 code0_bar_rep rep_tap13 rep1_6 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_6 rep1_6 VSS 4f
 xnrep1_14 rep1_7 code0_bar_rep rep_tap14 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep1_14 rep1_7 CODE0 rep_tap14 rep1_7 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_15 rep1_7 CODE0 rep_tap15 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_14 rep1_7 code0_rep rep_tap14 rep1_7 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep1_15 rep1_7 code0_rep rep_tap15 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_15 rep1_7 code0_bar_rep rep_tap15 rep1_7 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_7 rep1_7 VSS 4f
 xnrep1_16 rep1_8 code0_bar_rep rep_tap16 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep1_16 rep1_8 CODE0 rep_tap16 rep1_8 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_17 rep1_8 CODE0 rep_tap17 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_16 rep1_8 code0_rep rep_tap16 rep1_8 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep1_17 rep1_8 code0_rep rep_tap17 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_17 rep1_8 code0_bar_rep rep_tap17 rep1_8 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_8 rep1_8 VSS 4f
 xnrep1_18 rep1_9 code0_bar_rep rep_tap18 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep1_18 rep1_9 CODE0 rep_tap18 rep1_9 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_19 rep1_9 CODE0 rep_tap19 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_18 rep1_9 code0_rep rep_tap18 rep1_9 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep1_19 rep1_9 code0_rep rep_tap19 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_19 rep1_9 code0_bar_rep rep_tap19 rep1_9 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_9 rep1_9 VSS 4f
 xnrep1_20 rep1_10 code0_bar_rep rep_tap20 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep1_20 rep1_10 CODE0 rep_tap20 rep1_10 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_21 rep1_10 CODE0 rep_tap21 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_20 rep1_10 code0_rep rep_tap20 rep1_10 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep1_21 rep1_10 code0_rep rep_tap21 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_21 rep1_10 code0_bar_rep rep_tap21 rep1_10 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_10 rep1_10 VSS 4f
 xnrep1_22 rep1_11 code0_bar_rep rep_tap22 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep1_22 rep1_11 CODE0 rep_tap22 rep1_11 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_23 rep1_11 CODE0 rep_tap23 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_22 rep1_11 code0_rep rep_tap22 rep1_11 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep1_23 rep1_11 code0_rep rep_tap23 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_23 rep1_11 code0_bar_rep rep_tap23 rep1_11 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_11 rep1_11 VSS 4f
 xnrep1_24 rep1_12 code0_bar_rep rep_tap24 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep1_24 rep1_12 CODE0 rep_tap24 rep1_12 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_25 rep1_12 CODE0 rep_tap25 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_24 rep1_12 code0_rep rep_tap24 rep1_12 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep1_25 rep1_12 code0_rep rep_tap25 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_25 rep1_12 code0_bar_rep rep_tap25 rep1_12 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_12 rep1_12 VSS 4f
 xnrep1_26 rep1_13 code0_bar_rep rep_tap26 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep1_26 rep1_13 CODE0 rep_tap26 rep1_13 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_27 rep1_13 CODE0 rep_tap27 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_26 rep1_13 code0_rep rep_tap26 rep1_13 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep1_27 rep1_13 code0_rep rep_tap27 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_27 rep1_13 code0_bar_rep rep_tap27 rep1_13 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_13 rep1_13 VSS 4f
 xnrep1_28 rep1_14 code0_bar_rep rep_tap28 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep1_28 rep1_14 CODE0 rep_tap28 rep1_14 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_29 rep1_14 CODE0 rep_tap29 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_28 rep1_14 code0_rep rep_tap28 rep1_14 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep1_29 rep1_14 code0_rep rep_tap29 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_29 rep1_14 code0_bar_rep rep_tap29 rep1_14 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_14 rep1_14 VSS 4f
 xnrep1_30 rep1_15 code0_bar_rep rep_tap30 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep1_30 rep1_15 CODE0 rep_tap30 rep1_15 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_31 rep1_15 CODE0 rep_tap31 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep1_30 rep1_15 code0_rep rep_tap30 rep1_15 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep1_31 rep1_15 code0_rep rep_tap31 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_31 rep1_15 code0_bar_rep rep_tap31 rep1_15 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_15 rep1_15 VSS 4f
 * level 2, bit 1
 xnrep2_0 rep2_0 code1_bar_rep rep1_0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep2_0 rep2_0 CODE1 rep1_0 rep2_0 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep2_1 rep2_0 CODE1 rep1_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep2_0 rep2_0 code1_rep rep1_0 rep2_0 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep2_1 rep2_0 code1_rep rep1_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep2_1 rep2_0 code1_bar_rep rep1_1 rep2_0 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep2_0 rep2_0 VSS 4f
 xnrep2_2 rep2_1 code1_bar_rep rep1_2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep2_2 rep2_1 CODE1 rep1_2 rep2_1 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep2_3 rep2_1 CODE1 rep1_3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep2_2 rep2_1 code1_rep rep1_2 rep2_1 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep2_3 rep2_1 code1_rep rep1_3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep2_3 rep2_1 code1_bar_rep rep1_3 rep2_1 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep2_1 rep2_1 VSS 4f
 xnrep2_4 rep2_2 code1_bar_rep rep1_4 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep2_4 rep2_2 CODE1 rep1_4 rep2_2 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep2_5 rep2_2 CODE1 rep1_5 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep2_4 rep2_2 code1_rep rep1_4 rep2_2 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep2_5 rep2_2 code1_rep rep1_5 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep2_5 rep2_2 code1_bar_rep rep1_5 rep2_2 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep2_2 rep2_2 VSS 4f
 xnrep2_6 rep2_3 code1_bar_rep rep1_6 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep2_6 rep2_3 CODE1 rep1_6 rep2_3 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep2_7 rep2_3 CODE1 rep1_7 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep2_6 rep2_3 code1_rep rep1_6 rep2_3 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep2_7 rep2_3 code1_rep rep1_7 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep2_7 rep2_3 code1_bar_rep rep1_7 rep2_3 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep2_3 rep2_3 VSS 4f
 xnrep2_8 rep2_4 code1_bar_rep rep1_8 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep2_8 rep2_4 CODE1 rep1_8 rep2_4 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep2_9 rep2_4 CODE1 rep1_9 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep2_8 rep2_4 code1_rep rep1_8 rep2_4 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep2_9 rep2_4 code1_rep rep1_9 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep2_9 rep2_4 code1_bar_rep rep1_9 rep2_4 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep2_4 rep2_4 VSS 4f
 xnrep2_10 rep2_5 code1_bar_rep rep1_10 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep2_10 rep2_5 CODE1 rep1_10 rep2_5 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep2_11 rep2_5 CODE1 rep1_11 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep2_10 rep2_5 code1_rep rep1_10 rep2_5 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep2_11 rep2_5 code1_rep rep1_11 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep2_11 rep2_5 code1_bar_rep rep1_11 rep2_5 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep2_5 rep2_5 VSS 4f
 xnrep2_12 rep2_6 code1_bar_rep rep1_12 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep2_12 rep2_6 CODE1 rep1_12 rep2_6 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep2_13 rep2_6 CODE1 rep1_13 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep2_12 rep2_6 code1_rep rep1_12 rep2_6 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep2_13 rep2_6 code1_rep rep1_13 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep2_13 rep2_6 code1_bar_rep rep1_13 rep2_6 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep2_6 rep2_6 VSS 4f
 xnrep2_14 rep2_7 code1_bar_rep rep1_14 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep2_14 rep2_7 CODE1 rep1_14 rep2_7 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep2_15 rep2_7 CODE1 rep1_15 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep2_14 rep2_7 code1_rep rep1_14 rep2_7 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep2_15 rep2_7 code1_rep rep1_15 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep2_15 rep2_7 code1_bar_rep rep1_15 rep2_7 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep2_7 rep2_7 VSS 4f
 * level 3, bit 2
 xnrep3_0 rep3_0 code2_bar_rep rep2_0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep3_0 rep3_0 CODE2 rep2_0 rep3_0 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep3_1 rep3_0 CODE2 rep2_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep3_0 rep3_0 code2_rep rep2_0 rep3_0 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep3_1 rep3_0 code2_rep rep2_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep3_1 rep3_0 code2_bar_rep rep2_1 rep3_0 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep3_0 rep3_0 VSS 4f
 xnrep3_2 rep3_1 code2_bar_rep rep2_2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep3_2 rep3_1 CODE2 rep2_2 rep3_1 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep3_3 rep3_1 CODE2 rep2_3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep3_2 rep3_1 code2_rep rep2_2 rep3_1 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep3_3 rep3_1 code2_rep rep2_3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep3_3 rep3_1 code2_bar_rep rep2_3 rep3_1 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep3_1 rep3_1 VSS 4f
 xnrep3_4 rep3_2 code2_bar_rep rep2_4 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep3_4 rep3_2 CODE2 rep2_4 rep3_2 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep3_5 rep3_2 CODE2 rep2_5 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep3_4 rep3_2 code2_rep rep2_4 rep3_2 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep3_5 rep3_2 code2_rep rep2_5 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep3_5 rep3_2 code2_bar_rep rep2_5 rep3_2 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep3_2 rep3_2 VSS 4f
 xnrep3_6 rep3_3 code2_bar_rep rep2_6 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep3_6 rep3_3 CODE2 rep2_6 rep3_3 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep3_7 rep3_3 CODE2 rep2_7 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep3_6 rep3_3 code2_rep rep2_6 rep3_3 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xnrep3_7 rep3_3 code2_rep rep2_7 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep3_7 rep3_3 code2_bar_rep rep2_7 rep3_3 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep3_3 rep3_3 VSS 4f
 * level 4, bit 3
 xnrep4_0 rep4_0 code3_bar_rep rep3_0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep4_0 rep4_0 CODE3 rep3_0 rep4_0 sg13_lv_pmos w=12u l=0.13u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u
-xnrep4_1 rep4_0 CODE3 rep3_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep4_1 rep4_0 code3_bar_rep rep3_1 rep4_0 sg13_lv_pmos w=12u l=0.13u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u
+xprep4_0 rep4_0 code3_rep rep3_0 rep4_0 sg13_lv_pmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
+xnrep4_1 rep4_0 code3_rep rep3_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep4_1 rep4_0 code3_bar_rep rep3_1 rep4_0 sg13_lv_pmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
 cwrep4_0 rep4_0 VSS 4f
 xnrep4_2 rep4_1 code3_bar_rep rep3_2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep4_2 rep4_1 CODE3 rep3_2 rep4_1 sg13_lv_pmos w=12u l=0.13u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u
-xnrep4_3 rep4_1 CODE3 rep3_3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep4_3 rep4_1 code3_bar_rep rep3_3 rep4_1 sg13_lv_pmos w=12u l=0.13u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u
+xprep4_2 rep4_1 code3_rep rep3_2 rep4_1 sg13_lv_pmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
+xnrep4_3 rep4_1 code3_rep rep3_3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep4_3 rep4_1 code3_bar_rep rep3_3 rep4_1 sg13_lv_pmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
 cwrep4_1 rep4_1 VSS 4f
 * level 5, bit 4
 xnrep5_0 VBR code4_bar_rep rep4_0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep5_0 VBR CODE4 rep4_0 VBR sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
-xnrep5_1 VBR CODE4 rep4_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprep5_1 VBR code4_bar_rep rep4_1 VBR sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+xprep5_0 VBR code4_rep rep4_0 VBR sg13_lv_pmos w=12u l=0.13u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u
+xnrep5_1 VBR code4_rep rep4_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprep5_1 VBR code4_bar_rep rep4_1 VBR sg13_lv_pmos w=12u l=0.13u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u
 cwrep5_0 VBR VSS 4f
 
 * GATE STRING

@@ -12,11 +12,12 @@ XM2 MDN GN RF VSS sg13_lv_nmos w=120u l=0.13u ng=24 ad=22.8p as=24.3p pd=129.1u 
 XM3 RD VBR VICM VSS sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
 * FINAL LO INVERTERS
-* 12/24 um: under 30 ps edges into Cc in series with the switch gate
-XMP1 DRVP DIP VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8 ad=4.56p as=5.46p pd=27.04u ps=33.64u
-XMN1 DRVP DIP VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
-XMP2 DRVN DIN VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8 ad=4.56p as=5.46p pd=27.04u ps=33.64u
-XMN2 DRVN DIN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+* 16/42 um into about 0.2 pF (Cc in series with the switch gate, and the drains): 41 ps
+* edges at tt. The ratio of 2.6 gives equal rise and fall, which the skew needs.
+XMP1 DRVP DIP VDD VDD sg13_lv_pmos w=42u l=0.13u ng=14 ad=7.98p as=8.88p pd=47.32u ps=53.92u
+XMN1 DRVP DIP VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+XMP2 DRVN DIN VDD VDD sg13_lv_pmos w=42u l=0.13u ng=14 ad=7.98p as=8.88p pd=47.32u ps=53.92u
+XMN2 DRVN DIN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 
 * WIRE LOADS
 CwRF RF VSS 20f

@@ -3,32 +3,36 @@
 * and the drains on the inner strips.
 
 * BIAS
-xm0 IBT IBT VDD VDD sg13_lv_pmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; holds IBT, 10 uA/um for every PMOS source
-xm1 TAIL IBT VDD VDD sg13_lv_pmos w=50u l=0.26u ng=25 ad=8.84p as=8.84p pd=60.84u ps=60.84u  ; input pair tail, 500 uA
-xm2 OUTP IBT VDD VDD sg13_lv_pmos w=180u l=0.26u ng=18 ad=30.6p as=34p pd=186.12u ps=206.8u  ; output source, 1.8 mA
-xm3 OUTN IBT VDD VDD sg13_lv_pmos w=180u l=0.26u ng=18 ad=30.6p as=34p pd=186.12u ps=206.8u
-xm4 CTAIL IBT VDD VDD sg13_lv_pmos w=4u l=0.26u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u  ; CMFB amplifier tail, 40 uA
-xm6 BTAIL IBT VDD VDD sg13_lv_pmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; shift replica amplifier, 20 uA
+xm0 IBT IBT VDD VDD sg13_lv_pmos w=4u l=0.26u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u  ; holds IBT, 5 uA/um for every PMOS source so the tail keeps 0.1 V at slow_cold
+xm1 TAIL IBT VDD VDD sg13_lv_pmos w=100u l=0.26u ng=50 ad=17p as=17.68p pd=117u ps=121.7u  ; input pair tail, 500 uA
+xm2 OUTP IBT VDD VDD sg13_lv_pmos w=360u l=0.26u ng=36 ad=61.2p as=64.6p pd=372.2u ps=392.9u  ; output source, 1.8 mA
+xm3 OUTN IBT VDD VDD sg13_lv_pmos w=360u l=0.26u ng=36 ad=61.2p as=64.6p pd=372.2u ps=392.9u
+xm4 CTAIL IBT VDD VDD sg13_lv_pmos w=8u l=0.26u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u  ; CMFB amplifier tail, 40 uA
+xm6 BTAIL IBT VDD VDD sg13_lv_pmos w=4u l=0.26u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u  ; shift replica amplifier, 20 uA
 
 * INPUT STAGE
-xm10 S1N INP TAIL TAIL sg13_lv_pmos w=60u l=0.13u ng=12 ad=10.2p as=11.9p pd=64.08u ps=74.76u  ; PMOS because the inputs sit at 0.21 VDD
-xm11 S1P INN TAIL TAIL sg13_lv_pmos w=60u l=0.13u ng=12 ad=10.2p as=11.9p pd=64.08u ps=74.76u
-xm12 S1P CM1 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.4p as=5.1p pd=21.36u ps=32.04u  ; 250 uA
-xm13 S1N CM1 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.4p as=5.1p pd=21.36u ps=32.04u
+xm10 S1N INP TAIL TAIL sg13_lv_pmos w=120u l=0.13u ng=24 ad=20.4p as=22.1p pd=128.2u ps=138.8u  ; PMOS because the inputs sit at 0.21 VDD, 2 uA/um for gm and a low tail node
+xm11 S1P INN TAIL TAIL sg13_lv_pmos w=120u l=0.13u ng=24 ad=20.4p as=22.1p pd=128.2u ps=138.8u
+xm12 S1P CM1 VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u  ; 250 uA, wide so S1 sits low enough for the pair's headroom
+xm13 S1N CM1 VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
 xr10 S1P CM1 VSS rppd w=1u l=15u b=0  ; loads are diodes for the common mode only
 xr11 S1N CM1 VSS rppd w=1u l=15u b=0
 
 * OUTPUT STAGE
-xm20 OUTP S1P VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16 ad=13.6p as=15.3p pd=85.44u ps=96.12u  ; four input loads, 1 mA
-xm21 OUTN S1N VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16 ad=13.6p as=15.3p pd=85.44u ps=96.12u
+xm20 OUTP S1P VSS VSS sg13_lv_nmos w=180u l=0.13u ng=36 ad=30.6p as=32.3p pd=192.2u ps=202.9u  ; 4.5 input loads, 1.1 mA, leaving about 0.2 mA to xm22 and xm23
+xm21 OUTN S1N VSS VSS sg13_lv_nmos w=180u l=0.13u ng=36 ad=30.6p as=32.3p pd=192.2u ps=202.9u
 xm22 OUTP CMO VSS VSS sg13_lv_nmos w=72u l=0.13u ng=4 ad=12.24p as=18.36p pd=73.36u ps=110.04u  ; common-mode pull-down, recovers from high outputs
 xm23 OUTN CMO VSS VSS sg13_lv_nmos w=72u l=0.13u ng=4 ad=12.24p as=18.36p pd=73.36u ps=110.04u
 
 * COMPENSATION
-xr20 S1P ZP VSS rppd w=2u l=2u b=0  ; 290 ohm nulling resistor, zero in the left half plane
-xc20 ZP OUTP cap_cmim w=25u l=25u  ; 0.94 pF Miller capacitor
-xr21 S1N ZN VSS rppd w=2u l=2u b=0
-xc21 ZN OUTN cap_cmim w=25u l=25u
+* With the switches off the feedback factor falls from 1 to Cf/(Cf+Cd) between about
+* 66 and 420 MHz, so the loop crosses inside that lag. The nulling resistor is well
+* above 1/gm2 to put a left-half-plane zero there, which keeps the margin in all three
+* mixer states.
+xr20 S1P ZP VSS rppd w=1u l=5.8u b=0  ; 1.56 kohm nulling resistor, zero near 130 MHz
+xc20 ZP OUTP cap_cmim w=23u l=23u  ; 0.8 pF Miller capacitor
+xr21 S1N ZN VSS rppd w=1u l=5.8u b=0
+xc21 ZN OUTN cap_cmim w=23u l=23u
 
 * FEEDBACK
 xr30 OUTP INP VSS rppd w=2u l=6u b=0  ; Rf is two 810 ohm units in parallel, the unit of the replica and the sinks
@@ -41,10 +45,13 @@ xc31 OUTN INN cap_cmim w=25u l=25u
 * COMMON-MODE FEEDBACK
 xr40 OUTP SNS VSS rppd w=1u l=38u b=0  ; 9.8 kohm, light against the 10 kohm load
 xr41 OUTN SNS VSS rppd w=1u l=38u b=0
+xc40 OUTP SNS cap_cmim w=8u l=8u  ; 0.1 pF, cancels the pole at SNS
+xc41 OUTN SNS cap_cmim w=8u l=8u
 xm40 CD SNS CTAIL CTAIL sg13_lv_pmos w=10u l=1u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
 xm41 CMO VOCM CTAIL CTAIL sg13_lv_pmos w=10u l=1u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
 xm42 CD CD VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm43 CMO CD VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xc42 CMO VSS cap_cmim w=36u l=36u  ; 1.9 pF, dominant pole of the common-mode loop
 
 * LEVEL-SHIFT REPLICA
 * The replica strings start at the outputs rather than at VOCM, so the sinks

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They
 worked concrete cases through it by hand. A second reading of the plan and the
-specification added case S1. Each finding below names the failing case, its
+specification added case S1. The first cut was then read and its block benches run,
+which gave findings C1 to C8. Each finding below names the failing case, its
 severity, what we did about it, and the test or run that covers it. Where a run's
 result is given, it names that run.
 
@@ -39,7 +40,11 @@ result is given, it names that run.
      - Cd goes from each drain to VSS. The startup bench judges the RF node against VICM
        after DONE.
      - signoff voids a run whose log has an ngspice error and notes a transient operating
-       point; ``startup`` judges the RF node (row ``startup``).
+       point; ``startup`` judges the RF node (row ``startup``). Still open: every
+       operating point that holds the bias DAC's mirror needs dynamic gmin stepping in
+       ngspice 45 (``stab`` prints the count as ``op_stepped``). The stepped solution is
+       the physical one and no run fell back to a transient operating point. Listed as
+       ``operating-point-stepping`` in ``signoff/pending``.
    * - R4
      - The TIA can rest with its outputs high, where the input pair is cut off and a
        first-stage CMFB can't recover.
@@ -74,7 +79,69 @@ result is given, it names that run.
      - An inverted comparator ends the search at code 31 with DONE on time, and the LO
        still pumps the switches, so every locked row passes with the technique broken.
      - high
-     - ``chain`` and ``leak`` sweep the code in DC after the transient, in the same circuit
-       and mismatch sample, by forcing the code bridges' levels. The final code must lie
-       within one LSB of the highest code at which the replica sinks less than its target.
+     - ``calibration`` (the whole circuit with the LO idle) and ``leak`` sweep the code in
+       DC after the transient, in the same circuit and mismatch sample, by forcing the code
+       bridges' levels. The final code must lie within one LSB of the highest code at which
+       the replica sinks less than its target.
      - rows ``cal_code_error`` (every corner) and ``cal_code_error_mismatch`` (ten samples).
+   * - C1
+     - With the switches off, the TIA's differential loop had 41 to 45 degrees, because
+       its crossover sat in the lag of the feedback factor between 66 and 420 MHz.
+     - high
+     - A 1.56 kohm nulling resistor with a 0.8 pF Miller capacitor puts a left-half-plane
+       zero near 130 MHz. ``signoff sim`` of ``stab`` at the four corners gave 59 to 68
+       degrees, worst at fast.
+     - ``stab`` prints ``tia_pm_deg``, the worst of the three mixer states, with loops
+       broken by voltage and current injection (row ``tia_pm``).
+   * - C2
+     - The common-mode loop had 46 to 47 degrees at every corner (32 to 37 degrees when
+       broken at the gates that CMO drives).
+     - high
+     - 1.9 pF from CMO to VSS and 0.1 pF across each sense resistor. The same runs gave 71
+       to 95 degrees.
+     - ``stab`` prints ``cmfb_pm_deg`` (row ``cmfb_pm``), and ``shift_pm_deg`` for the
+       level-shift servo (row ``shift_pm``).
+   * - C3
+     - The TIA's input impedance at 20 MHz was 30 to 55 ohm, about ten times a fifth of
+       the IF-side source, which the plan took to cost up to 8.7 dB of gain.
+     - medium
+     - Partly fixed. A wider input pair and output stage took it to 20 to 37 ohm. The
+       gain was measured instead of budgeted: ``chain`` gave 15 to 17 dB at the four
+       corners, so the gain rows hold. Going further cost phase margin at fast.
+     - ``stab`` prints ``tia_zin_ohm`` (stretch row ``tia_zin``, 4.8 ohm); gain rows.
+   * - C4
+     - Calibration ended one to three LSB high, because RD, left near VDD by a weak trial
+       or by reset, could not fall below VRD within half a cycle. At tt the first
+       whole-chain run ended at 16 against a crossing at 13.
+     - high
+     - A 1 um NMOS in the comparator equalises RD to VRD from 3.5 ns after CLK falls
+       (samplers open, decision made) to about 3 ns after CLK rises (code settled), so RD
+       then integrates the replica's settled current error. ``calibration`` ended on the
+       crossing at the four corners (13, 17, 10 and 23).
+     - rows ``cal_code_error`` and ``cal_code_error_mismatch``; ``dac_step`` now steps
+       15 to 16 and back (rows ``dac_settle_1lsb_up`` and ``dac_settle_1lsb_down``).
+   * - C5
+     - The pending list covered met rows with wildcards.
+     - medium
+     - One pending row per unmet row, with its figure and corner.
+     - ``signoff/pending`` itself; signoff fails a pending row under which nothing fails.
+   * - C6
+     - ``p1db`` stopped at -4 dBm and printed only a bound when the gain had not dropped.
+     - medium
+     - The RF now steps to +6 dBm in six windows. Where the gain has still not dropped
+       1 dB the bench prints no ``icp1db_dbm``, so the row fails rather than passes.
+     - row ``icp1db``.
+   * - C7
+     - ``stab`` fed IBT from an ideal source with a 1 Mohm shunt, and ``dac_step`` loaded
+       the gate tree with a stale network.
+     - medium
+     - ``stab`` and ``tia_recover`` take IBT from the ``bias_dac`` mirror, and ``dac_step``
+       includes ``core``, ``core_caps`` and ``vref``. The shunt had only helped ngspice's
+       Newton iteration (see R3).
+     - ``stab``, ``tia_recover`` and ``dac_step`` at every corner.
+   * - C8
+     - The leak window opened on a clock edge with the calibration clock running.
+     - low
+     - The clock keeps running, as it may in use, and the window of 20 LO periods lies
+       between a rising edge at 190 ns and the falling edge at 200 ns.
+     - row ``lo_isolation``.

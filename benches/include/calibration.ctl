@@ -16,7 +16,7 @@ meas tran code3 find v(xdut.code3) at=$&t_code
 meas tran code2 find v(xdut.code2) at=$&t_code
 meas tran code1 find v(xdut.code1) at=$&t_code
 meas tran code0 find v(xdut.code0) at=$&t_code
-let cal_code = 16*(code4 > half) + 8*(code3 > half) + 4*(code2 > half) + 2*(code1 > half) + (code0 > half)
+let cal_code = 16*(code4 gt half) + 8*(code3 gt half) + 4*(code2 gt half) + 2*(code1 gt half) + (code0 gt half)
 print cal_code
 
 * REPLICA AT THE LAST DECISION

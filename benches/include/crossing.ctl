@@ -8,15 +8,16 @@ let crossing = -1
 let changes = 0
 let last = -1
 let trial = 0
+let weak = 0
 while trial < 32
   let bit = 0
   while bit < 5
-    let level = supply * (floor(trial / pwr(2, bit)) - 2 * floor(trial / pwr(2, bit + 1)))
+    let level = supply * (floor(trial / 2^bit) - 2 * floor(trial / 2^(bit + 1)))
     altermod code_bridge$&bit out_low=$&level out_high=$&level
     let bit = bit + 1
   end
   op
-  let tran1.weak = v(xdut.rd) > v(xdut.vrd)
+  let tran1.weak = v(xdut.rd) gt v(xdut.vrd)
   destroy
   setplot tran1
   if weak

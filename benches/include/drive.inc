@@ -5,8 +5,9 @@
 .param flo=2.42g
 .param tclk=20n
 .param tedge=100p
-.param rf_start=200n
-.param lo_start=200n
+* LO and RF start after DONE (130 ns), so calibration runs with the LO idle.
+.param rf_start=140n
+.param lo_start=140n
 
 * EMF peak from available power: E = sqrt(8*R*P), with R = 100 ohm across the LO pair
 .param elo={0.5*sqrt(8*100*1e-3*pwr(10, plo_dbm/10))}

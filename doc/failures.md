@@ -6,3 +6,75 @@ Each entry says what failed, its cause and its fix.
   an ideal TIA in a sizing run. The RF node sits near 9 ohm, because Cd shorts the drains
   at RF and only Ron remains. The match was redesigned for 9.4 ohm (1.57 nH shunt coil,
   3.3 pF series capacitor), which gave -21.7 dB in the same sizing run.
+
+- The first whole-chain run at typical took 13.7 minutes against the 3-minute aim. ngspice
+  lowers trtol from 7 to 1 whenever XSPICE devices are present (the d_cosim logic and its
+  bridges), and the 10 ps time step of the deck was also its largest step, over 350 ns of
+  which 150 ns had the LO running. The chain-length decks now keep trtol at 7 (`set
+  xtrtol=7`), allow 40 ps steps, and start the LO at 140 ns, just after DONE, with the
+  window 40 ns later. The gain moved by 0.007 dB and the run took 4.7 minutes (`signoff sim
+  signoff/odimix.toml chain --corner tt`).
+- The first whole-chain run at typical ended calibration at code 16 against a DC crossing
+  at code 13. The first trial follows reset at code 0, where RD sits near VDD, and the
+  replica's excess current cannot pull RD's 65 fF below VRD within half a clock cycle, so
+  the comparator reads a weak replica and the search keeps the MSB.
+- The first LO buffer rested metastable in the whole chain: its cross-coupled latch had a
+  mid-supply solution, which the operating point found through gmin stepping, with DIP and
+  DIN near 0.7 V and the final inverters half on. The latch was removed. Stage 2 is now a
+  copy of stage 1 with one small extra device a side (PMOS on the P side, NMOS on the N
+  side), which moves its trip point by 2 to 4 mV in opposite directions, and stages 2 and 3
+  amplify that offset into a defined idle state with the final inverters off.
+- Offsets placed after stage 1 cost duty cycle. Larger device ratios in stage 2, or
+  pull-ups on its output, gave 53 to 86 % duty, because the offset divided by the edge
+  slope shifts the switching instant. An offset of a few mV at the stage 2 input, amplified
+  by two stages, gave 49 to 52 %.
+- Stages with different finger widths had trip points 10 to 30 mV apart, more than the
+  idle offset. Stages 1 and 2 now use equal fingers.
+- A duty error common to both LO sides shows as skew (0.5 % is 2 ps). The stage 3 PMOS
+  width was set to balance the rise and fall delays between the fast and slow_cold corners.
+- The final LO edges miss 30 ps at tt (41 ps), slow (61 ps) and slow_cold (57 ps) on the
+  real load of about 0.2 pF a side. Scratch runs on the same load at tt gave 37 ps at
+  3.6 mW, 32 ps at 4.4 mW and 31 ps at 4.9 mW for the LO chains, against 3.4 mW for the
+  cut that was kept, so the edges trade directly against the 10 mW supply row. The
+  chains take 3.4 mW at tt against their 2.0 mW budget. Row `lo_edge` stays pending.
+- The IF amplifier's differential loop had 40 to 48 degrees of phase margin with the
+  switches off or at the LO peak. Its crossover sat in the lag of the feedback factor,
+  which stays near one up to about 66 MHz and only falls towards Cf/(Cf+Cd) near 420 MHz.
+  A 1.56 kohm nulling resistor with a 0.8 pF Miller capacitor puts a left-half-plane zero
+  near 130 MHz and gave 59 to 68 degrees over the corners.
+- The common-mode loop had 32 to 37 degrees. Nothing held the pole at CMO, and the output
+  common mode sees a second pole near 30 MHz through Rf and Cd. 1.9 pF from CMO to VSS and
+  0.1 pF across each sense resistor gave 71 to 95 degrees.
+- The IF amplifier's tail kept only 0.031 V over VDSsat at slow_cold (the plan wants
+  0.1 V), because its PMOS sources ran at too high a current density. The density was
+  halved and the input pair and its loads doubled, which gave 0.110 V.
+- A loop broken at a gate by a large inductor, with the injection through a large
+  capacitor, drops that gate's load from the driving node. At CMO the output-stage gates
+  are the dominant load, and the same circuit read -49 degrees. The stab bench therefore
+  breaks each loop by voltage and current injection and combines the two.
+- With both switch gates at VDD, the two TIA inputs are shorted through 2 Ron and the
+  differential loop gain stays near 0.25 with no unity crossing. With the LO running only
+  one switch conducts at a time, so the LO-peak state holds one gate at each level.
+- Every operating point that contains the bias DAC's mirror needs dynamic gmin stepping in
+  ngspice 45: a lone diode-connected sg13_lv_pmos fed by an ideal 20 uA does too, and
+  converges with a 1 Mohm shunt. Newton from the zero start diverges. Nodesets on IBT,
+  itl1, KLU, rshunt and gmin settings did not cure it. The stepped solution matches the
+  physical one and no run fell back to a transient operating point, but the rule of no
+  stepping is not met yet and stays open.
+- The fix for the calibration error first used a 0.3 um switch from RD to VRD. At
+  slow_cold it is about 13 kohm and left RD 14 mV above VRD at its release, so the search
+  ended at 24 against a crossing of 23. The switch is now 1 um. A dummy of half its size
+  then left +2.7 mV and nearly turned the trial at code 24, so the dummy is 0.15 um.
+- The replica string did not settle on a major carry: its inv_1 code drivers rose in about
+  3 ns and the 16 kohm string took about 5 ns to drain the tree's inner nodes, which left
+  VBR 1.1 LSB off 10 ns after the 15 to 16 step. The replica tree now has its own inv_8,
+  inv_4 and inv_2 drivers and a string of 100 ohm units.
+- With the real gate network and vref on its load, the 16 LSB step took 8.7 to 9.0 ns at
+  slow_cold, because near half the supply both switches of each tree stage are weak. The
+  upper two levels are now wider (24 um and 12 um), which gave 6.0 ns.
+- The kit's sg13g2_dlygate4sd1_1 needs gmin stepping for its own operating point with its
+  input high. The comparator's clock delays now use sg13g2_dlygate4sd2_1.
+- The first RF match was sized for a 9.4 ohm RF node found with an ideal TIA. In the whole
+  chain with the LO running, the RF node measured 16.5 - j9.9, 17.1 - j5.0 and 20.8 - j3.7
+  ohm at 2.40, 2.44 and 2.48 GHz (de-embedded from `s11` at tt), and S11 was -8.2, -10.1
+  and -8.9 dB. The coil went from 1.57 nH to 2.61 nH, keeping Q = 10, with the same 3.3 pF.
