@@ -63,7 +63,9 @@ result is given, it names that run.
      - medium
      - A second string on the same code feeds the gate network. The replica gate is the
        only load on the judged node.
-     - ``dac_step`` bench, 16 LSB steps both ways (row ``dac_settle``).
+     - ``dac_step`` bench on the real ``core``, ``core_caps`` and ``vref``: 16 LSB steps
+       both ways (row ``dac_settle``) and the 15 to 16 step both ways (rows
+       ``dac_settle_1lsb_up`` and ``dac_settle_1lsb_down``).
    * - R7
      - The level-shift current was missing from the power and noise budgets.
      - medium
@@ -74,7 +76,11 @@ result is given, it names that run.
      - medium
      - Gate settling under 5 ns, one 50 ns window of whole periods, leak over 20 LO
        periods, p1db in five steps of one window.
-     - CI prints the wall time of each bench run and of the whole run.
+     - CI prints the wall time of each bench run and of the whole run. In the CI run of
+       2026-12-22 the whole of ``.ci/run`` took 26 minutes on 8 cores, a chain-length
+       run 4.5 to 6.6 minutes (the aim is 3), and ``p1db`` 22 minutes. Running the LO
+       only from 140 ns and keeping ngspice's trtol at 7 took the chain at tt from 13.7
+       to 4.7 minutes.
    * - S1
      - An inverted comparator ends the search at code 31 with DONE on time, and the LO
        still pumps the switches, so every locked row passes with the technique broken.

@@ -10,6 +10,8 @@ def main(argv):
         return 1
     totals = {}
     for command in sorted(folder.glob("*/*/*.log.cmd")):
+        if command.name == "post.log.cmd":
+            continue
         log = command.with_suffix("")
         if not log.exists():
             continue
