@@ -76,9 +76,9 @@ result is given, it names that run.
      - medium
      - Gate settling under 5 ns, one 50 ns window of whole periods, leak over 20 LO
        periods, p1db in five steps of one window.
-     - CI prints the wall time of each bench run and of the whole run. In the CI run of
-       2026-12-22 the whole of ``.ci/run`` took 26 minutes on 8 cores, a chain-length
-       run 4.5 to 6.6 minutes (the aim is 3), and ``p1db`` 22 minutes. Running the LO
+     - CI prints the wall time of each bench run and of the whole run. In the two CI runs
+       of 2026-12-22 the whole of ``.ci/run`` took 26 and 28 minutes on 8 cores, a
+       chain-length run 4.5 to 7.5 minutes (the aim is 3), and ``p1db`` 22 to 23 minutes. Running the LO
        only from 140 ns and keeping ngspice's trtol at 7 took the chain at tt from 13.7
        to 4.7 minutes.
    * - S1

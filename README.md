@@ -26,8 +26,9 @@ CLK START RST_N ─ sar_cal (d_cosim) ─ code ─┬─ gate string ─ VBG
 ## Results
 
 No figure is signed off yet: the last `signoff run` ended SIGNOFF OPEN. Every figure below
-comes from the CI run of 2026-12-22 (`.ci/run` on a clean clone, `signoff run
-signoff/odimix.toml`), on the schematic with estimated wire loads, since the core is not
+comes from the CI run of 2026-12-22 on commit 41ed816 (`.ci/run` on a clean clone,
+`signoff run signoff/odimix.toml`), which a second run on c6e28af repeated figure for
+figure, on the schematic with estimated wire loads, since the core is not
 drawn yet. Worst is the worst value over the corners or mismatch samples that the row
 names.
 
@@ -70,9 +71,9 @@ The second passes the tests: the measurement tests with pytest, then the whole s
     bash scripts/setup.sh && make test
 
 `make test` is what CI runs (`.ci/run`), followed by a print of `signoff/pending` and of
-the wall time of each bench run. In the CI run named above the whole of `.ci/run` took
-26 minutes on 8 cores. A chain-length run took 4.5 to 6.6 minutes against an aim of 3,
-and `p1db`, with six RF steps, took 22 minutes.
+the wall time of each bench run. In the CI runs named above the whole of `.ci/run` took
+26 and 28 minutes on 8 cores. A chain-length run took 4.5 to 7.5 minutes against an aim
+of 3, and `p1db`, with six RF steps, 22 to 23 minutes.
 
 The project needs the machine's `signoff` command, which judges every row of the
 specification at every corner. Only a run whose last line is SIGNOFF PASS is signed
