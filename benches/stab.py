@@ -273,10 +273,13 @@ def stepped(log):
 
 
 def calibrated_code(log):
+    """The search's result: the highest code at which RD stays above VRD (a weak replica)."""
     for code in range(32):
-        vrd, vrd_replica = echoed(log, f"replica_margin_{code}")
-        if vrd_replica < vrd:
-            return code
+        vrd, rd = echoed(log, f"replica_margin_{code}")
+        if rd < vrd:
+            if code == 0:
+                raise MeasureError("the replica sinks its target current at code 0")
+            return code - 1
     raise MeasureError("the replica never sinks its target current")
 
 

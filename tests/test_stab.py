@@ -136,3 +136,22 @@ def test_read_complex(tmp_path):
         stab.read_complex(path)
     with pytest.raises(stab.MeasureError):
         stab.read_complex(tmp_path / "missing.data")
+
+
+# CALIBRATED CODE
+
+def margin_log(first_strong):
+    lines = [f"replica_margin_{code} = 0.30 {0.29 if code >= first_strong else 0.31}" for code in range(32)]
+    return "\n".join(lines) + "\n"
+
+
+def test_calibrated_code_is_the_highest_weak_code():
+    assert stab.calibrated_code(margin_log(14)) == 13
+    assert stab.calibrated_code(margin_log(1)) == 0
+
+
+def test_calibrated_code_out_of_range_fails():
+    with pytest.raises(stab.MeasureError):
+        stab.calibrated_code(margin_log(0))
+    with pytest.raises(stab.MeasureError):
+        stab.calibrated_code(margin_log(32))

@@ -78,3 +78,7 @@ Each entry says what failed, its cause and its fix.
   chain with the LO running, the RF node measured 16.5 - j9.9, 17.1 - j5.0 and 20.8 - j3.7
   ohm at 2.40, 2.44 and 2.48 GHz (de-embedded from `s11` at tt), and S11 was -8.2, -10.1
   and -8.9 dB. The coil went from 1.57 nH to 2.61 nH, keeping Q = 10, with the same 3.3 pF.
+- The stab bench first took the lowest code at which the replica sinks its target as the
+  calibrated state, one LSB above the code that the search ends on (14 against 13 at tt).
+  It now takes the highest code with RD above VRD, as the search does. The worst margins
+  did not move, because the LO-idle state is not the worst (`signoff sim` of `stab` at tt).
