@@ -32,9 +32,26 @@ $(COSIM_LIB): $(COSIM_RTL)
 clean-cosim:
 	rm -rf $(COSIM_OBJ) $(COSIM_LIB)
 
+# DRAWN CORE
+
+PYTHON_EXE ?= python3
+KLAYOUT    ?= klayout
+
+.PHONY: layout core-png
+
+layout: $(BUILD)/gds/core.gds
+
+# The kit's PCells load only in KLayout itself, with the kit's KLayout folder on KLAYOUT_PATH.
+$(BUILD)/gds/core.gds: layout/core.py
+	mkdir -p $(BUILD)/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/core.py -rd output=$@
+
+core-png: $(BUILD)/gds/core.gds
+	$(PYTHON_EXE) scripts/core_png.py $< doc/core_layout.png
+
 # BENCHES AND TESTS
 
-.PHONY: chain test pytest signoff
+.PHONY: chain test pytest signoff crossings
 
 chain: cosim
 	signoff sim signoff/odimix.toml chain --corner tt
@@ -42,7 +59,15 @@ chain: cosim
 pytest:
 	python3 -m pytest -q tests
 
-signoff: cosim
-	signoff run signoff/odimix.toml
+# Both configurations run even when the first fails, and either failure fails the target.
+signoff: cosim layout
+	status=0; \
+	signoff run signoff/core.toml || status=1; \
+	signoff run signoff/odimix.toml || status=1; \
+	exit $$status
+
+# Outside CI: the crossings of process, supply and passives that the four corners leave out
+crossings: cosim layout
+	signoff run crossings/crossings.toml -j 8
 
 test: pytest signoff

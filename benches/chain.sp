@@ -11,6 +11,8 @@ odimix chain: calibration from START with the LO idle, then LO and RF, gain over
 .csparam tclk={tclk}
 .save v(src) v(ifp) v(ifn) v(clk) v(start) v(done) i(vdd) v(vdd)
 + v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xdut.rd) v(xdut.vicm) v(xdut.vrd)
++ v(xdut.gp) v(xdut.gn) v(xdut.xtia.tail) v(xdut.xtia.s1n) v(xdut.xtia.s1p)
++ @n.xdut.xtia.xm1.nsg13_lv_pmos[vdss] @n.xdut.xtia.xm10.nsg13_lv_pmos[vdss] @n.xdut.xtia.xm11.nsg13_lv_pmos[vdss]
 
 .control
 * ngspice lowers trtol to 1 for XSPICE devices, which doubles the run time and
@@ -23,6 +25,25 @@ tran 10p 230n 0 40p
 meas tran supply_current avg i(vdd) from=$&win_start to=$&win_stop
 let power_mw = -1000 * supply_current * v(vdd)[0]
 print power_mw
+
+* MARGINS THAT DECIDE THE CORNERS, LO RUNNING
+* The IF amplifier's tail and input pair: VSD minus VDSsat, the least over the window.
+let tail_margin = v(vdd) - v(xdut.xtia.tail) - abs(@n.xdut.xtia.xm1.nsg13_lv_pmos[vdss])
+let pair_margin_n = v(xdut.xtia.tail) - v(xdut.xtia.s1n) - abs(@n.xdut.xtia.xm10.nsg13_lv_pmos[vdss])
+let pair_margin_p = v(xdut.xtia.tail) - v(xdut.xtia.s1p) - abs(@n.xdut.xtia.xm11.nsg13_lv_pmos[vdss])
+meas tran tail_headroom_v min tail_margin from=$&win_start to=$&win_stop
+meas tran pair_n_low min pair_margin_n from=$&win_start to=$&win_stop
+meas tran pair_p_low min pair_margin_p from=$&win_start to=$&win_stop
+let pair_headroom_v = pair_n_low * (pair_n_low le pair_p_low) + pair_p_low * (pair_n_low gt pair_p_low)
+print pair_headroom_v
+* The switch gates' extremes: the trough sets the off state, the peak the on-resistance.
+meas tran gp_low min v(xdut.gp) from=$&win_start to=$&win_stop
+meas tran gn_low min v(xdut.gn) from=$&win_start to=$&win_stop
+meas tran gp_high max v(xdut.gp) from=$&win_start to=$&win_stop
+meas tran gn_high max v(xdut.gn) from=$&win_start to=$&win_stop
+let gate_low_v = gp_low * (gp_low le gn_low) + gn_low * (gp_low gt gn_low)
+let gate_high_v = gp_high * (gp_high ge gn_high) + gn_high * (gp_high lt gn_high)
+print gate_low_v gate_high_v
 
 * WINDOW FOR THE GAIN
 linearize v(src) v(ifp) v(ifn)

@@ -256,15 +256,19 @@ def echoed(log, name):
 def simulate(deck, path, directory):
     with open(os.path.join(directory, path), "w") as stream:
         stream.write(deck)
+
+    # ngspice's notes on stderr would otherwise land inside echoed lines of stdout.
     log_path = os.path.join(directory, path.replace(".sp", ".log"))
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", path], cwd=directory, stdout=log,
-                                stderr=subprocess.STDOUT)
+    error_path = os.path.join(directory, path.replace(".sp", ".err"))
+    with open(log_path, "w") as log, open(error_path, "w") as errors:
+        result = subprocess.run(["ngspice", "-b", path], cwd=directory, stdout=log, stderr=errors)
     with open(log_path) as stream:
         log = stream.read()
+    with open(error_path) as stream:
+        log += "\n" + stream.read()
     if result.returncode != 0 or re.search(r"^Error|stepping failed|Transient op|Warning: .*fail",
                                            log, re.MULTILINE | re.IGNORECASE):
-        raise MeasureError(f"{path} failed, see {log_path}")
+        raise MeasureError(f"{path} failed, see {log_path} and {error_path}")
     return log
 
 

@@ -1,31 +1,25 @@
 .subckt core RF MDP MDN GP GN DIP DIN DRVP DRVN VBR RD VICM VDD VSS
 * Junction areas and perimeters follow the kit's own formulas for w, ng and the
-* finger ends (0.34 um at an outer end, 0.38 um between gates).
+* finger ends (0.34 um at an outer end, 0.38 um between gates). The switches are drawn
+* as separate 5 um fingers, so their junctions are those of 24 single fingers.
 
 * SWITCHES
 * 24 fingers of 5 um: 15 ohm at the LO peak, Cg 0.13 pF at the calibrated bias
-XM1 MDP GP RF VSS sg13_lv_nmos w=120u l=0.13u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u
-XM2 MDN GN RF VSS sg13_lv_nmos w=120u l=0.13u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u
+XM1 MDP GP RF VSS sg13_lv_nmos w=120u l=0.13u ng=24 ad=40.8p as=40.8p pd=256.3u ps=256.3u
+XM2 MDN GN RF VSS sg13_lv_nmos w=120u l=0.13u ng=24 ad=40.8p as=40.8p pd=256.3u ps=256.3u
 
 * REPLICA
 * one switch finger; its source returns the target current into VICM
 XM3 RD VBR VICM VSS sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
 * FINAL LO INVERTERS
-* 16/42 um into about 0.2 pF (Cc in series with the switch gate, and the drains): 41 ps
-* edges at tt. The ratio of 2.6 gives equal rise and fall, which the skew needs.
-XMP1 DRVP DIP VDD VDD sg13_lv_pmos w=42u l=0.13u ng=14 ad=7.98p as=8.88p pd=47.32u ps=53.92u
-XMN1 DRVP DIP VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-XMP2 DRVN DIN VDD VDD sg13_lv_pmos w=42u l=0.13u ng=14 ad=7.98p as=8.88p pd=47.32u ps=53.92u
-XMN2 DRVN DIN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+* 24/63.8 um into about 0.2 pF (Cc in series with the switch gate, and the drains): 33 ps
+* edges at tt. A smaller final stage left the duty error common to both sides, which shows
+* as skew, too dependent on the corner once the core was drawn. The ratio of 2.66 and the
+* stage 3 PMOS in lo_buffer together balance rise and fall.
+XMP1 DRVP DIP VDD VDD sg13_lv_pmos w=63.8u l=0.13u ng=22 ad=12.122p as=12.992p pd=72.16u ps=78.56u
+XMN1 DRVP DIP VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
+XMP2 DRVN DIN VDD VDD sg13_lv_pmos w=63.8u l=0.13u ng=22 ad=12.122p as=12.992p pd=72.16u ps=78.56u
+XMN2 DRVN DIN VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
 
-* WIRE LOADS
-CwRF RF VSS 20f
-CwMDP MDP VSS 10f
-CwMDN MDN VSS 10f
-CwGP GP VSS 10f
-CwGN GN VSS 10f
-CwDRVP DRVP VSS 15f
-CwDRVN DRVN VSS 15f
-CwRD RD VSS 5f
 .ends core

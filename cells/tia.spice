@@ -13,14 +13,14 @@ xm6 BTAIL IBT VDD VDD sg13_lv_pmos w=4u l=0.26u ng=2 ad=0.68p as=1.36p pd=4.68u 
 * INPUT STAGE
 xm10 S1N INP TAIL TAIL sg13_lv_pmos w=120u l=0.13u ng=24 ad=20.4p as=22.1p pd=128.2u ps=138.8u  ; PMOS because the inputs sit at 0.21 VDD, 2 uA/um for gm and a low tail node
 xm11 S1P INN TAIL TAIL sg13_lv_pmos w=120u l=0.13u ng=24 ad=20.4p as=22.1p pd=128.2u ps=138.8u
-xm12 S1P CM1 VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u  ; 250 uA, wide so S1 sits low enough for the pair's headroom
-xm13 S1N CM1 VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
+xm12 S1P CM1 VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16 ad=13.6p as=15.3p pd=85.44u ps=96.12u  ; 250 uA, wide so S1 sits low enough for the pair's headroom
+xm13 S1N CM1 VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16 ad=13.6p as=15.3p pd=85.44u ps=96.12u
 xr10 S1P CM1 VSS rppd w=1u l=15u b=0  ; loads are diodes for the common mode only
 xr11 S1N CM1 VSS rppd w=1u l=15u b=0
 
 * OUTPUT STAGE
-xm20 OUTP S1P VSS VSS sg13_lv_nmos w=180u l=0.13u ng=36 ad=30.6p as=32.3p pd=192.2u ps=202.9u  ; 4.5 input loads, 1.1 mA, leaving about 0.2 mA to xm22 and xm23
-xm21 OUTN S1N VSS VSS sg13_lv_nmos w=180u l=0.13u ng=36 ad=30.6p as=32.3p pd=192.2u ps=202.9u
+xm20 OUTP S1P VSS VSS sg13_lv_nmos w=360u l=0.13u ng=72 ad=61.2p as=62.9p pd=384.4u ps=395.1u  ; 4.5 input loads, 1.1 mA, leaving about 0.2 mA to xm22 and xm23
+xm21 OUTN S1N VSS VSS sg13_lv_nmos w=360u l=0.13u ng=72 ad=61.2p as=62.9p pd=384.4u ps=395.1u
 xm22 OUTP CMO VSS VSS sg13_lv_nmos w=72u l=0.13u ng=4 ad=12.24p as=18.36p pd=73.36u ps=110.04u  ; common-mode pull-down, recovers from high outputs
 xm23 OUTN CMO VSS VSS sg13_lv_nmos w=72u l=0.13u ng=4 ad=12.24p as=18.36p pd=73.36u ps=110.04u
 
@@ -29,10 +29,10 @@ xm23 OUTN CMO VSS VSS sg13_lv_nmos w=72u l=0.13u ng=4 ad=12.24p as=18.36p pd=73.
 * 66 and 420 MHz, so the loop crosses inside that lag. The nulling resistor is well
 * above 1/gm2 to put a left-half-plane zero there, which keeps the margin in all three
 * mixer states.
-xr20 S1P ZP VSS rppd w=1u l=5.8u b=0  ; 1.56 kohm nulling resistor, zero near 130 MHz
-xc20 ZP OUTP cap_cmim w=23u l=23u  ; 0.8 pF Miller capacitor
-xr21 S1N ZN VSS rppd w=1u l=5.8u b=0
-xc21 ZN OUTN cap_cmim w=23u l=23u
+xr20 S1P ZP VSS rppd w=1u l=5.0u b=0  ; 1.35 kohm nulling resistor, puts the zero in the left half plane
+xc20 ZP OUTP cap_cmim w=25.8u l=25.8u  ; 1.0 pF Miller capacitor, 59 degrees at fast with the doubled output stage
+xr21 S1N ZN VSS rppd w=1u l=5.0u b=0
+xc21 ZN OUTN cap_cmim w=25.8u l=25.8u
 
 * FEEDBACK
 xr30 OUTP INP VSS rppd w=2u l=6u b=0  ; Rf is two 810 ohm units in parallel, the unit of the replica and the sinks

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They
 worked concrete cases through it by hand. A second reading of the plan and the
 specification added case S1. The first cut was then read and its block benches run,
-which gave findings C1 to C8. Each finding below names the failing case, its
+which gave findings C1 to C8. Closing the corners and drawing the core added D1 to D6,
+and the crossings outside the four corners X1 to X3. Each finding below names the failing case, its
 severity, what we did about it, and the test or run that covers it. Where a run's
 result is given, it names that run.
 
@@ -75,12 +76,13 @@ result is given, it names that run.
      - The whole sign-off run overran its 30-minute aim.
      - medium
      - Gate settling under 5 ns, one 50 ns window of whole periods, leak over 20 LO
-       periods, p1db in five steps of one window.
+       periods, p1db in six steps of one window.
      - CI prints the wall time of each bench run and of the whole run. In the two CI runs
-       of 2026-12-22 the whole of ``.ci/run`` took 26 and 28 minutes on 8 cores, a
-       chain-length run 4.5 to 7.5 minutes (the aim is 3), and ``p1db`` 22 to 23 minutes. Running the LO
-       only from 140 ns and keeping ngspice's trtol at 7 took the chain at tt from 13.7
-       to 4.7 minutes.
+       of 2026-12-22 the whole of ``.ci/run`` took 26 and 28 minutes on 8 cores. Running
+       the LO only from 140 ns and keeping ngspice's trtol at 7 took the chain at tt from
+       13.7 to 4.7 minutes. In the signoff run of 2026-12-23, 03:10 UTC, with the extracted
+       core, the transistor benches took 26 minutes on 8 cores, a chain-length run 3.7 to
+       6.4 minutes (the aim of 3 is still missed), and ``p1db`` 21 minutes.
    * - S1
      - An inverted comparator ends the search at code 31 with DONE on time, and the LO
        still pumps the switches, so every locked row passes with the technique broken.
@@ -111,7 +113,7 @@ result is given, it names that run.
      - The TIA's input impedance at 20 MHz was 30 to 55 ohm, about ten times a fifth of
        the IF-side source, which the plan took to cost up to 8.7 dB of gain.
      - medium
-     - Partly fixed. A wider input pair and output stage took it to 20 to 37 ohm. The
+     - Partly fixed. A wider input pair and output stage took it to 20 to 38 ohm. The
        gain was measured instead of budgeted: ``chain`` gave 15 to 17 dB at the four
        corners, so the gain rows hold. Going further cost phase margin at fast.
      - ``stab`` prints ``tia_zin_ohm`` (stretch row ``tia_zin``, 4.8 ohm); gain rows.
@@ -151,3 +153,91 @@ result is given, it names that run.
      - The clock keeps running, as it may in use, and the window of 20 LO periods lies
        between a rising edge at 190 ns and the falling edge at 200 ns.
      - row ``lo_isolation``.
+   * - D1
+     - The corners were judged without the margins that decide them, so a corner could
+       pass with a device at the edge of saturation.
+     - medium
+     - ``chain`` prints, at every corner with the LO running, the TIA tail's and input
+       pair's VSD less VDSsat (least over the window), the final code and the replica's
+       VDS at the last decision, and the switch gates' lowest and highest voltage.
+     - ``chain`` at every corner. In the signoff run of 2026-12-23, 03:10 UTC, on the
+       extracted core, the window's least pair margin was 0.088 V at slow and 0.11 to 0.14
+       V elsewhere, below the operating point's (``stab``), because the inputs swing with
+       the LO. The tail kept 0.11 V at slow_cold. The gate peaks reach 1.17 to 1.28 V, over
+       the supply at tt, slow and slow_cold, while VGS stays near 1 V because the sources
+       sit at VICM. The replica's VDS at the last decision was 20 mV at fast and 52 to 64 mV
+       elsewhere.
+   * - D2
+     - Copies made with m= share one mismatch draw, so a mismatch row can pass with the
+       pair it should judge drawn as one device.
+     - medium
+     - ``mismatch_reach`` reads each MOS's and poly resistor's own sample from the run's
+       netlist (no analysis) and counts devices with no draw of their own, an m= above
+       them, or a draw equal to another's, and checks that the switches, replica, final
+       inverters, comparator pair, TIA pair and both strings are there.
+     - row ``mismatch_reach`` (two samples): 663 devices, none unreached (signoff run of
+       2026-12-23, 03:10 UTC); pytest tests of its netlist walk.
+   * - D3
+     - The input pair's margin had been judged at slow_cold only, taken as the headroom
+       corner, but it is least where the thresholds are low and the loads hot: 0.092 V at
+       tt and 0.064 V at slow in the CI run of eb386c8.
+     - high
+     - The TIA's first-stage loads and output devices were doubled, and the Miller
+       capacitor raised to 1.0 pF with a 1.35 kohm nulling resistor (``doc/failures.md``).
+     - row ``tia_pair_headroom`` at every corner (least 0.102 V at slow) and row
+       ``tia_pair_headroom_hot_low`` at fast, 85 C and 1.08 V (0.058 V, pending).
+   * - D4
+     - The drawn core: the switch pair, the replica and the final LO inverters.
+     - high
+     - ``layout/core.py`` places the kit's PCells in one row of 51 single 5 um fingers
+       (dummy, M1 and M2 interleaved finger by finger, the replica in the middle, the row
+       mirrored about it, dummy), with the RF trunk in the middle, the drain bands either
+       side, the gate buses above and below, and the two final inverters mirrored above
+       and below the row. Each finger's drain faces the other switch's drain, which made
+       the MDP and MDN couplings to RF equal.
+     - ``signoff/core.toml``: DRC, LVS and extraction, and row ``switch_ron`` on the
+       extracted core (6.6 to 10.4 ohm against 20 ohm, run of 2026-12-23, 02:35 UTC). ``odimix.toml`` runs every bench
+       on the extracted core. Planted fault ``replica_gate_on_gp`` (the replica's gate
+       strapped to GP) fails LVS.
+   * - D5
+     - A slip in a block that no row would notice.
+     - medium
+     - Planted fault ``comparator_inputs_swapped``: the StrongARM pair's gates on the
+       opposite sample capacitors.
+     - caught by row ``comparator_errors`` in the faults check of ``signoff run``.
+
+   * - D6
+     - On the extracted core the LO skew was 3.26 ps at fast against 2 ps, because the
+       duty error common to both sides moved with the corner more than trims could share.
+     - high
+     - Stage 3 and the final inverters scaled by 1.5, the idle offset device from 8 % to
+       6 % (``doc/failures.md``). The final edges improved to 33 ps at tt.
+     - rows ``lo_skew``, ``lo_duty``, ``lo_idle`` and ``power`` at every corner.
+   * - X1
+     - Crossing: fast transistors, 85 C, 1.08 V (slow and cold is the slow_cold corner).
+     - medium
+     - The input pair's margin is 0.057 V against 0.1 V. Everything else held: gain 15.8
+       dB, calibration in 6 cycles on the crossing, tia_pm 65.7 degrees, duty 50.9 %, skew
+       0.87 ps. The TIA was changed for it (D3), which met the row at the four corners
+       but not here.
+     - ``make crossings`` of 2026-12-23, 03:25 UTC, on the extracted core; kept as row
+       ``tia_pair_headroom_hot_low`` in ``signoff/odimix.toml``, pending at 0.058 V.
+       lo_edge missed here too (34.5 ps), as at the corners.
+   * - X2
+     - Crossing: slow transistors with the fast (bcs) poly resistors and MIM capacitors, at
+       1.2 V and 25 C.
+     - medium
+     - Every row held but lo_edge (38.2 ps, pending at the corners): gain 16.2 dB, S11
+       -22.4 dB at 2.44 GHz, comparator 1.11 ns, DAC steps within 3.4 ns, duty 51.2 %,
+       skew 1.05 ps. Its stab run first ended on a log line that an ngspice note had
+       split; ``stab.py`` now keeps ngspice's notes in a file of their own, and the rerun
+       gave 59.8 degrees (tia), 0.21 V tail and 0.15 V pair margins.
+     - ``make crossings`` of 2026-12-23, 03:25 UTC; the stab rerun by ``signoff sim`` of
+       ``crossings/crossings.toml`` at that crossing.
+   * - X3
+     - Crossing: fast transistors with the slow (wcs) poly resistors and MIM capacitors,
+       at 1.2 V and 25 C.
+     - medium
+     - Every row held but lo_edge (27.7 ps, met here): gain 17.7 dB, S11 -17.2 dB, tia_pm
+       68.6 degrees, pair margin 0.109 V, duty 49.3 %, skew 0.65 ps.
+     - ``make crossings`` of 2026-12-23, 03:25 UTC.

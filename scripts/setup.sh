@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Installs what the benches, tests and builds use, then builds the logic's d_cosim library.
+# Installs what the benches, tests and builds use, then builds the logic's d_cosim library
+# and the drawn core's GDS.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -12,8 +13,8 @@ if [ ${#missing[@]} -gt 0 ]; then
   apt-get update -q
   apt-get install -y -q --no-install-recommends make g++ patch
 fi
-for tool in ngspice verilator signoff; do
+for tool in ngspice verilator klayout magic netgen signoff; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH; it comes with the machine and can't be installed here" >&2; exit 1; }
 done
 python3 -m pip install -q --disable-pip-version-check -r requirements.txt
-make cosim
+make cosim layout

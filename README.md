@@ -25,39 +25,51 @@ CLK START RST_N ─ sar_cal (d_cosim) ─ code ─┬─ gate string ─ VBG
 
 ## Results
 
-No figure is signed off yet: the last `signoff run` ended SIGNOFF OPEN. Every figure below
-comes from the CI run of 2026-12-22 on commit 41ed816 (`.ci/run` on a clean clone,
-`signoff run signoff/odimix.toml`), which a second run on c6e28af repeated figure for
-figure, on the schematic with estimated wire loads, since the core is not
-drawn yet. Worst is the worst value over the corners or mismatch samples that the row
-names.
+No figure is signed off yet: the last `signoff run signoff/odimix.toml` ended SIGNOFF OPEN,
+with only the rows of `signoff/pending` failing. The switch pair, the replica and the final
+LO inverters are drawn (`layout/core.py`), and every bench runs on the extracted core; the
+other blocks are simulated from their schematics, as the specification has only the core
+drawn. Every figure below comes from `signoff run signoff/odimix.toml` of 2026-12-23,
+03:10 UTC, on the sources committed as "Drawn core, crossings and mismatch reach", but for
+a later fix to how the stab bench reads its logs.
+Worst is the worst value over the corners or mismatch samples that the row names.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| function_tt, conversion gain at typical | at least 10 dB | 16.9 dB | tt | met |
-| gain, every corner | at least 10 dB | 16.4 dB | slow | met |
-| gain spread over the corners | at most 3 dB | 1.4 dB | 16.4 to 17.9 dB | met |
+| function_tt, conversion gain at typical | at least 10 dB | 17.0 dB | tt | met |
+| gain, every corner, extracted core | at least 10 dB | 16.5 dB | slow | met |
+| gain spread over the corners | at most 3 dB | 1.4 dB | 16.5 to 17.9 dB | met |
 | calibration | at most 8 cycles | 6 cycles | every corner | met |
 | cal_code_error, final code against the DC crossing | within 1 LSB | 0 LSB | every corner | met |
 | cal_code_error_mismatch | within 1 LSB | 1 LSB | tt, ten samples | met |
-| power, LO running | at most 10 mW | 8.82 mW | tt | met |
-| icp1db, input compression | at least -10 dBm | -9.0 dBm | tt | met |
-| lo_isolation, 0 dBm LO, no trim | at least 30 dB | 37.1 dB | tt, ten samples | met |
-| s11, 2.40 to 2.48 GHz | at most -10 dB | -13.5 dB | slow, 2.48 GHz | met |
-| tia_pm, differential loop | at least 55 deg | 59.4 deg | fast | met |
-| cmfb_pm, common-mode loop | at least 55 deg | 70.9 deg | slow_cold | met |
-| shift_pm, level-shift servo | at least 55 deg | 66.7 deg | fast | met |
-| startup, supply ramp to every node settled | at most 1000 ns | 185 ns | slow | met |
-| tia_recover, outputs released from VDD | at most 500 ns | 78 ns | slow | met |
-| lo_edge, final LO edges | at most 30 ps | 61 ps | slow | missed, pending |
-| lo_duty, lo_skew | 48 to 52 %, at most 2 ps | 51.6 %, 1.8 ps | slow_cold, fast | met |
-| tia_zin, TIA input at 20 MHz (stretch) | at most 4.8 ohm | 37 ohm | slow | missed, gates nothing |
+| power, LO running | at most 10 mW | 9.47 mW | tt | met |
+| icp1db, input compression | at least -10 dBm | -8.8 dBm | tt | met |
+| lo_isolation, 0 dBm LO, no trim, extracted core | at least 30 dB | 38.6 dB | tt, ten samples | met |
+| s11, 2.40 to 2.48 GHz | at most -10 dB | -12.4 dB | fast, 2.40 GHz | met |
+| tia_pm, differential loop | at least 55 deg | 59.3 deg | fast | met |
+| cmfb_pm, common-mode loop | at least 55 deg | 71.7 deg | slow_cold | met |
+| shift_pm, level-shift servo | at least 55 deg | 66.8 deg | fast | met |
+| startup, supply ramp to every node settled | at most 1000 ns | 184 ns | slow | met |
+| tia_recover, outputs released from VDD | at most 500 ns | 80 ns | slow | met |
+| tia_tail_headroom, tia_pair_headroom | at least 0.1 V | 0.113 V, 0.102 V | slow_cold, slow | met |
+| tia_pair_headroom_hot_low, fast at 85 C and 1.08 V | at least 0.1 V | 0.058 V | the crossing | missed, pending |
+| mismatch_reach, devices without a draw of their own | 0 | 0 of 663 | two samples | met |
+| lo_edge, final LO edges | at most 30 ps | 49.4 ps (32.9 ps at tt) | slow | missed, pending, out of reach proposed |
+| lo_duty, lo_skew | 48 to 52 %, at most 2 ps | 51.8 %, 1.86 ps | slow, fast | met |
+| tia_zin, TIA input at 20 MHz (stretch) | at most 4.8 ohm | 38 ohm | slow | missed, gates nothing |
 
-The model, the logic's self-checking bench, reset test and flow, the drawn core and the
-planted faults are not built yet, and their rows stand in `signoff/pending`. Every
-operating point that holds the bias DAC's mirror still needs dynamic gmin stepping in
-ngspice, which is listed there too. `doc/design_review.rst` holds the review findings
-with the run that covers each, and `doc/failures.md` the design failures met on the way.
+`signoff run signoff/core.toml`, the drawn core alone, ends SIGNOFF PASS: DRC clean, LVS
+matched, extracted, and the switch on-resistance at the gate's peak 10.4 ohm at worst
+(slow) against 20 ohm (run of 2026-12-23, 02:35 UTC). The core is 53.7 by 20.2 um.
+
+![The drawn core: M1 and M2 interleaved in one row with the replica in the middle and the final LO inverters above and below](doc/core_layout.png)
+
+The model, the logic's self-checking bench, reset test and flow, two of the four planted
+faults and the datasheet are not built yet, and their rows stand in `signoff/pending`.
+Every operating point that holds the bias DAC's mirror still needs dynamic gmin stepping
+in ngspice, which is listed there too. `doc/design_review.rst` holds the review findings
+and the crossings with the run that covers each, and `doc/failures.md` the design
+failures met on the way.
 
 ## Use
 
@@ -70,16 +82,22 @@ The second passes the tests: the measurement tests with pytest, then the whole s
 
     bash scripts/setup.sh && make test
 
-`make test` is what CI runs (`.ci/run`), followed by a print of `signoff/pending` and of
-the wall time of each bench run. In the CI runs named above the whole of `.ci/run` took
-26 and 28 minutes on 8 cores. A chain-length run took 4.5 to 7.5 minutes against an aim
-of 3, and `p1db`, with six RF steps, 22 to 23 minutes.
+`make test` is what CI runs (`.ci/run`): it builds the drawn core's GDS, runs
+`signoff/core.toml` and `signoff/odimix.toml`, and prints `signoff/pending` and the wall
+time of each bench run. In the run named above the transistor benches took 26 minutes on
+8 cores, a chain-length run 3.7 to 6.4 minutes against an aim of 3, and `p1db`, with six
+RF steps, 21 minutes.
+
+`make crossings` runs, outside CI, each block's shortest bench at the crossings that the
+four corners leave out (fast and hot at low supply, and the passives at the opposite
+extreme to the transistors), and `make core-png` renders the drawn core.
 
 The project needs the machine's `signoff` command, which judges every row of the
 specification at every corner. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
 with its reason. It also needs ngspice 45, Verilator, the IHP SG13G2 kit under
-`PDK_ROOT`, Python 3 with numpy and pytest, make and g++.
+`PDK_ROOT`, KLayout, Magic and Netgen for the drawn core, Python 3 with numpy and pytest,
+make and g++.
 
 ## Ports
 
@@ -103,5 +121,9 @@ with its reason. It also needs ngspice 45, Verilator, the IHP SG13G2 kit under
 | `rtl/` | the calibration logic and its d_cosim wrapper |
 | `benches/` | ngspice benches, `measure.py`, which reads their waveforms, and `stab.py`, the loop-gain bench |
 | `tests/` | pytest tests of `measure.py` and of the stability bench's loop-gain code, on signals with known answers |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the log of design failures |
+| `signoff/` | the sign-off configurations (`odimix.toml` for the whole circuit, `core.toml` for the drawn core alone), the locked limits and the pending list |
+| `layout/` | `core.py`, the KLayout script that draws the core (`make layout` writes `build/gds/core.gds`) |
+| `crossings/` | the configuration of the crossings outside the four corners (`make crossings`, outside CI) |
+| `scripts/` | set-up, bench wall times, and `core_png.py`, which renders the drawn core (`make core-png`) |
+| `tests/faults/` | the planted faults, each a patch that says it is a deliberate test bug |
+| `doc/` | the design review table, the log of design failures and the picture of the drawn core |

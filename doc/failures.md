@@ -82,3 +82,41 @@ Each entry says what failed, its cause and its fix.
   calibrated state, one LSB above the code that the search ends on (14 against 13 at tt).
   It now takes the highest code with RD above VRD, as the search does. The worst margins
   did not move, because the LO-idle state is not the worst (`signoff sim` of `stab` at tt).
+- The IF amplifier's input pair kept less than 0.1 V over VDSsat at the hot corners: 0.092 V
+  at tt, 0.064 V at slow and 0.017 V in the fast, 85 C, 1.08 V crossing (`stab` in the CI run
+  of eb386c8 and in `make crossings`). The row had stood at slow_cold alone, taken as the
+  headroom corner, but the pair's margin is least where the thresholds are low and the
+  NMOS loads hot. Doubling the loads xm12 and xm13 (80 um) and the output devices xm20 and
+  xm21 with them (360 um, so the mirror ratio stays 4.5) lowers S1 and gave 0.129, 0.102
+  and 0.153 V at tt, slow and slow_cold and 0.057 V at the crossing, with 60.8 degrees or
+  more (scratch `signoff sim` of `stab`, 2026-12-23). Loads alone doubled gave the same
+  headroom with a 41 to 53 ohm input impedance, and tripled loads and output devices gave
+  0.077 V at the crossing with 57.5 degrees at tt. The doubled version was kept. On the
+  extracted core it left the differential loop 54.9 degrees at fast, so the Miller
+  capacitor went from 0.8 to 1.0 pF and the nulling resistor from 1.56 to 1.35 kohm, which
+  gave 59.3 degrees at fast and 66.4 at slow_cold (scratch `signoff sim` of `stab`). The
+  row now holds at every corner, and the crossing is a row of its own, still pending.
+- On the extracted core the LO skew rose to 3.26 ps at fast (2.44 ps at tt) against 2 ps, and
+  the duty sat near 48.6 % at every corner (signoff run of 2026-12-23 before this fix).
+  Skew here is the duty error common to both sides, about half of it times the period, and
+  its spread over the corners is set by how the P to N strength ratio moves from fast to
+  slow_cold. Trimming the stage 3 PMOS (24 to 27.6 um) or the final PMOS (40.6 to 43.4
+  um) only traded fast against slow_cold (best 2.03 and 2.15 ps), and a smaller stage 3
+  widened the spread. Scaling stage 3 and the final inverters by 1.5 (final 24/63.8 um,
+  stage 3 15/39.2 um) narrowed it, and a 6 % idle offset device in place of 8 % kept the
+  duty under 52 %: 49.1 to 51.8 % duty and at most 1.86 ps skew at the four corners, with
+  the LO chains at 4.03 mW at tt (scratch `signoff sim` of `lo_buffer` on the extracted
+  core, 2026-12-23).
+- The final LO edges stay over 30 ps. In three attempts at tt (scratch copies of the
+  project with the stage 3 and final inverter widths scaled, `signoff sim` of `lo_buffer`
+  at tt with the schematic core, 2026-12-23) the edges and LO chain power were, against
+  41.3 ps at 3.38 mW for the cut of that day:
+  - widths times 1.25: 37.0 ps at 3.79 mW,
+  - widths times 1.5: 33.8 ps at 4.18 mW,
+  - widths times 2: 31.9 ps at 4.92 mW, with 48.0 % duty and 3.1 ps skew.
+  The edge approaches a floor near 30 ps at tt because each inverter's own drain
+  capacitance grows with its width, and slow is about 1.5 times slower. The second attempt
+  was kept, for the skew above: on the extracted core it gives 32.9 ps at tt, 49.4 ps at
+  slow and 45.7 ps at slow_cold. Doubling the widths would take the supply at tt to about
+  10.2 mW, over the 10 mW row, and its duty and skew fail. `lo_edge` stays pending with its
+  best figure and is proposed as out of reach.
