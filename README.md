@@ -29,9 +29,9 @@ No figure is signed off yet: the last `signoff run signoff/odimix.toml` ended SI
 with only the rows of `signoff/pending` failing. The switch pair, the replica and the final
 LO inverters are drawn (`layout/core.py`), and every bench runs on the extracted core; the
 other blocks are simulated from their schematics, as the specification has only the core
-drawn. Every figure below comes from `signoff run signoff/odimix.toml` of 2026-12-23,
-03:10 UTC, on the sources committed as "Drawn core, crossings and mismatch reach", but for
-a later fix to how the stab bench reads its logs.
+drawn. Every figure below comes from the CI run of 2026-12-23 on commit 5aeef9b (`.ci/run`
+on a clean clone, `signoff run signoff/odimix.toml`), which repeated figure for figure an
+earlier `signoff run` of the same circuits at 03:10 UTC.
 Worst is the worst value over the corners or mismatch samples that the row names.
 
 | row | limit | worst | where | status |
@@ -60,7 +60,7 @@ Worst is the worst value over the corners or mismatch samples that the row names
 
 `signoff run signoff/core.toml`, the drawn core alone, ends SIGNOFF PASS: DRC clean, LVS
 matched, extracted, and the switch on-resistance at the gate's peak 10.4 ohm at worst
-(slow) against 20 ohm (run of 2026-12-23, 02:35 UTC). The core is 53.7 by 20.2 um.
+(slow) against 20 ohm (the same CI run). The core is 53.7 by 20.2 um.
 
 ![The drawn core: M1 and M2 interleaved in one row with the replica in the middle and the final LO inverters above and below](doc/core_layout.png)
 
@@ -84,9 +84,9 @@ The second passes the tests: the measurement tests with pytest, then the whole s
 
 `make test` is what CI runs (`.ci/run`): it builds the drawn core's GDS, runs
 `signoff/core.toml` and `signoff/odimix.toml`, and prints `signoff/pending` and the wall
-time of each bench run. In the run named above the transistor benches took 26 minutes on
-8 cores, a chain-length run 3.7 to 6.4 minutes against an aim of 3, and `p1db`, with six
-RF steps, 21 minutes.
+time of each bench run. In the CI run named above the whole of `.ci/run` took 29 minutes
+on 8 cores, a chain-length run 4.0 to 6.4 minutes against an aim of 3, and `p1db`, with
+six RF steps, 23 minutes.
 
 `make crossings` runs, outside CI, each block's shortest bench at the crossings that the
 four corners leave out (fast and hot at low supply, and the passives at the opposite
