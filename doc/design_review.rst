@@ -196,7 +196,8 @@ result is given, it names that run.
        and below the row. Each finger's drain faces the other switch's drain, which made
        the MDP and MDN couplings to RF equal.
      - ``signoff/core.toml``: DRC, LVS and extraction, and row ``switch_ron`` on the
-       extracted core (6.6 to 10.4 ohm against 20 ohm, run of 2026-12-23, 02:35 UTC). ``odimix.toml`` runs every bench
+       extracted core (6.8 to 10.9 ohm against 20 ohm, with the gate peaks of the CI run
+       of 5aeef9b; ``signoff sim`` of ``core_ron``, 2026-12-23, 04:40 UTC). ``odimix.toml`` runs every bench
        on the extracted core. Planted fault ``replica_gate_on_gp`` (the replica's gate
        strapped to GP) fails LVS.
    * - D5

@@ -59,8 +59,9 @@ Worst is the worst value over the corners or mismatch samples that the row names
 | tia_zin, TIA input at 20 MHz (stretch) | at most 4.8 ohm | 38 ohm | slow | missed, gates nothing |
 
 `signoff run signoff/core.toml`, the drawn core alone, ends SIGNOFF PASS: DRC clean, LVS
-matched, extracted, and the switch on-resistance at the gate's peak 10.4 ohm at worst
-(slow) against 20 ohm (the same CI run). The core is 53.7 by 20.2 um.
+matched, extracted, and the switch on-resistance at the gate's peak 10.9 ohm at worst
+(slow) against 20 ohm (CI run of 2026-12-23 on the commit "core_ron: gate peaks from the
+extracted core"). The core is 53.7 by 20.2 um.
 
 ![The drawn core: M1 and M2 interleaved in one row with the replica in the middle and the final LO inverters above and below](doc/core_layout.png)
 
