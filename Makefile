@@ -49,6 +49,34 @@ $(BUILD)/gds/core.gds: layout/core.py
 core-png: $(BUILD)/gds/core.gds
 	$(PYTHON_EXE) scripts/core_png.py $< doc/core_layout.png
 
+# CALIBRATION LOGIC
+
+.PHONY: sar flow
+
+sar:
+	python3 benches/sar.py
+
+# The stock OpenROAD flow on sar_cal, judged on routing and slack (build/flow)
+flow:
+	python3 benches/flow.py
+
+# MODEL AND DATASHEET
+
+.PHONY: model model-samples datasheet
+
+model: cosim layout
+	signoff sim signoff/odimix.toml model --corner tt
+
+# Outside CI: the model under the ten mismatch samples of the leak row, for the datasheet
+model-samples: cosim layout
+	signoff sim signoff/odimix.toml model --corner tt --samples 10 -j 8 --out build/signoff/model_samples
+
+# Plots and the results table of doc/datasheet.md, from the last runs of make signoff and
+# make model-samples. RUN names them, for example RUN="CI run of 2026-12-23 on 1a2b3c4".
+datasheet:
+	test -n "$(RUN)" || { echo "make datasheet needs RUN, the name of the run" >&2; exit 1; }
+	python3 scripts/datasheet.py --run "$(RUN)"
+
 # BENCHES AND TESTS
 
 .PHONY: chain test pytest signoff crossings

@@ -13,8 +13,9 @@ if [ ${#missing[@]} -gt 0 ]; then
   apt-get update -q
   apt-get install -y -q --no-install-recommends make g++ patch
 fi
-for tool in ngspice verilator klayout magic netgen signoff; do
+for tool in ngspice verilator iverilog vvp openroad yosys klayout magic netgen signoff; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH; it comes with the machine and can't be installed here" >&2; exit 1; }
 done
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "setup: FLOW_HOME does not hold the OpenROAD flow scripts" >&2; exit 1; }
 python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 make cosim layout

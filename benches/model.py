@@ -1,0 +1,568 @@
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+
+import measure  # noqa: E402
+import odimix  # noqa: E402
+import stab  # noqa: E402
+
+FLO = 2.42e9
+FIF = 20e6
+IF_CURVE = [2e6, 4e6, 10e6, 20e6, 40e6, 80e6]
+# The LO itself is left out: there the IF would be zero.
+S11_CURVE = np.array([f for f in np.arange(2.30e9, 2.601e9, 10e6) if abs(f - FLO) > 1e6])
+IF_GRID = 2e6
+DC_STAND_IN = 1e3
+SIDEBANDS = 15
+PRF_DBM = -30
+PLO_DBM = 0
+GATE_SWEEP = (-0.3, 1.7, 0.05)
+RF_SWEEP = 0.25
+TIA_SWEEP_A = 3e-3
+CAP_GATES = np.arange(-0.3, 1.701, 0.05)
+
+
+class BenchError(Exception):
+    pass
+
+
+def supply():
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def kelvin():
+    return float(os.environ["SIGNOFF_TEMP"]) + 273.15
+
+
+def preamble(title, header, netlist, code, tia=False):
+    lines = [
+        f"odimix model: {title}",
+        f".include {header}",
+        f".include {netlist}",
+        "vdd vdd 0 {vdd}",
+        "xvref vicm vrd vocm vdd 0 vref",
+        "iref 0 iref 10u",
+    ]
+    lines += [f"vcode{bit} code{bit} 0 {level}" for bit, level in stab.code_levels(code)]
+    lines.append(f"xdac iref code4 code3 code2 code1 code0 vbr vbg rd {'ibt' if tia else 'vdd'} vdd 0 bias_dac")
+    return lines
+
+
+def lo_sources():
+    elo = 0.5 * np.sqrt(8 * 100 * 1e-3 * 10 ** (PLO_DBM / 10))
+    return [
+        f"vlop lop_src 0 dc 0 sin(0 {elo:.6g} {FLO:g} 0)",
+        f"vlon lon_src 0 dc 0 sin(0 {elo:.6g} {FLO:g} 0 0 180)",
+        "rlop lop_src lop 50",
+        "rlon lon_src lon 50",
+    ]
+
+
+def frequency_list():
+    """Every sideband of every IF in the curve, and the LO harmonics."""
+    freqs = {DC_STAND_IN}
+    for fif in IF_CURVE:
+        for k in range(-SIDEBANDS, SIDEBANDS + 1):
+            freqs.add(abs(fif + k * FLO))
+    for frf in S11_CURVE:
+        for k in range(-SIDEBANDS, SIDEBANDS + 1):
+            freqs.add(abs(frf - FLO + k * FLO))
+    for k in range(1, SIDEBANDS + 1):
+        freqs.add(k * FLO)
+    return sorted(freqs)
+
+
+def ac_windows():
+    """Linear sweeps that hold the frequency list: one about each LO harmonic, in steps of the IF grid."""
+    reach = max(max(IF_CURVE), np.max(np.abs(S11_CURVE - FLO)))
+    windows = [(DC_STAND_IN, DC_STAND_IN, 1), (IF_GRID, reach, int(round(reach / IF_GRID)))]
+    for k in range(1, SIDEBANDS + 1):
+        windows.append((k * FLO - reach, k * FLO + reach, int(round(2 * reach / IF_GRID)) + 1))
+    return windows
+
+
+def ac_loop(lets, path):
+    """ac over each window, appended to one data file: frequency, then each complex vector."""
+    lines = ["set appendwrite", "set wr_singlescale", "set wr_vecnames = false"]
+    for start, stop, points in ac_windows():
+        lines += [f"ac lin {points} {start:.9g} {stop:.9g}"] + [f"let {let}" for let in lets]
+        lines.append(f"wrdata {path} {' '.join(let.split(' =')[0] for let in lets)}")
+        lines.append("destroy all")
+    return lines
+
+
+# BLOCK DECKS
+
+def switch_deck(side, header, netlist, code):
+    """DC table of one switch's channel current: gate swept, RF node about VICM, drain at VICM."""
+    gate, other = ("gp", "gn") if side == 1 else ("gn", "gp")
+    drain = "mdp" if side == 1 else "mdn"
+    lines = preamble(f"switch {side} channel current", header, netlist, code)
+    lines += [
+        f"vdrain {drain} vicm 0",
+        "vrf rf vicm 0",
+        f"vgate {gate} 0 0",
+        f"vother {other} 0 0",
+        f"xcore rf {'mdp' if side == 1 else 'vicm'} {'vicm' if side == 1 else 'mdn'} gp gn 0 0 drvp drvn 0 vicm vicm vdd 0 core",
+        ".control",
+        "op",
+        "let level = v(vicm)",
+        "echo vicm_level = $&level",
+        f"dc vrf {-RF_SWEEP} {RF_SWEEP} 0.01 vgate {GATE_SWEEP[0]} {GATE_SWEEP[1]} {GATE_SWEEP[2]}",
+        "let channel = -i(vdrain)",
+        f"wrdata switch{side}.data channel",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def capacitance_deck(header, netlist, code):
+    """RF-node capacitance and gate-to-RF capacitance of each switch over its gate voltage, at the LO."""
+    lines = preamble("switch capacitances", header, netlist, code)
+    lines += [
+        "vdrainp mdp vicm 0",
+        "vdrainn mdn vicm 0",
+        "vrf rf vicm dc 0 ac 0",
+        "vgp gp 0 dc 0 ac 0",
+        "vgn gn 0 dc 0 ac 0",
+        "xcore rf mdp mdn gp gn 0 0 drvp drvn 0 vicm vicm vdd 0 core",
+        ".control",
+        "set appendwrite",
+        "set wr_singlescale",
+        "set wr_vecnames = false",
+    ]
+    omega = 2 * np.pi * FLO
+    for side, gate, other in ((1, "vgp", "vgn"), (2, "vgn", "vgp")):
+        lines.append(f"alter @{other}[dc] = 0")
+        for level in CAP_GATES:
+            lines += [
+                f"alter @{gate}[dc] = {level:.4f}",
+                "alter @vrf[acmag] = 1",
+                f"ac lin 1 {FLO:g} {FLO:g}",
+                f"let crf = imag(-i(vrf))/{omega:.9g}",
+                'set crf_value = "$&crf"',
+                "alter @vrf[acmag] = 0",
+                f"alter @{gate}[acmag] = 1",
+                f"ac lin 1 {FLO:g} {FLO:g}",
+                f"let cgate = imag(i(vrf))/{omega:.9g}",
+                f"alter @{gate}[acmag] = 0",
+                f"echo cap{side} = {level:.4f} $crf_value $&cgate",
+                "destroy all",
+            ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def gate_deck(header, netlist, code):
+    """Switch gates with the LO running, the LO chain on its real load, drains at VICM through 20 ohm."""
+    lines = preamble("gate waveforms", header, netlist, code)
+    lines += lo_sources()
+    lines += [
+        "xbuf lop lon dip din vdd 0 lo_buffer",
+        "xcore rf mdp mdn gp gn dip din drvp drvn vbr rd vicm vdd 0 core",
+        "xcaps drvp drvn gp gn vbg mdp mdn 0 core_caps",
+        "cwdip dip 0 20f",
+        "cwdin din 0 20f",
+        "xmatch rfin rf 0 rf_match",
+        "rrf rfin 0 50",
+        "* 20 ohm to VICM stands in for each TIA input",
+        "rtiap mdp vicm 20",
+        "rtian mdn vicm 20",
+        ".control",
+        "save v(gp) v(gn)",
+        "tran 2p 24n 0 4p",
+        "linearize v(gp) v(gn)",
+        "wrdata gates.data v(gp) v(gn)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def match_deck(header, netlist, code):
+    """The match from the 50 ohm source: open-circuit transfer, Thevenin impedance, and back to the source."""
+    lines = preamble("match", header, netlist, code)
+    lines += [
+        "vsrc src 0 dc 0 ac 0",
+        "rsrc src rfin 50",
+        "xmatch rfin rf 0 rf_match",
+        "* 1 Gohm gives the RF node, behind the series capacitor, a DC path",
+        "rdc rf 0 1g",
+        "iinj 0 rf dc 0 ac 0",
+        ".control",
+        "alter @vsrc[acmag] = 1",
+    ]
+    lines += ac_loop(["h = v(rf)", "zopen = v(rfin)/(-i(vsrc))"], "match_h.data")
+    lines += ["alter @vsrc[acmag] = 0", "alter @iinj[acmag] = 1"]
+    lines += ac_loop(["z = v(rf)", "back = v(rfin)/v(rf)"], "match_z.data")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def baseband_deck(header, netlist, code):
+    """MDP and MDN with the drain capacitors, the switches off and the TIA, driven by currents."""
+    lines = preamble("baseband", header, netlist, code, tia=True)
+    lines += [
+        "xcore rf mdp mdn 0 0 0 0 drvp drvn 0 vicm vicm vdd 0 core",
+        "xcaps 0 0 vbg vbg vbg mdp mdn 0 core_caps",
+        "vrf rf vicm 0",
+        "cwmdp mdp 0 40f",
+        "cwmdn mdn 0 40f",
+        "xtia mdp mdn ifp ifn vicm vocm ibt vdd 0 tia",
+        "rload ifp ifn 10k",
+        "cload ifp ifn 2p",
+        "iinp 0 mdp dc 0 ac 0",
+        "iinn 0 mdn dc 0 ac 0",
+        ".control",
+        "alter @iinp[acmag] = 1",
+        "alter @iinn[acmag] = 1",
+        "alter @iinn[acphase] = 180",
+    ]
+    lines += ac_loop(["zd = v(mdp)", "zdn = v(mdn)", "zt = v(ifp) - v(ifn)"], "baseband_d.data")
+    lines += ["alter @iinn[acphase] = 0"]
+    lines += ac_loop(["zc = v(mdp)", "zcn = v(mdn)"], "baseband_c.data")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def tia_dc_deck(header, netlist, code):
+    """The TIA's DC transfer: differential output for currents +u into INP and -u out of INN."""
+    lines = preamble("TIA transfer", header, netlist, code, tia=True)
+    lines += [
+        "xtia inp inn ifp ifn vicm vocm ibt vdd 0 tia",
+        "rload ifp ifn 10k",
+        "* u in amperes is the control voltage in volts",
+        "vcontrol u 0 0",
+        "ginp 0 inp u 0 1",
+        "ginn inn 0 u 0 1",
+        ".control",
+        f"dc vcontrol {-TIA_SWEEP_A:g} {TIA_SWEEP_A:g} {TIA_SWEEP_A / 40:g}",
+        "let vout = v(ifp) - v(ifn)",
+        "wrdata tia_dc.data vout",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def noise_deck(header, netlist, code, source_ohm):
+    """The TIA's output noise with the switches' IF impedance, noiseless, across its inputs."""
+    lines = preamble("TIA noise", header, netlist, code, tia=True)
+    lines += [
+        "xcaps 0 0 vbg vbg vbg mdp mdn 0 core_caps",
+        "cwmdp mdp 0 40f",
+        "cwmdn mdn 0 40f",
+        f"rsource mdp mdn {source_ohm:.6g} noisy=0",
+        "xtia mdp mdn ifp ifn vicm vocm ibt vdd 0 tia",
+        "rload ifp ifn 10k noisy=0",
+        "cload ifp ifn 2p",
+        "iin 0 mdp dc 0 ac 1",
+        ".control",
+    ]
+    for index, freq in enumerate(IF_CURVE):
+        lines += [
+            f"noise v(ifp, ifn) iin lin 1 {freq:g} {freq:g} 1",
+            f"print all > noise_{index}.txt",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def replica_deck(header, netlist, code):
+    """The replica's current with its drain held at VRD, at the final code and one above, and its target."""
+    lines = preamble("replica current", header, netlist, code)
+    lines[-1] = "xdac iref code4 code3 code2 code1 code0 vbr vbg rdtarget vdd vdd 0 bias_dac"
+    lines += [
+        "* VRD through a unity buffer, so neither current moves the string",
+        "evrd vrdlevel 0 vrd 0 1",
+        "vtarget rdtarget vrdlevel 0",
+        "vforce rdrep vrdlevel 0",
+        "xcore vicm vicm vicm 0 0 0 0 drvp drvn vbr rdrep vicm vdd 0 core",
+        ".control",
+    ]
+    for tag, trial in (("final", code), ("above", min(code + 1, 31))):
+        lines += [f"alter @vcode{bit}[dc] = {level}" for bit, level in stab.code_levels(trial)]
+        lines += ["op", "let replica = -i(vforce)", "let target = i(vtarget)",
+                  f"echo replica_{tag} = $&replica $&target"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def top_netlist():
+    """The odimix top from its schematic, with its leaves taken from the run's netlist."""
+    with open("cells/odimix.spice") as stream:
+        text = stream.read()
+    text = re.sub(r"^\.include.*$", "", text, flags=re.MULTILINE | re.IGNORECASE)
+    return text.replace("$ROOT", os.getcwd())
+
+
+def chain_deck(header, netlist, code):
+    """The whole odimix at a forced code: LO and RF from the start, one 50 ns window from 40 ns."""
+    erf = np.sqrt(8 * 50 * 1e-3 * 10 ** (PRF_DBM / 10))
+    lines = [
+        "odimix model: transistor gain at the calibrated code",
+        f".include {header}",
+        f".include {netlist}",
+        ".include top.spice",
+        "vdd vdd 0 {vdd}",
+        "iref vdd iref 10u",
+        "xdut rfin lop lon ifp ifn clk rst_n start done iref vdd 0 odimix",
+    ]
+    lines += lo_sources()
+    lines += [
+        "* clock high, reset held: the code bridges are forced to the code by their levels",
+        "vclk clk 0 {vdd}",
+        "vrst rst_n 0 0",
+        "vstart start 0 0",
+        f"vrf src 0 dc 0 sin(0 {erf:.6g} {FLO + FIF:g} 0)",
+        "rrf src rfin 50",
+        "rload ifp ifn 10k",
+        "cload ifp ifn 2p",
+        ".control",
+        "set xtrtol=7",
+    ]
+    for bit, level in stab.code_levels(code):
+        lines.append(f"altermod code_bridge{bit} out_low={level} out_high={level}")
+    lines += [
+        "save v(src) v(ifp) v(ifn)",
+        "tran 10p 90n 0 40p",
+        "linearize v(src) v(ifp) v(ifn)",
+        "wrdata chain.data v(src) v(ifp) v(ifn)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# READING
+
+def read_table(path, columns):
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from error
+    if table.shape[1] != columns or not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: expected {columns} finite columns")
+    return table
+
+
+def complex_columns(path, count):
+    """wrdata of complex vectors with a single scale: frequency, then real and imaginary of each."""
+    table = read_table(os.path.join(os.environ["SIGNOFF_DIR"], path), 1 + 2 * count)
+    freqs = table[:, 0]
+    for freq in frequency_list():
+        if np.min(np.abs(freqs - freq)) > 1e-6 * freq:
+            raise BenchError(f"{path}: {freq:g} Hz is missing")
+    return freqs, [table[:, 1 + 2 * i] + 1j * table[:, 2 + 2 * i] for i in range(count)]
+
+
+def lookup(freqs, values):
+    """A tabled network function at the listed frequencies; its lowest entry stands in for DC."""
+    def function(freq):
+        freq = max(freq, DC_STAND_IN)
+        index = int(np.argmin(np.abs(freqs - freq)))
+        if abs(freqs[index] - freq) > 1e-6 * max(freq, 1.0):
+            raise BenchError(f"{freq:g} Hz is not in the frequency list")
+        return values[index]
+    return function
+
+
+def echoed_rows(log, name, count):
+    rows = []
+    for match in re.finditer(rf"^{name} = (.*)$", log, re.MULTILINE):
+        try:
+            values = [float(v) for v in match.group(1).split()]
+        except ValueError as error:
+            raise BenchError(f"{name}: {match.group(1)}") from error
+        if len(values) != count:
+            raise BenchError(f"{name}: {match.group(1)}")
+        rows.append(values)
+    if not rows:
+        raise BenchError(f"{name} missing from the log")
+    return np.array(rows)
+
+
+def noise_psd(directory, index):
+    """Total and sinks' output noise density (V^2/Hz) from one printed noise plot."""
+    with open(os.path.join(directory, f"noise_{index}.txt")) as stream:
+        text = stream.read()
+    values = {name.lower(): float(value) for name, value in
+              re.findall(r"^(\S+) = (\S+)$", text, re.MULTILINE)}
+    if "onoise_spectrum" not in values:
+        raise BenchError(f"noise_{index}.txt: no onoise_spectrum")
+    sinks = sum(value ** 2 for name, value in values.items()
+                if re.fullmatch(r"onoise_n\.xtia\.(xm6[01]\.nsg13_lv_nmos|xr10[0-7]\.nr1)", name))
+    if sinks == 0:
+        raise BenchError(f"noise_{index}.txt: no contribution of the level-shift sinks")
+    return values["onoise_spectrum"] ** 2, sinks
+
+
+# MAIN
+
+def main():
+    directory = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+
+    # CALIBRATED CODE
+    log = stab.simulate(stab.code_deck(header, netlist), "code.sp", directory)
+    code = stab.calibrated_code(log)
+    print(f"cal_code = {code}")
+
+    # BLOCK SIMULATIONS
+    with open(os.path.join(directory, "top.spice"), "w") as stream:
+        stream.write(top_netlist())
+    stab.simulate(switch_deck(1, header, netlist, code), "switch1.sp", directory)
+    log = stab.simulate(switch_deck(2, header, netlist, code), "switch2.sp", directory)
+    vicm = stab.echoed(log, "vicm_level")[0]
+    log = stab.simulate(capacitance_deck(header, netlist, code), "caps.sp", directory)
+    caps = {side: echoed_rows(log, f"cap{side}", 3) for side in (1, 2)}
+    stab.simulate(gate_deck(header, netlist, code), "gates.sp", directory)
+    stab.simulate(match_deck(header, netlist, code), "match.sp", directory)
+    stab.simulate(baseband_deck(header, netlist, code), "baseband.sp", directory)
+    log = stab.simulate(replica_deck(header, netlist, code), "replica.sp", directory)
+    replica_final, target = stab.echoed(log, "replica_final")
+    replica_above, _ = stab.echoed(log, "replica_above")
+    stab.simulate(tia_dc_deck(header, netlist, code), "tia_dc.sp", directory)
+    tia_dc = read_table(os.path.join(directory, "tia_dc.data"), 2)
+
+    # SWITCH FITS
+    rf_steps = int(round(2 * RF_SWEEP / 0.01)) + 1
+    gates = np.arange(GATE_SWEEP[0], GATE_SWEEP[1] + GATE_SWEEP[2] / 2, GATE_SWEEP[2])
+    fits = {}
+    for side in (1, 2):
+        table = read_table(os.path.join(directory, f"switch{side}.data"), 2)
+        if table.shape[0] != rf_steps * gates.size:
+            raise BenchError(f"switch{side}.data: {table.shape[0]} points")
+        offset = table[:rf_steps, 0]
+        current = table[:, 1].reshape(gates.size, rf_steps)
+        fits[side] = odimix.fit_switch(gates, offset, current)
+
+    # GATE WAVEFORMS, LAST EIGHT LO PERIODS
+    time, signals = measure.read_wrdata(os.path.join(directory, "gates.data"), ["gp", "gn"])
+    period = 1 / FLO
+    start = time[-1] - 8 * period
+    points = 128
+    grid = start + np.arange(8 * points) * period / points
+    gp = np.interp(grid, time, signals["gp"]).reshape(8, points).mean(axis=0)
+    gn = np.interp(grid, time, signals["gn"]).reshape(8, points).mean(axis=0)
+
+    # NETWORK FUNCTIONS
+    _, (h, z_open) = complex_columns("match_h.data", 2)
+    freqs, (z, back) = complex_columns("match_z.data", 2)
+    _, (zd, zdn, zt) = complex_columns("baseband_d.data", 3)
+    _, (zc, zcn) = complex_columns("baseband_c.data", 2)
+    yd, yc = 2 / (zd - zdn), 2 / (zc + zcn)
+    ybb = np.zeros((freqs.size, 2, 2), dtype=complex)
+    ybb[:, 0, 0] = ybb[:, 1, 1] = (yd + yc) / 2
+    ybb[:, 0, 1] = ybb[:, 1, 0] = (yc - yd) / 2
+
+    # Each sweep holds the other switch off, so the RF node's fixed part is counted once.
+    cap_gate = caps[1][:, 0]
+    both_off = np.interp(0.0, cap_gate, caps[1][:, 1])
+    mixer = odimix.Mixer(
+        flo=FLO,
+        g1=odimix.conductance(fits[1], gates, gp),
+        g2=odimix.conductance(fits[2], gates, gn),
+        c1=np.interp(gp, cap_gate, caps[1][:, 1]) - both_off / 2,
+        c2=np.interp(gn, cap_gate, caps[2][:, 1]) - both_off / 2,
+        source_h=lookup(freqs, h),
+        source_z=lookup(freqs, z),
+        baseband_y=lookup(freqs, ybb),
+        transimpedance=lookup(freqs, zt),
+        sidebands=SIDEBANDS,
+    )
+
+    # MODEL FIGURES
+    gain = odimix.conversion_gain_db(mixer, FIF)
+    large = odimix.LargeSignal(
+        mixer=mixer, fif=FIF,
+        gate1=odimix.resample_period(gp, 32), gate2=odimix.resample_period(gn, 32),
+        fit1=fits[1], fit2=fits[2], gate_grid=gates,
+        tia_fit=odimix.fit_tia(tia_dc[:, 0], tia_dc[:, 1]),
+    )
+    icp1db = odimix.compression_point_dbm(large)
+    switches_alone = odimix.LargeSignal(**{**large.__dict__, "tia_fit": large.tia_fit[:1]})
+    tia_alone = odimix.LargeSignal(**{**large.__dict__, "fit1": fits[1][:, :2], "fit2": fits[2][:, :2]})
+    drop_switches = gain - odimix.gain_over_power(switches_alone, [icp1db])[0]
+    drop_tia = gain - odimix.gain_over_power(tia_alone, [icp1db])[0]
+    s11_curve = np.array([20 * np.log10(abs(odimix.reflection(
+        lookup(freqs, z_open)(f), lookup(freqs, h)(f), lookup(freqs, z)(f),
+        odimix.rf_input_impedance(mixer, f)))) for f in S11_CURVE])
+    iip3 = odimix.iip3_dbm(large)
+    leak = odimix.lo_leakage_dbm(
+        mixer, gp, gn,
+        odimix.gate_charge(cap_gate, caps[1][:, 2]), odimix.gate_charge(cap_gate, caps[2][:, 2]),
+        cap_gate, lookup(freqs, back))
+
+    # NOISE ESTIMATE
+    source_ohm = odimix.baseband_source_impedance(mixer, FIF).real
+    log = stab.simulate(noise_deck(header, netlist, code, source_ohm), "noise.sp", directory)
+    noise_curve = []
+    for index, fif in enumerate(IF_CURVE):
+        tia_psd, sinks_psd = noise_psd(directory, index)
+        shares = odimix.noise_shares(mixer, fif, tia_psd, kelvin())
+        noise_curve.append(shares.noise_figure_db())
+        if fif == FIF:
+            nf = shares.noise_figure_db()
+            total = (shares.source_signal + shares.source_other + shares.match
+                     + shares.switches + shares.tia)
+            sinks_share = sinks_psd / total
+            switch_share = shares.switches / total
+            tia_share = shares.tia / total
+
+    # TRANSISTOR GAIN AT THE SAME CODE
+    stab.simulate(chain_deck(header, netlist, code), "chain.sp", directory)
+    time, signals = measure.read_wrdata(os.path.join(directory, "chain.data"), ["src", "ifp", "ifn"])
+    emf = measure.tone(time, signals["src"], FLO + FIF, 40e-9, 90e-9)
+    output = measure.tone(time, signals["ifp"] - signals["ifn"], FIF, 40e-9, 90e-9)
+    transistor = measure.conversion_gain_db(output, emf)
+
+    powers = np.arange(-40.0, 2.1, 2.0)
+    np.savez(os.path.join(directory, "model.npz"),
+             code=code, vicm=vicm, gates=gates, gp=gp, gn=gn, g1=mixer.g1, g2=mixer.g2,
+             powers=powers,
+             gains=odimix.gain_over_power(large, powers),
+             s11_freqs=S11_CURVE, s11_curve=s11_curve,
+             replica_final=replica_final, replica_above=replica_above, replica_target=target,
+             drop_switches=drop_switches, drop_tia=drop_tia,
+             two_tone=np.array([odimix.two_tone(large, p, 1e6) for p in np.arange(-40.0, -9.0, 2.0)]),
+             two_tone_powers=np.arange(-40.0, -9.0, 2.0),
+             if_curve=np.array(IF_CURVE), nf_curve=np.array(noise_curve),
+             gain=gain, transistor=transistor, icp1db=icp1db, iip3=iip3, leak=leak, nf=nf)
+
+    print(f"transistor_gain_db = {transistor:.3f}")
+    print(f"gain_db = {gain:.3f}")
+    print(f"gain_error_db = {abs(gain - transistor):.3f}")
+    print(f"icp1db_dbm = {icp1db:.2f}")
+    print(f"drop_switches_db = {drop_switches:.2f}")
+    print(f"drop_tia_db = {drop_tia:.2f}")
+    print(f"iip3_dbm = {iip3:.2f}")
+    print(f"lo_leak_dbm = {leak:.2f}")
+    print(f"nf_ssb_db = {nf:.2f}")
+    print(f"noise_switch_share = {switch_share:.3f}")
+    print(f"noise_tia_share = {tia_share:.3f}")
+    print(f"noise_sinks_share = {sinks_share:.3f}")
+    print(f"if_source_ohm = {source_ohm:.2f}")
+    print(f"replica_final_ua = {1e6 * replica_final:.3f}")
+    print(f"replica_above_ua = {1e6 * replica_above:.3f}")
+    print(f"replica_target_ua = {1e6 * target:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, odimix.ModelError, stab.MeasureError, measure.MeasureError,
+            OSError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

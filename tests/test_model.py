@@ -1,0 +1,206 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+
+import odimix  # noqa: E402
+
+FLO = 2.42e9
+FIF = 20e6
+POINTS = 256
+
+
+def square(on, off=1e-9, shift=0.0):
+    phase = (np.arange(POINTS) / POINTS + 0.25 - shift) % 1
+    return np.where(phase < 0.5, on, off)
+
+
+def ideal_mixer(on=10.0, source_ohm=50.0, turns=1.0, baseband_ohm=50.0, transimpedance=400.0,
+                sidebands=15):
+    """Switches that are squares of conductance, an ideal transformer match, resistive baseband."""
+    return odimix.Mixer(
+        flo=FLO,
+        g1=square(on), g2=square(on, shift=0.5),
+        c1=np.zeros(POINTS), c2=np.zeros(POINTS),
+        source_h=lambda f: turns,
+        source_z=lambda f: turns ** 2 * source_ohm,
+        baseband_y=lambda f: np.eye(2) / baseband_ohm,
+        transimpedance=lambda f: transimpedance,
+        sidebands=sidebands,
+    )
+
+
+def expected_output(on, source_ohm, turns, baseband_ohm, transimpedance):
+    """Commutated RF current (2/pi of its peak at the IF, in iP - iN) through the TIA."""
+    current = turns / (turns ** 2 * source_ohm + 1 / on + baseband_ohm)
+    return transimpedance / 2 * (4 / np.pi) / 2 * current
+
+
+# FOURIER AND CONVERSION MATRICES
+
+def test_harmonics_of_a_cosine():
+    t = np.arange(64) / 64
+    c = odimix.harmonics(3 + 2 * np.cos(2 * np.pi * t), 3)
+    assert c[3] == pytest.approx(3)
+    assert c[2] == pytest.approx(1) and c[4] == pytest.approx(1)
+    assert abs(c[0]) < 1e-12 and abs(c[1]) < 1e-12
+
+
+def test_conversion_matrix_shifts_a_cosine():
+    c = np.array([0, 0.5, 0, 0.5, 0])
+    t = odimix.conversion_matrix(c, 2)
+    assert t[2, 1] == 0.5 and t[2, 3] == 0.5 and t[2, 2] == 0
+
+
+def test_too_few_samples_for_the_harmonics():
+    with pytest.raises(odimix.ModelError):
+        odimix.harmonics(np.ones(10), 5)
+
+
+# CONVERSION GAIN
+
+@pytest.mark.parametrize("on", [10.0, 0.1])
+def test_ideal_switch_into_resistive_baseband(on):
+    mixer = ideal_mixer(on=on)
+    _, output = odimix.rf_node_response(mixer, FIF)
+    assert abs(output) == pytest.approx(expected_output(on, 50, 1, 50, 400), rel=0.03)
+
+
+def test_lossless_match_to_a_higher_resistance():
+    mixer = ideal_mixer(turns=2.0, baseband_ohm=200.0)
+    _, output = odimix.rf_node_response(mixer, FIF)
+    assert abs(output) == pytest.approx(expected_output(10.0, 50, 2, 200, 400), rel=0.03)
+
+
+def test_gain_rises_6_db_with_twice_the_transimpedance():
+    low = odimix.conversion_gain_db(ideal_mixer(transimpedance=400), FIF)
+    high = odimix.conversion_gain_db(ideal_mixer(transimpedance=800), FIF)
+    assert high - low == pytest.approx(20 * np.log10(2), abs=1e-6)
+
+
+def test_switches_in_phase_convert_nothing():
+    mixer = ideal_mixer()
+    mixer.g2 = mixer.g1.copy()
+    _, output = odimix.rf_node_response(mixer, FIF)
+    assert abs(output) < 1e-6 * expected_output(10.0, 50, 1, 50, 400)
+
+
+def test_baseband_impedance_through_two_closed_switches():
+    # With both switches always on, the IF current runs from MDP to MDN through 2/g.
+    mixer = ideal_mixer()
+    mixer.g1 = mixer.g2 = np.full(POINTS, 0.1)
+    impedance = odimix.baseband_source_impedance(mixer, FIF)
+    assert impedance == pytest.approx(20.0, rel=1e-6)
+
+
+# RF PORT
+
+def test_ideal_mixer_shows_its_baseband_at_the_rf_node():
+    # 0.1 ohm switches into 50 ohm sides: the RF node sees 50.1 ohm at every instant.
+    impedance = odimix.rf_input_impedance(ideal_mixer(sidebands=31), FLO + FIF)
+    assert impedance == pytest.approx(50.1, rel=0.03)
+
+
+def test_matched_load_reflects_nothing_and_an_open_everything():
+    # The match is a 1 Mohm shunt: its z-parameters are all 1 Mohm.
+    shunt = 1e6
+    z_open, h = shunt, shunt / (shunt + 50)
+    z = 1 / (1 / shunt + 1 / 50)
+    assert abs(odimix.reflection(z_open, h, z, 50.0)) < 1e-3
+    assert abs(odimix.reflection(z_open, h, z, 1e12)) == pytest.approx(1, abs=1e-3)
+
+
+# NOISE
+
+def test_ideal_singly_balanced_mixer_noise_figure():
+    # Noiseless load: the source's noise at every odd harmonic sideband folds in,
+    # 2 * sum(1/n^2, n odd) = pi^2/4 over the signal's own, so 3.9 dB. The 0.1 ohm
+    # switches add 0.01 dB.
+    shares = odimix.noise_shares(ideal_mixer(sidebands=31), FIF, 0.0, odimix.REFERENCE_KELVIN)
+    assert shares.match == pytest.approx(0, abs=1e-30)
+    assert shares.noise_figure_db() == pytest.approx(10 * np.log10(np.pi ** 2 / 4), abs=0.3)
+
+
+def test_lossy_match_adds_noise():
+    lossless = ideal_mixer()
+    lossy = ideal_mixer()
+    lossy.source_z = lambda f: 60.0
+    lossy.source_h = lambda f: np.sqrt(50 / 60)
+    assert (odimix.noise_shares(lossy, FIF, 0.0, 300).noise_figure_db()
+            > odimix.noise_shares(lossless, FIF, 0.0, 300).noise_figure_db() + 0.3)
+
+
+def test_tia_noise_adds_to_the_output():
+    mixer = ideal_mixer()
+    quiet = odimix.noise_shares(mixer, FIF, 0.0, 300)
+    noisy = odimix.noise_shares(mixer, FIF, quiet.source_signal, 300)
+    assert (10 ** (noisy.noise_figure_db() / 10) - 10 ** (quiet.noise_figure_db() / 10)
+            == pytest.approx(1.0, rel=1e-6))
+
+
+# LARGE SIGNAL
+
+def linear_switch_fit(on):
+    """Fits of a switch whose current is -g(vg) x, with g from a square gate waveform."""
+    gates = np.array([0.0, 1.0])
+    fit = np.zeros((2, 6))
+    fit[:, 1] = [-1e-9, -on]
+    return gates, fit
+
+
+def large_signal(tia_fit):
+    gates, fit = linear_switch_fit(10.0)
+    gate1 = square(1.0, off=0.0)[::8]
+    gate2 = square(1.0, off=0.0, shift=0.5)[::8]
+    return odimix.LargeSignal(mixer=ideal_mixer(), fif=FIF, gate1=gate1, gate2=gate2,
+                              fit1=fit, fit2=fit, gate_grid=gates, tia_fit=tia_fit)
+
+
+def test_linear_chain_never_compresses():
+    large = large_signal(np.array([400.0, 0.0, 0.0, 0.0]))
+    gains = odimix.gain_over_power(large, [-40, 0])
+    assert gains[1] == pytest.approx(gains[0], abs=1e-6)
+    with pytest.raises(odimix.ModelError):
+        odimix.compression_point_dbm(large)
+
+
+def test_iip3_of_a_cubic_tia():
+    # y = x - c x^3 in the linear output x: output IP3 at an amplitude sqrt(4/(3c)).
+    c = 0.5
+    large = large_signal(np.array([400.0, -c * 400.0 ** 3, 0.0, 0.0]))
+    output = abs(odimix.rf_node_response(large.mixer, FIF)[1]) * odimix.emf_peak(-30)
+    expected = -30 + 20 * np.log10(np.sqrt(4 / (3 * c)) / output)
+    assert odimix.iip3_dbm(large, -30) == pytest.approx(expected, abs=0.2)
+
+
+def test_cubic_tia_compresses_where_a_cubic_does():
+    # y = x - c x^3 loses 1 dB at x = sqrt(0.145/c) for a sine
+    c = 0.5
+    large = large_signal(np.array([400.0, -c * 400.0 ** 3, 0.0, 0.0]))
+    output = abs(odimix.rf_node_response(large.mixer, FIF)[1]) * odimix.emf_peak(-30)
+    expected = -30 + 20 * np.log10(np.sqrt(0.145 / c) / output)
+    assert odimix.compression_point_dbm(large) == pytest.approx(expected, abs=0.3)
+
+
+# LO LEAKAGE
+
+def leak(imbalance):
+    mixer = ideal_mixer(on=0.1)
+    t = np.arange(POINTS) / POINTS
+    gate1 = 0.6 + 0.5 * np.cos(2 * np.pi * t)
+    gate2 = 0.6 - 0.5 * np.cos(2 * np.pi * t)
+    grid = np.linspace(0, 1.2, 25)
+    charge = odimix.gate_charge(grid, np.full(grid.size, 100e-15))
+    return odimix.lo_leakage_dbm(mixer, gate1, gate2, charge * (1 + imbalance), charge, grid,
+                                 lambda f: 1.0)
+
+
+def test_balanced_switches_leak_nothing():
+    assert leak(0.0) < -150
+
+
+def test_leak_rises_6_db_with_twice_the_imbalance():
+    assert leak(0.02) - leak(0.01) == pytest.approx(20 * np.log10(2), abs=0.05)

@@ -120,3 +120,20 @@ Each entry says what failed, its cause and its fix.
   slow and 45.7 ps at slow_cold. Doubling the widths would take the supply at tt to about
   10.2 mW, over the 10 mW row, and its duty and skew fail. `lo_edge` stays pending with its
   best figure and is proposed as out of reach.
+- The single-sideband noise figure, an estimate from the model, is 16.3 to 19.2 dB over the
+  four corners against the stretch limit of 14 dB and the budget of 12 dB (scratch
+  `signoff sim` of `model`, 2026-12-23). The TIA's own noise is 92 to 95 % of the output
+  noise at 20 MHz, and the level-shift sinks only 1 to 1.5 % of it. The switches present
+  130 to 150 ohm (differential) to the TIA's inputs at the IF, against 405 ohm of feedback a
+  side, so the input pair's voltage noise reaches the output with a noise gain near 7.
+  Lowering it needs more transconductance in the input pair, which the TIA's power budget
+  does not hold, or a higher source impedance, which costs conversion gain. Nothing was
+  tried; the row is a stretch row and gates nothing.
+- The model's input IP3 is -2.0 to -0.6 dBm against the stretch limit of +5 dBm (the same
+  runs). The TIA's output swing sets it: at the model's compression point the TIA alone
+  gives 0.96 dB of the 1 dB drop and the switches 0.05 dB. A higher IP3 needs more output
+  swing at 1.2 V or less transimpedance, which trades against the gain. Nothing was tried.
+- The model puts the compression point 1.7 dB below the transistor bench's at tt (-10.5
+  against -8.8 dBm). The model's TIA is its DC transfer and its switches are fitted with
+  the drains held at VICM, and which of the two makes the difference was not looked into.
+  The datasheet shows both figures, each under its own source.
