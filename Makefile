@@ -72,10 +72,11 @@ model-samples: cosim layout
 	signoff sim signoff/odimix.toml model --corner tt --samples 10 -j 8 --out build/signoff/model_samples
 
 # Plots and the results table of doc/datasheet.md, from the last runs of make signoff and
-# make model-samples. RUN names them, for example RUN="CI run of 2026-12-23 on 1a2b3c4".
+# make model-samples. RUN and SAMPLES_RUN name them, for example
+# RUN="CI run of 2026-12-23 on 1a2b3c4" SAMPLES_RUN="make model-samples on 1a2b3c4".
 datasheet:
-	test -n "$(RUN)" || { echo "make datasheet needs RUN, the name of the run" >&2; exit 1; }
-	python3 scripts/datasheet.py --run "$(RUN)"
+	test -n "$(RUN)" -a -n "$(SAMPLES_RUN)" || { echo "make datasheet needs RUN and SAMPLES_RUN" >&2; exit 1; }
+	python3 scripts/datasheet.py --run "$(RUN)" --samples-run "$(SAMPLES_RUN)"
 
 # BENCHES AND TESTS
 

@@ -71,7 +71,10 @@ result is given, it names that run.
      - The level-shift current was missing from the power and noise budgets.
      - medium
      - VOCM is 0.375 VDD, the sinks are degenerated, and the TIA budget of 6 mW holds the shift.
-     - row ``power``; the noise share of the sinks waits for the model.
+     - row ``power``; the model prints the sinks' share of the output noise at 20 MHz:
+       1.1 to 1.5 % over the four corners, against 92 to 95 % for the rest of the TIA
+       (CI run of 2026-12-23 on 8e2da64). The sinks are not the largest source; the input
+       pair is, and the noise figure estimate misses its stretch row (``doc/failures.md``).
    * - R8
      - The whole sign-off run overran its 30-minute aim.
      - medium
@@ -82,7 +85,10 @@ result is given, it names that run.
        the LO only from 140 ns and keeping ngspice's trtol at 7 took the chain at tt from
        13.7 to 4.7 minutes. In the signoff run of 2026-12-23, 03:10 UTC, with the extracted
        core, the transistor benches took 26 minutes on 8 cores, a chain-length run 3.7 to
-       6.4 minutes (the aim of 3 is still missed), and ``p1db`` 21 minutes.
+       6.4 minutes (the aim of 3 is still missed), and ``p1db`` 21 minutes. With the model,
+       its fault and the logic's benches the whole of ``.ci/run`` took 52 minutes (CI run of
+       2026-12-23 on 8e2da64): the specification check 35 minutes for 16,300 CPU seconds,
+       the faults check 16 minutes. The aim of 30 minutes is missed.
    * - S1
      - An inverted comparator ends the search at code 31 with DONE on time, and the LO
        still pumps the switches, so every locked row passes with the technique broken.
@@ -214,6 +220,29 @@ result is given, it names that run.
      - Stage 3 and the final inverters scaled by 1.5, the idle offset device from 8 % to
        6 % (``doc/failures.md``). The final edges improved to 33 ps at tt.
      - rows ``lo_skew``, ``lo_duty``, ``lo_idle`` and ``power`` at every corner.
+   * - D7
+     - The model must agree with the transistors, and a slip that block simulations can't
+       see must still show.
+     - high
+     - The command bench ``model`` simulates each block at the corner, feeds
+       ``model/odimix.py``, and measures the transistor gain in the same command from a
+       90 ns run of the whole odimix at the code found by the DC sweep. Planted fault
+       ``lo_inputs_tied``: both LO inputs of the buffer on LOP in the top.
+     - row ``model_gain_error``: 0.057 to 0.105 dB over the four corners (CI run of
+       2026-12-23 on 8e2da64); the fault gave 39.5 dB at tt (scratch ``signoff sim``) and
+       is caught in the faults check. pytest of the equations on an ideal switch, a lossless
+       match and a linear or cubic TIA.
+   * - D8
+     - The calibration logic must be checked on its own, from reset, and hardened.
+     - medium
+     - Verilator testbench over every threshold code and both out-of-range cases (DONE
+       within 8 cycles, code held, restart, reset in mid-search), Icarus reset test,
+       the stock OpenROAD flow with CORNERS = slow fast and a 5 % derate. Planted fault
+       ``sar_start_keeps_done``.
+     - rows ``sar_bench`` (0 failures), ``sar_cycles`` (6), ``sar_reset`` (0 unknown bits),
+       ``flow_violations`` (0), ``flow_setup_slack`` (1.32 ns) and ``flow_hold_slack``
+       (0.116 ns) in the CI run of 2026-12-23 on 8e2da64; the fault is caught by
+       ``sar_bench``.
    * - X1
      - Crossing: fast transistors, 85 C, 1.08 V (slow and cold is the slow_cold corner).
      - medium

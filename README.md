@@ -29,10 +29,11 @@ No figure is signed off yet: the last `signoff run signoff/odimix.toml` ended SI
 with only the rows of `signoff/pending` failing. The switch pair, the replica and the final
 LO inverters are drawn (`layout/core.py`), and every bench runs on the extracted core; the
 other blocks are simulated from their schematics, as the specification has only the core
-drawn. Every figure below comes from the CI run of 2026-12-23 on commit 5aeef9b (`.ci/run`
-on a clean clone, `signoff run signoff/odimix.toml`), which repeated figure for figure an
-earlier `signoff run` of the same circuits at 03:10 UTC.
+drawn. Every figure below comes from the CI run of 2026-12-23 on commit 8e2da64 (`.ci/run`
+on a clean clone, `signoff run` of both configurations). The transistor figures repeat
+those of the CI run on 5aeef9b figure for figure.
 Worst is the worst value over the corners or mismatch samples that the row names.
+`doc/datasheet.md` holds the same figures with their margins and the curves.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -52,23 +53,43 @@ Worst is the worst value over the corners or mismatch samples that the row names
 | startup, supply ramp to every node settled | at most 1000 ns | 184 ns | slow | met |
 | tia_recover, outputs released from VDD | at most 500 ns | 80 ns | slow | met |
 | tia_tail_headroom, tia_pair_headroom | at least 0.1 V | 0.113 V, 0.102 V | slow_cold, slow | met |
-| tia_pair_headroom_hot_low, fast at 85 C and 1.08 V | at least 0.1 V | 0.058 V | the crossing | missed, pending |
+| tia_pair_headroom_hot_low, fast at 85 C and 1.08 V | at least 0.1 V | 0.058 V | the crossing | missed, pending, out of reach proposed |
 | mismatch_reach, devices without a draw of their own | 0 | 0 of 663 | two samples | met |
 | lo_edge, final LO edges | at most 30 ps | 49.4 ps (32.9 ps at tt) | slow | missed, pending, out of reach proposed |
 | lo_duty, lo_skew | 48 to 52 %, at most 2 ps | 51.8 %, 1.86 ps | slow, fast | met |
 | tia_zin, TIA input at 20 MHz (stretch) | at most 4.8 ohm | 38 ohm | slow | missed, gates nothing |
+| model_gain_error, model against transistors | at most 1 dB | 0.105 dB | fast | met |
+| iip3_model, from the model (stretch) | at least 5 dBm | -1.96 dBm | slow_cold | missed, gates nothing |
+| nf_ssb_estimate, from the model, an estimate from .noise (stretch) | at most 14 dB | 19.2 dB | slow | missed, gates nothing |
+| sar_bench, failed checks of the logic's testbench | 0 | 0 | | met |
+| sar_cycles, start to done | at most 8 cycles | 6 cycles | every threshold code | met |
+| sar_reset, unknown outputs after reset in Icarus | 0 | 0 | | met |
+| flow_violations, routing violations of the stock flow | 0 | 0 | | met |
+| flow_setup_slack, flow_hold_slack, slow and fast with 5 % derate | at least 0 ns | 1.32 ns, 0.116 ns | slow, fast | met |
 
 `signoff run signoff/core.toml`, the drawn core alone, ends SIGNOFF PASS: DRC clean, LVS
 matched, extracted, and the switch on-resistance at the gate's peak 10.9 ohm at worst
-(slow) against 20 ohm (CI run of 2026-12-23 on the commit "core_ron: gate peaks from the
-extracted core"). The core is 53.7 by 20.2 um.
+(slow) against 20 ohm (CI run named above). The core is 53.7 by 20.2 um.
 
 ![The drawn core: M1 and M2 interleaved in one row with the replica in the middle and the final LO inverters above and below](doc/core_layout.png)
 
-The model, the logic's self-checking bench, reset test and flow, two of the four planted
-faults and the datasheet are not built yet, and their rows stand in `signoff/pending`.
+The model (`model/odimix.py`) meets the transistors within 0.11 dB of conversion gain at
+every corner. It carries what CI can't run on transistors: it puts compression at -10.5
+dBm at tt (the transistor bench says -8.8 dBm) and shows that the TIA's output swing sets
+it, gives an input IP3 of -2.0 to -0.6 dBm, and estimates the single-sideband noise figure
+at 16.3 to 19.2 dB, 92 to 95 % of it the TIA's own noise. Both stretch rows are missed
+(`doc/failures.md`). The calibration logic passes its self-checking testbench over every
+threshold code and both out-of-range cases, its reset test in Icarus, and the stock
+OpenROAD flow at 50 MHz with no routing violation.
+
+Four planted faults are caught by the faults checks of the two `signoff run`s:
+`replica_gate_on_gp` (layout, LVS), `comparator_inputs_swapped` (circuit,
+`comparator_errors`), `lo_inputs_tied` (circuit, both LO inputs of the buffer on LOP in the
+top, which only `model_gain_error` sees, because the model simulates the LO chain wired
+correctly on its own) and `sar_start_keeps_done` (logic, `sar_bench`).
+
 Every operating point that holds the bias DAC's mirror still needs dynamic gmin stepping
-in ngspice, which is listed there too. `doc/design_review.rst` holds the review findings
+in ngspice, which is listed in `signoff/pending`. `doc/design_review.rst` holds the review findings
 and the crossings with the run that covers each, and `doc/failures.md` the design
 failures met on the way.
 
@@ -85,9 +106,17 @@ The second passes the tests: the measurement tests with pytest, then the whole s
 
 `make test` is what CI runs (`.ci/run`): it builds the drawn core's GDS, runs
 `signoff/core.toml` and `signoff/odimix.toml`, and prints `signoff/pending` and the wall
-time of each bench run. In the CI run named above the whole of `.ci/run` took 29 minutes
-on 8 cores, a chain-length run 4.0 to 6.4 minutes against an aim of 3, and `p1db`, with
-six RF steps, 23 minutes.
+time of each bench run. In the CI run named above the whole of `.ci/run` took 52 minutes
+on 8 cores against an aim of 30. The benches of the locked rows take 16,300 CPU seconds
+(12 runs of `s11` and 10 of `leak`, each 4.4 to 7.5 minutes, 4 of `model`, 6.2 to 10
+minutes, and `p1db` 25 minutes alone), so the specification check alone needs 35 minutes,
+and the faults check another 16, most of it the model at four corners for
+`lo_inputs_tied`. A chain-length run took 4.5 to 7.6 minutes against an aim of 3.
+
+`make model` runs the model at tt, `make sar` and `make flow` the logic's benches.
+`make model-samples` runs the model under ten mismatch samples (outside CI), and `make
+datasheet RUN="..." SAMPLES_RUN="..."` writes the datasheet's results table and curves from
+the last runs, each named beside its figures.
 
 `make crossings` runs, outside CI, each block's shortest bench at the crossings that the
 four corners leave out (fast and hot at low supply, and the passives at the opposite
@@ -96,9 +125,10 @@ extreme to the transistors), and `make core-png` renders the drawn core.
 The project needs the machine's `signoff` command, which judges every row of the
 specification at every corner. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
-with its reason. It also needs ngspice 45, Verilator, the IHP SG13G2 kit under
-`PDK_ROOT`, KLayout, Magic and Netgen for the drawn core, Python 3 with numpy and pytest,
-make and g++.
+with its reason. It also needs ngspice 45, Verilator, Icarus Verilog, yosys, OpenROAD
+with the OpenROAD flow scripts in `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT`,
+KLayout, Magic and Netgen for the drawn core, Python 3 with numpy, scipy, matplotlib and
+pytest, make and g++.
 
 ## Ports
 
@@ -120,11 +150,13 @@ make and g++.
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the top `odimix.spice` |
 | `rtl/` | the calibration logic and its d_cosim wrapper |
-| `benches/` | ngspice benches, `measure.py`, which reads their waveforms, and `stab.py`, the loop-gain bench |
-| `tests/` | pytest tests of `measure.py` and of the stability bench's loop-gain code, on signals with known answers |
+| `model/` | `odimix.py`, the model's equations |
+| `flow/` | the stock OpenROAD flow on `sar_cal`: configuration, constraints and its script |
+| `benches/` | ngspice benches, `measure.py`, which reads their waveforms, and the command benches (`stab.py`, the loop-gain bench, `model.py`, `sar.py`, `flow.py` and `mismatch_reach.py`) |
+| `tests/` | pytest tests of `measure.py`, the stability bench's loop-gain code and the model's equations on cases with known answers, of the mismatch reach and of the logic's bench; `tests/sar/` holds the logic's testbenches |
 | `signoff/` | the sign-off configurations (`odimix.toml` for the whole circuit, `core.toml` for the drawn core alone), the locked limits and the pending list |
 | `layout/` | `core.py`, the KLayout script that draws the core (`make layout` writes `build/gds/core.gds`) |
 | `crossings/` | the configuration of the crossings outside the four corners (`make crossings`, outside CI) |
-| `scripts/` | set-up, bench wall times, and `core_png.py`, which renders the drawn core (`make core-png`) |
+| `scripts/` | set-up, bench wall times, `core_png.py`, which renders the drawn core (`make core-png`), and `datasheet.py`, which writes the datasheet's results and curves |
 | `tests/faults/` | the planted faults, each a patch that says it is a deliberate test bug |
-| `doc/` | the design review table, the log of design failures and the picture of the drawn core |
+| `doc/` | the datasheet and its curves, the design review table, the log of design failures and the picture of the drawn core |

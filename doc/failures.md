@@ -96,6 +96,11 @@ Each entry says what failed, its cause and its fix.
   capacitor went from 0.8 to 1.0 pF and the nulling resistor from 1.56 to 1.35 kohm, which
   gave 59.3 degrees at fast and 66.4 at slow_cold (scratch `signoff sim` of `stab`). The
   row now holds at every corner, and the crossing is a row of its own, still pending.
+  The tail's and the pair's margins add up to VDD less the load's VGS and both VDSsat, and
+  a higher VICM only moves margin from the tail to the pair. In the CI run of 8e2da64 the
+  tail had 0.274 V and the pair 0.058 V at the crossing, but at slow_cold the tail had
+  0.113 V and the pair 0.153 V: the crossing needs VICM 42 mV higher and slow_cold's tail
+  allows 13 mV. The row is proposed as out of reach with the three attempts above.
 - On the extracted core the LO skew rose to 3.26 ps at fast (2.44 ps at tt) against 2 ps, and
   the duty sat near 48.6 % at every corner (signoff run of 2026-12-23 before this fix).
   Skew here is the duty error common to both sides, about half of it times the period, and
