@@ -1,3 +1,4 @@
+// Reset test of sar_cal that counts every output bit left unknown after reset.
 module sar_reset_tb;
 
     localparam int HALF_PERIOD = 10;

@@ -1,3 +1,4 @@
+// Self-checking bench of sar_cal around a model of the replica and comparator, for every threshold code.
 module sar_tb;
 
     localparam int HALF_PERIOD = 10;        // 50 MHz clock, in ns
