@@ -307,7 +307,7 @@ def top_netlist():
 
 def chain_deck(header, netlist, code):
     """The whole odimix at a forced code: LO and RF from the start, one 50 ns window from 40 ns."""
-    erf = np.sqrt(8 * 50 * 1e-3 * 10 ** (PRF_DBM / 10))
+    erf = odimix.emf_peak(PRF_DBM)
     lines = [
         "odimix model: transistor gain at the calibrated code",
         f".include {header}",

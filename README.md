@@ -153,7 +153,7 @@ pytest, make and g++.
 | `model/` | `odimix.py`, the model's equations |
 | `flow/` | the stock OpenROAD flow on `sar_cal`: configuration, constraints and its script |
 | `benches/` | ngspice benches, `measure.py`, which reads their waveforms, and the command benches (`stab.py`, the loop-gain bench, `model.py`, `sar.py`, `flow.py` and `mismatch_reach.py`) |
-| `tests/` | pytest tests of `measure.py`, the stability bench's loop-gain code and the model's equations on cases with known answers, of the mismatch reach and of the logic's bench; `tests/sar/` holds the logic's testbenches |
+| `tests/` | pytest tests of `measure.py`, of the stability bench's loop-gain code, of the model's equations on cases with known answers and of the mismatch reach; `tests/sar/` holds the logic's testbenches |
 | `signoff/` | the sign-off configurations (`odimix.toml` for the whole circuit, `core.toml` for the drawn core alone), the locked limits and the pending list |
 | `layout/` | `core.py`, the KLayout script that draws the core (`make layout` writes `build/gds/core.gds`) |
 | `crossings/` | the configuration of the crossings outside the four corners (`make crossings`, outside CI) |
