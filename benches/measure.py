@@ -196,7 +196,8 @@ def leak(where):
     f_lo, start, stop, lo_dbm = need(params, "flo", "win_start", "win_stop", "lo_dbm")
     time, wave = read_wrdata(os.path.join(where, "leak.data"), ["rfin"])
     leak_dbm = dbm(tone(time, wave["rfin"], f_lo, start, stop))
-    return {"lo_leak_dbm": leak_dbm, "lo_rf_isolation_db": lo_dbm - leak_dbm}
+    second_dbm = dbm(tone(time, wave["rfin"], 2 * f_lo, start, stop))
+    return {"lo_leak_dbm": leak_dbm, "lo_rf_isolation_db": lo_dbm - leak_dbm, "lo2_leak_dbm": second_dbm}
 
 
 def startup(where):

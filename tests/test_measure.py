@@ -210,6 +210,8 @@ def test_leak_isolation(tmp_path):
     figures = measure.leak(str(tmp_path))
     assert figures["lo_leak_dbm"] == pytest.approx(-40.0, abs=0.01)
     assert figures["lo_rf_isolation_db"] == pytest.approx(40.0, abs=0.01)
+    # 1 mV peak into 50 ohm is -50 dBm
+    assert figures["lo2_leak_dbm"] == pytest.approx(-50.0, abs=0.01)
 
 
 def p1db_case(folder, compressing):
