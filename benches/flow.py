@@ -1,31 +1,21 @@
 import math
 import os
 import re
-import signal
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["slow", "fast"]
-FLOW_MINUTES = 15
-STA_MINUTES = 2
 
 
 class FlowError(Exception):
     pass
 
 
-def run(command, log, minutes, env=None):
+def run(command, log, env=None):
     with open(log, "w") as out:
-        process = subprocess.Popen(command, cwd=ROOT, env=env, stdout=out,
-                                   stderr=subprocess.STDOUT, start_new_session=True)
-        try:
-            status = process.wait(timeout=60 * minutes)
-        except subprocess.TimeoutExpired:
-            os.killpg(process.pid, signal.SIGTERM)
-            process.wait()
-            raise FlowError(f"{command[0]} timed out after {minutes} minutes, see {log}")
+        status = subprocess.run(command, cwd=ROOT, env=env, stdout=out, stderr=subprocess.STDOUT).returncode
     if status != 0:
         tail = Path(log).read_text(errors="replace").splitlines()[-30:]
         print("\n".join(tail), file=sys.stderr)
@@ -50,7 +40,7 @@ def liberty(work, corner):
     query = subprocess.run(
         ["make", "-s", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={ROOT}/flow/config.mk",
          f"WORK_HOME={work}", f"print-{name}"],
-        capture_output=True, text=True, timeout=60)
+        capture_output=True, text=True)
     match = re.search(rf"^{name}: *(.+)$", query.stdout, re.MULTILINE)
     if query.returncode != 0 or not match or not match.group(1).split():
         raise FlowError(f"the flow does not name its {name}")
@@ -67,7 +57,7 @@ def main():
 
     # STOCK FLOW
     environment = dict(os.environ, SIGNOFF_DIR=str(work))
-    run(["bash", "flow/run.sh"], work / "flow.log", FLOW_MINUTES, environment)
+    run(["bash", "flow/run.sh"], work / "flow.log", environment)
 
     # The detailed router prints its count after each pass, so the last one is the final route's.
     violations = last_number(logs / "5_2_route.log",
@@ -80,7 +70,7 @@ def main():
         log = work / f"slack_{corner}.log"
         environment = dict(os.environ, SLACK_LIBERTY=" ".join(libraries), SLACK_RESULTS=str(results))
         run(["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1", "flow/slack.tcl"],
-            log, STA_MINUTES, environment)
+            log, environment)
         setup.append(last_number(log, r"^setup_slack_ns = (\S+)$"))
         hold.append(last_number(log, r"^hold_slack_ns = (\S+)$"))
 

@@ -29,6 +29,11 @@ export CTS_BUF_DISTANCE       = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 
+# ROUTING
+# The router's passes are bounded by count, so a slow host takes longer but never fails
+# where a fast one passes.
+export DETAILED_ROUTE_END_ITERATION = 64
+
 # REPAIR
 # Hold is repaired with 0.1 ns to spare, for the gap between the flow's timing of both
 # corners in one session and a timing of one corner at a time.
