@@ -39,6 +39,7 @@ def rows_of(config_path):
 
 
 def values_of(run):
+    """Each row's figures as (where, value, netlist), the netlist as the run's table names it."""
     path = os.path.join(run, "spec", "values.csv")
     if not os.path.exists(path):
         raise DatasheetError(f"{path} is missing: run signoff first")
@@ -48,7 +49,29 @@ def values_of(run):
             if record["value"] == "":
                 continue
             values.setdefault(record["row"], []).append((record["where"], float(record["value"])))
+            netlist = record.get("netlist")
+            if not netlist:
+                raise DatasheetError(f"{path}: row {record['row']} has no netlist")
+            values.setdefault("netlist:" + record["row"], set()).add(netlist)
     return values
+
+
+def extracted_cells(run):
+    """The cells that the run simulated from their extracted netlists."""
+    folder = os.path.join(run, "netlists")
+    if not os.path.isdir(folder):
+        raise DatasheetError(f"{folder} is missing")
+    return sorted(name[:-len(".spice")] for name in os.listdir(folder)
+                  if name.endswith(".spice") and not name.endswith(".schematic.spice"))
+
+
+def limit(rows, name, key):
+    for row in rows:
+        if row["name"] == name:
+            if key not in row:
+                raise DatasheetError(f"row {name} has no {key}")
+            return row[key]
+    raise DatasheetError(f"no row {name}")
 
 
 def margin(row, value):
@@ -91,7 +114,7 @@ def place(where):
     return ", ".join(words).replace("sample, ", "sample ")
 
 
-def source(run, row):
+def source(run, row, values):
     bench = row["figure"].split(".")[0]
     if bench == "model":
         return "model"
@@ -99,12 +122,17 @@ def source(run, row):
         return "logic (Verilator, Icarus)"
     if bench == "flow":
         return "logic (OpenROAD flow)"
-    netlists = glob.glob(os.path.join(run, "spec", bench, "*", "cells.spice"))
+    netlists = values.get("netlist:" + row["name"])
     if not netlists:
-        raise DatasheetError(f"no run folder of bench {bench} under {run}")
-    with open(netlists[0]) as stream:
-        extracted = "extracted" in stream.read(4000)
-    return "transistors, extracted core" if extracted else "transistors, schematic"
+        raise DatasheetError(f"no netlist recorded for row {row['name']} in {run}")
+    if netlists in ({"extracted"}, {"layout"}):
+        return "transistors, extracted layout"
+    if netlists != {"schematic"}:
+        return "transistors, " + " and ".join(sorted(netlists))
+    extracted = extracted_cells(run)
+    if extracted:
+        return f"transistors, schematic with {', '.join(extracted)} extracted"
+    return "transistors, schematic"
 
 
 def results_table(runs, pending):
@@ -127,9 +155,10 @@ def results_table(runs, pending):
             status = "met" if met else ("missed, stretch" if row.get("stretch") else
                                         f"missed, pending, {open_row}" if isinstance(open_row, str) else
                                         "missed, pending" if open_row else "missed")
-            at = "run once" if source(run, row).startswith("logic") else place(where)
+            origin = source(run, row, values)
+            at = "run once" if origin.startswith("logic") else place(where)
             lines.append(f"| {row['name']} | {limit_text(row)} | {number(worst)}{unit} | {at} "
-                         f"| {number(margin(row, worst))}{unit} | {source(run, row)} | {status} |")
+                         f"| {number(margin(row, worst))}{unit} | {origin} | {status} |")
     return lines
 
 
@@ -192,13 +221,13 @@ def save(fig, folder, name):
     return path
 
 
-def plot_gain(records, values, folder):
+def plot_gain(records, values, rows, folder):
     fig, axis = figure()
     x = np.arange(len(CORNERS))
     transistor = dict(values["gain"])
     axis.bar(x - 0.18, [transistor[c] for c in CORNERS], 0.36, label="transistors, extracted core")
     axis.bar(x + 0.18, [float(records[c]["gain"]) for c in CORNERS], 0.36, label="model")
-    axis.axhline(10, color="k", linewidth=0.8, linestyle="--", label="limit")
+    axis.axhline(limit(rows, "gain", "min"), color="k", linewidth=0.8, linestyle="--", label="limit")
     axis.set_xticks(x, CORNERS)
     axis.set_ylabel("conversion gain (dB)")
     axis.set_ylim(0, 22)
@@ -206,7 +235,7 @@ def plot_gain(records, values, folder):
     return save(fig, folder, "gain_corners.png")
 
 
-def plot_s11(records, values, folder):
+def plot_s11(records, values, rows, folder):
     fig, axis = figure()
     for corner in CORNERS:
         record = records[corner]
@@ -215,7 +244,7 @@ def plot_s11(records, values, folder):
                   for where, value in values["s11"] if where.split()[0] == corner]
         axis.plot([p[0] / 1e9 for p in points], [p[1] for p in points], "o", color=line.get_color(),
                   markersize=3)
-    axis.axhline(-10, color="k", linewidth=0.8, linestyle="--")
+    axis.axhline(limit(rows, "s11", "max"), color="k", linewidth=0.8, linestyle="--")
     axis.axvspan(2.40, 2.48, color="0.9")
     axis.set_xlabel("RF frequency (GHz)")
     axis.set_ylabel("S11 (dB)")
@@ -256,12 +285,13 @@ def plot_two_tone(records, folder):
     return save(fig, folder, "iip3.png")
 
 
-def plot_noise(records, folder):
+def plot_noise(records, rows, folder):
     fig, axis = figure()
     for corner in CORNERS:
         record = records[corner]
         axis.semilogx(record["if_curve"] / 1e6, record["nf_curve"], "o-", markersize=3, label=corner)
-    axis.axhline(14, color="k", linewidth=0.8, linestyle="--", label="stretch limit")
+    axis.axhline(limit(rows, "nf_ssb_estimate", "max"), color="k", linewidth=0.8, linestyle="--",
+                 label="stretch limit")
     ticks = records["tt"]["if_curve"] / 1e6
     axis.set_xticks(ticks, [f"{tick:g}" for tick in ticks])
     axis.minorticks_off()
@@ -297,14 +327,16 @@ def plot_calibration(records, run, folder):
     return save(fig, folder, "calibration.png")
 
 
-def plot_leakage(samples, values, folder):
+def plot_leakage(samples, values, rows, folder):
     """Both sets sorted: each of the model's block simulations draws its own mismatch."""
     transistor = sorted(-value for _, value in values["lo_isolation"])
     model = sorted(float(record["leak"]) for record in samples.values())
     fig, axis = figure()
     axis.plot(range(1, len(transistor) + 1), transistor, "o", label="transistors, extracted core")
     axis.plot(range(1, len(model) + 1), model, "x", label="model")
-    axis.axhline(-30, color="k", linewidth=0.8, linestyle="--", label="limit (0 dBm LO)")
+    # The isolation row is judged at 0 dBm LO, so its bound on the leaked power is -isolation.
+    axis.axhline(-limit(rows, "lo_isolation", "min"), color="k", linewidth=0.8, linestyle="--",
+                 label="limit (0 dBm LO)")
     axis.set_xlabel("mismatch sample at tt, sorted")
     axis.set_ylabel("LO power at RFIN (dBm)")
     axis.legend(fontsize=7)
@@ -337,6 +369,7 @@ def main():
 
     os.makedirs(args.plots, exist_ok=True)
     values = values_of(args.odimix)
+    rows = rows_of("signoff/odimix.toml")
     records = model_records(args.odimix, "*")
     need_corners(records, args.odimix)
     samples = model_records(args.samples, "tt_sample_*")
@@ -344,14 +377,14 @@ def main():
         raise DatasheetError(f"no model record under mismatch in {args.samples}: run make model-samples")
 
     plots = [
-        (plot_gain(records, values, args.plots), "Conversion gain at each corner"),
-        (plot_s11(records, values, args.plots), "Input reflection: the model's curve and the transistor bench's points"),
+        (plot_gain(records, values, rows, args.plots), "Conversion gain at each corner"),
+        (plot_s11(records, values, rows, args.plots), "Input reflection: the model's curve and the transistor bench's points"),
         (plot_compression(records, values, args.plots), "Gain over RF power from the model, with the transistor bench's compression point at tt"),
         (plot_two_tone(records, args.plots), "Two-tone test at tt from the model, 1 MHz apart"),
-        (plot_noise(records, args.plots), "Single-sideband noise figure over IF, an estimate from .noise"),
+        (plot_noise(records, rows, args.plots), "Single-sideband noise figure over IF, an estimate from .noise"),
         (plot_calibration(records, args.odimix, args.plots), "Final code over corners and mismatch samples, and the replica current about its target"),
     ]
-    leakage = (plot_leakage(samples, values, args.plots), "LO leakage at RFIN over ten mismatch samples at tt with a 0 dBm LO, each set sorted, because each of the model's block simulations draws its own sample")
+    leakage = (plot_leakage(samples, values, rows, args.plots), "LO leakage at RFIN over ten mismatch samples at tt with a 0 dBm LO, each set sorted, because each of the model's block simulations draws its own sample")
 
     lines = [
         f"Every figure in this section comes from the {args.run} (`signoff run` of",
