@@ -78,6 +78,13 @@ datasheet:
 	test -n "$(RUN)" -a -n "$(SAMPLES_RUN)" || { echo "make datasheet needs RUN and SAMPLES_RUN" >&2; exit 1; }
 	python3 scripts/datasheet.py --run "$(RUN)" --samples-run "$(SAMPLES_RUN)"
 
+# Outside CI: gain over LO input power at every corner, written to doc/lo_range.md with
+# the run named, for example RUN="make lo-range on 1a2b3c4".
+.PHONY: lo-range
+lo-range: cosim layout
+	test -n "$(RUN)" || { echo "make lo-range needs RUN" >&2; exit 1; }
+	python3 scripts/lo_range.py --run "$(RUN)"
+
 # BENCHES AND TESTS
 
 .PHONY: chain test pytest signoff crossings
