@@ -105,6 +105,30 @@ def compression_point(input_dbm, gain_db, drop_db=1.0):
     return None
 
 
+def fine_compression_point(input_dbm, gain_db, max_step_db=1.0, drop_db=1.0):
+    """Compression point against the first (small-signal) step, found among the fine steps after it.
+
+    A point outside the fine steps is an error, never a bound, so the bench fails loudly.
+    """
+    input_dbm, gain_db = np.asarray(input_dbm, float), np.asarray(gain_db, float)
+    if len(input_dbm) < 3 or len(input_dbm) != len(gain_db):
+        raise MeasureError("compression needs a reference step and two or more fine steps, each with a gain")
+    if np.any(np.diff(input_dbm) <= 0):
+        raise MeasureError("input steps must rise")
+    fine = np.diff(input_dbm[1:])
+    if fine.max() > max_step_db + 0.01:
+        raise MeasureError(f"fine steps of {fine.max():.2f} dB, more than {max_step_db:g} dB")
+    target = gain_db[0] - drop_db
+    if gain_db[1] <= target:
+        raise MeasureError(f"gain already {gain_db[0] - gain_db[1]:.2f} dB down at {input_dbm[1]:.2f} dBm, "
+                           "the first fine step: the compression point lies below the fine steps")
+    point = compression_point(input_dbm, gain_db, drop_db)
+    if point is None:
+        raise MeasureError(f"gain only {gain_db[0] - gain_db[-1]:.2f} dB down at {input_dbm[-1]:.2f} dBm, "
+                           "the last fine step: the compression point lies above the fine steps")
+    return point
+
+
 def settle_time(time, signal, final, tolerance, start=0.0):
     """Time after start until the signal stays within tolerance times |final| of final."""
     if len(time) != len(signal) or len(time) < 2:
@@ -182,12 +206,27 @@ def p1db(where):
         powers.append(dbm(abs(emf) / 2.0))
         gains.append(conversion_gain_db(output, emf))
     figures = {f"gain_step{index}_db": gain for index, gain in enumerate(gains)}
-    point = compression_point(powers, gains)
-    if point is None:
-        # Not compressed by 1 dB at the last step: the compression point lies above it.
-        figures["icp1db_above_dbm"] = powers[-1]
-    else:
-        figures["icp1db_dbm"] = point
+    figures["icp1db_dbm"] = fine_compression_point(powers, gains)
+    return figures
+
+
+def two_tone(where):
+    params = read_params(os.path.join(where, "two_tone.params"))
+    f_rf1, f_rf2, f_lo, start, stop = need(params, "frf1", "frf2", "flo", "win_start", "win_stop")
+    time, wave = read_wrdata(os.path.join(where, "two_tone.data"), ["src", "ifp", "ifn"])
+    output = wave["ifp"] - wave["ifn"]
+    figures = {}
+    sides = {"low": (f_rf1, 2 * f_rf1 - f_rf2), "high": (f_rf2, 2 * f_rf2 - f_rf1)}
+    for side, (f_tone, f_product) in sides.items():
+        input_dbm = dbm(abs(tone(time, wave["src"], f_tone, start, stop)) / 2.0)
+        fundamental = abs(tone(time, output, abs(f_tone - f_lo), start, stop))
+        product = abs(tone(time, output, abs(f_product - f_lo), start, stop))
+        if product == 0:
+            raise MeasureError(f"no third-order product at {abs(f_product - f_lo):g} Hz")
+        below = 20.0 * math.log10(fundamental / product)
+        figures[f"im3_{side}_dbc"] = -below
+        figures[f"iip3_{side}_dbm"] = input_dbm + below / 2.0
+    figures["iip3_dbm"] = min(figures["iip3_low_dbm"], figures["iip3_high_dbm"])
     return figures
 
 
@@ -202,7 +241,7 @@ def leak(where):
 
 def startup(where):
     params = read_params(os.path.join(where, "startup.params"))
-    tolerance, = need(params, "tolerance")
+    tolerance, hold = need(params, "tolerance", "hold")
     names = ["vicm", "vocm", "ifcm", "rf", "lop_bias", "lon_bias"]
     time, wave = read_wrdata(os.path.join(where, "startup.data"), names)
     reference = {"rf": wave["vicm"][-1]}
@@ -215,11 +254,14 @@ def startup(where):
             raise MeasureError(f"{name} is still outside {tolerance:.0%} of {final:.4g} V at the end of the run")
         figures[f"{name}_settle_ns"] = settled * 1e9
         worst = max(worst, settled)
+    if time[-1] - worst < hold:
+        raise MeasureError(f"the last node settles {1e9 * worst:.0f} ns into a {1e9 * time[-1]:.0f} ns run, "
+                           f"less than {1e9 * hold:.0f} ns before its end")
     figures["settle_ns"] = worst * 1e9
     return figures
 
 
-BENCHES = {"chain": chain, "s11": s11, "p1db": p1db, "leak": leak, "startup": startup}
+BENCHES = {"chain": chain, "s11": s11, "p1db": p1db, "two_tone": two_tone, "leak": leak, "startup": startup}
 
 
 def main(argv):

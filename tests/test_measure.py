@@ -214,46 +214,123 @@ def test_leak_isolation(tmp_path):
     assert figures["lo2_leak_dbm"] == pytest.approx(-50.0, abs=0.01)
 
 
-def p1db_case(folder, compressing):
-    starts = [300e-9 + index * 60e-9 for index in range(5)]
-    powers = [-30, -16, -12, -8, -4]
-    gains = [13, 13, 12.9, 12.5, 11.5] if compressing else [13, 13, 13, 13, 12.9]
-    time = grid(600e-9, 290e-9)
+def p1db_case(folder, gains, powers=(-30, -10, -9, -8, -7, -6)):
+    starts = [300e-9 + index * 55e-9 for index in range(len(powers))]
+    time = grid(starts[-1] + 60e-9, 290e-9)
     source, output = np.zeros_like(time), np.zeros_like(time)
     for start, power, gain in zip(starts, powers, gains):
-        inside = (time >= start - 5e-9) & (time < start + 55e-9)
+        inside = (time >= start - 5e-9) & (time < start + 50e-9)
         emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (power / 10))
         source[inside] = emf * np.sin(2 * np.pi * 2.44e9 * time[inside])
         output[inside] = emf / 2 * 10 ** (gain / 20) * np.sin(2 * np.pi * 20e6 * time[inside])
     write_wrdata(os.path.join(folder, "p1db.data"), time, [source, 0.45 + output / 2, 0.45 - output / 2])
     write_params(os.path.join(folder, "p1db.params"), frf=2.44e9, flo=2.42e9, win_start=300e-9, win_width=50e-9,
-                 win_pitch=60e-9, steps=5)
+                 win_pitch=55e-9, steps=len(powers))
 
 
 def test_p1db_compression(tmp_path):
-    p1db_case(str(tmp_path), compressing=True)
+    p1db_case(str(tmp_path), [13, 12.95, 12.8, 12.4, 11.8, 11.0])
     figures = measure.p1db(str(tmp_path))
     assert figures["gain_step0_db"] == pytest.approx(13, abs=0.01)
-    assert figures["icp1db_dbm"] == pytest.approx(-8 + 4 * 0.5, abs=0.05)
+    assert figures["gain_step4_db"] == pytest.approx(11.8, abs=0.01)
+    # 12 dB is crossed between -8 dBm (12.4 dB) and -7 dBm (11.8 dB)
+    assert figures["icp1db_dbm"] == pytest.approx(-8 + 0.4 / 0.6, abs=0.02)
 
 
-def test_p1db_not_compressed_reports_a_bound_only(tmp_path):
-    p1db_case(str(tmp_path), compressing=False)
-    figures = measure.p1db(str(tmp_path))
-    assert "icp1db_dbm" not in figures
-    assert figures["icp1db_above_dbm"] == pytest.approx(-4, abs=0.01)
+def test_p1db_above_the_fine_steps_fails(tmp_path):
+    p1db_case(str(tmp_path), [13, 13, 13, 12.9, 12.8, 12.5])
+    with pytest.raises(measure.MeasureError, match="above the fine steps"):
+        measure.p1db(str(tmp_path))
+
+
+def test_p1db_below_the_fine_steps_fails(tmp_path):
+    p1db_case(str(tmp_path), [13, 11.9, 11.5, 11, 10.5, 10])
+    with pytest.raises(measure.MeasureError, match="below the fine steps"):
+        measure.p1db(str(tmp_path))
+
+
+def test_p1db_coarse_steps_fail(tmp_path):
+    p1db_case(str(tmp_path), [13, 12.9, 12.5, 11.5, 11, 10.5], powers=(-30, -10, -8, -6, -4, -2))
+    with pytest.raises(measure.MeasureError, match="fine steps of 2.00 dB"):
+        measure.p1db(str(tmp_path))
+
+
+def test_fine_compression_needs_rising_steps():
+    with pytest.raises(measure.MeasureError, match="rise"):
+        measure.fine_compression_point([-30, -9, -10, -8], [13, 13, 12, 11])
+
+
+def test_fine_compression_without_fine_steps_fails():
+    with pytest.raises(measure.MeasureError, match="two or more fine steps"):
+        measure.fine_compression_point([-30, -9], [13, 11])
+
+
+def two_tone_case(folder, low_dbc, high_dbc, power_dbm=-20.0, gain_db=17.0, missing=None):
+    time = grid(250e-9, 140e-9)
+    emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (power_dbm / 10))
+    source = emf * (np.sin(2 * np.pi * 2.44e9 * time) + np.sin(2 * np.pi * 2.45e9 * time))
+    fundamental = emf / 2 * 10 ** (gain_db / 20)
+    output = fundamental * (np.sin(2 * np.pi * 20e6 * time + 0.3) + np.sin(2 * np.pi * 30e6 * time - 0.5))
+    output += fundamental * 10 ** (low_dbc / 20) * np.sin(2 * np.pi * 10e6 * time + 1.1)
+    output += fundamental * 10 ** (high_dbc / 20) * np.sin(2 * np.pi * 40e6 * time)
+    output += 0.05 * np.sin(2 * np.pi * 2.42e9 * time)
+    write_wrdata(os.path.join(folder, "two_tone.data"), time, [source, 0.45 + output / 2, 0.45 - output / 2])
+    params = dict(frf1=2.44e9, frf2=2.45e9, flo=2.42e9, prf_dbm=power_dbm, win_start=150e-9, win_stop=250e-9)
+    params.pop(missing, None)
+    write_params(os.path.join(folder, "two_tone.params"), **params)
+
+
+def test_two_tone_iip3_of_known_products(tmp_path):
+    two_tone_case(str(tmp_path), -40.0, -36.0)
+    figures = measure.two_tone(str(tmp_path))
+    assert figures["im3_low_dbc"] == pytest.approx(-40.0, abs=0.01)
+    assert figures["im3_high_dbc"] == pytest.approx(-36.0, abs=0.01)
+    assert figures["iip3_low_dbm"] == pytest.approx(-20.0 + 20.0, abs=0.01)
+    assert figures["iip3_high_dbm"] == pytest.approx(-20.0 + 18.0, abs=0.01)
+    assert figures["iip3_dbm"] == pytest.approx(-2.0, abs=0.01)
+
+
+def test_two_tone_takes_the_worse_product_in_either_order(tmp_path):
+    two_tone_case(str(tmp_path), -34.0, -42.0, power_dbm=-26.0)
+    figures = measure.two_tone(str(tmp_path))
+    assert figures["iip3_dbm"] == pytest.approx(-26.0 + 17.0, abs=0.01)
+    assert figures["iip3_high_dbm"] == pytest.approx(-26.0 + 21.0, abs=0.01)
+
+
+def test_two_tone_missing_param_fails(tmp_path):
+    two_tone_case(str(tmp_path), -40.0, -40.0, missing="frf2")
+    with pytest.raises(measure.MeasureError, match="frf2"):
+        measure.two_tone(str(tmp_path))
+
+
+def test_two_tone_garbled_data_fails(tmp_path):
+    two_tone_case(str(tmp_path), -40.0, -40.0)
+    with open(tmp_path / "two_tone.data", "a") as stream:
+        stream.write("1e-7 nonsense\n")
+    with pytest.raises(measure.MeasureError, match="unreadable"):
+        measure.two_tone(str(tmp_path))
+
+
+def startup_case(folder, stop):
+    time = np.linspace(0, stop, int(round(stop / 0.1e-9)) + 1)
+    ramp = np.clip(time / 50e-9, 0, 1)
+    slow = 0.25 * (1 - np.exp(-time / 40e-9))
+    columns = [0.25 * ramp, 0.45 * ramp, 0.45 * ramp, slow, 0.6 * ramp, 0.6 * ramp]
+    write_wrdata(os.path.join(folder, "startup.data"), time, columns)
+    write_params(os.path.join(folder, "startup.params"), tolerance=0.02, hold=200e-9)
 
 
 def test_startup_takes_the_slowest_node(tmp_path):
-    time = np.linspace(0, 1.2e-6, 12001)
-    ramp = np.clip(time / 50e-9, 0, 1)
-    slow = 0.25 * (1 - np.exp(-time / 100e-9))
-    columns = [0.25 * ramp, 0.45 * ramp, 0.45 * ramp, slow, 0.6 * ramp, 0.6 * ramp]
-    write_wrdata(str(tmp_path / "startup.data"), time, columns)
-    write_params(str(tmp_path / "startup.params"), tolerance=0.02)
+    startup_case(str(tmp_path), 500e-9)
     figures = measure.startup(str(tmp_path))
-    assert figures["settle_ns"] == pytest.approx(100 * math.log(50), rel=0.01)
+    assert figures["settle_ns"] == pytest.approx(40 * math.log(50), rel=0.01)
     assert figures["vicm_settle_ns"] == pytest.approx(50 * 0.98, rel=0.01)
+
+
+def test_startup_run_too_short_to_hold_fails(tmp_path):
+    startup_case(str(tmp_path), 300e-9)
+    with pytest.raises(measure.MeasureError, match="before its end"):
+        measure.startup(str(tmp_path))
 
 
 def test_main_without_a_run_folder_fails(monkeypatch, capsys):
