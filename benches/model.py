@@ -17,6 +17,8 @@ IF_CURVE = [2e6, 4e6, 10e6, 20e6, 40e6, 80e6]
 # The LO itself is left out: there the IF would be zero.
 S11_CURVE = np.array([f for f in np.arange(2.30e9, 2.601e9, 10e6) if abs(f - FLO) > 1e6])
 IF_GRID = 2e6
+# Window of the transistor gain: the gates settle within 17 ns of the LO starting.
+CHAIN_WINDOW = (20e-9, 70e-9)
 DC_STAND_IN = 1e3
 SIDEBANDS = 15
 PRF_DBM = -30
@@ -306,7 +308,7 @@ def top_netlist():
 
 
 def chain_deck(header, netlist, code):
-    """The whole odimix at a forced code: LO and RF from the start, one 50 ns window from 40 ns."""
+    """The whole odimix at a forced code: LO and RF from the start, one 50 ns window from 20 ns."""
     erf = odimix.emf_peak(PRF_DBM)
     lines = [
         "odimix model: transistor gain at the calibrated code",
@@ -329,12 +331,13 @@ def chain_deck(header, netlist, code):
         "cload ifp ifn 2p",
         ".control",
         "set xtrtol=7",
+        "option reltol=1e-3",
     ]
     for bit, level in stab.code_levels(code):
         lines.append(f"altermod code_bridge{bit} out_low={level} out_high={level}")
     lines += [
         "save v(src) v(ifp) v(ifn)",
-        "tran 10p 90n 0 40p",
+        f"tran 10p {CHAIN_WINDOW[1]:g} 0 40p",
         "linearize v(src) v(ifp) v(ifn)",
         "wrdata chain.data v(src) v(ifp) v(ifn)",
         ".endc",
@@ -392,19 +395,72 @@ def echoed_rows(log, name, count):
     return np.array(rows)
 
 
+# TIA devices by group, as instance names inside xtia. Devices outside xtia (the
+# references and the bias DAC) and the TIA's unlisted ones (tail, output stage, bias
+# mirror) are counted apart.
+TIA_NOISE_GROUPS = {
+    "pair": ["xm10", "xm11"],
+    "loads": ["xm12", "xm13", "xr10", "xr11"],
+    "rf": ["xr30", "xr31", "xr32", "xr33"],
+    "sinks": ["xm60", "xm61"] + [f"xr{n}" for n in range(100, 108)],
+    "common_mode": (["xm4", "xm6", "xr40", "xr41", "xm40", "xm41", "xm42", "xm43"]
+                    + [f"xr{n}" for n in range(50, 82)]
+                    + ["xm55", "xm56", "xm57", "xm58", "xm59"]
+                    + [f"xr{n}" for n in range(90, 96)]),
+}
+CONTRIBUTION = re.compile(r"onoise_(?:[a-z]\.)?((?:x\w+\.)*)(\w+)\.\w+")
+
+
+def noise_groups(values, groups=TIA_NOISE_GROUPS):
+    """Output noise density (V^2/Hz) of each device group, from ngspice's noise densities (V/rtHz).
+
+    values maps lower-case names, as printed after .noise, to densities. A device's own
+    sources (its name, an underscore and a suffix) are left out, because the device's
+    total is printed too. Every group must hold a device, and the groups with the rest
+    must add up to onoise_spectrum.
+    """
+    if "onoise_spectrum" not in values:
+        raise BenchError("no onoise_spectrum")
+    owner = {device: group for group, devices in groups.items() for device in devices}
+    psd = {group: 0.0 for group in groups}
+    psd["tia_other"] = psd["outside"] = 0.0
+    found = set()
+    for name, value in values.items():
+        if name in ("onoise_spectrum", "onoise_total", "inoise_spectrum", "inoise_total", "frequency"):
+            continue
+        parts = name.split("_")
+        if any("_".join(parts[:cut]) in values for cut in range(2, len(parts))):
+            continue
+        match = CONTRIBUTION.fullmatch(name)
+        if not match:
+            raise BenchError(f"unparsed noise contribution {name}")
+        path, device = match.group(1), match.group(2)
+        if path == "xtia.":
+            group = owner.get(device, "tia_other")
+            found.add(group)
+        else:
+            group = "outside"
+        psd[group] += value ** 2
+    missing = [group for group in groups if group not in found]
+    if missing:
+        raise BenchError(f"no TIA device of group {', '.join(missing)} in the noise output")
+    total = values["onoise_spectrum"] ** 2
+    if abs(sum(psd.values()) - total) > 0.01 * total:
+        raise BenchError(f"the contributions add up to {sum(psd.values()):.4g} V^2/Hz, not {total:.4g}")
+    return psd
+
+
 def noise_psd(directory, index):
-    """Total and sinks' output noise density (V^2/Hz) from one printed noise plot."""
+    """Total output noise density (V^2/Hz) and its share by device group, from one printed noise plot."""
     with open(os.path.join(directory, f"noise_{index}.txt")) as stream:
         text = stream.read()
     values = {name.lower(): float(value) for name, value in
               re.findall(r"^(\S+) = (\S+)$", text, re.MULTILINE)}
-    if "onoise_spectrum" not in values:
-        raise BenchError(f"noise_{index}.txt: no onoise_spectrum")
-    sinks = sum(value ** 2 for name, value in values.items()
-                if re.fullmatch(r"onoise_n\.xtia\.(xm6[01]\.nsg13_lv_nmos|xr10[0-7]\.nr1)", name))
-    if sinks == 0:
-        raise BenchError(f"noise_{index}.txt: no contribution of the level-shift sinks")
-    return values["onoise_spectrum"] ** 2, sinks
+    try:
+        groups = noise_groups(values)
+    except BenchError as error:
+        raise BenchError(f"noise_{index}.txt: {error}") from None
+    return values["onoise_spectrum"] ** 2, groups
 
 
 # MAIN
@@ -510,22 +566,22 @@ def main():
     log = stab.simulate(noise_deck(header, netlist, code, source_ohm), "noise.sp", directory)
     noise_curve = []
     for index, fif in enumerate(IF_CURVE):
-        tia_psd, sinks_psd = noise_psd(directory, index)
+        tia_psd, group_psd = noise_psd(directory, index)
         shares = odimix.noise_shares(mixer, fif, tia_psd, kelvin())
         noise_curve.append(shares.noise_figure_db())
         if fif == FIF:
             nf = shares.noise_figure_db()
             total = (shares.source_signal + shares.source_other + shares.match
                      + shares.switches + shares.tia)
-            sinks_share = sinks_psd / total
+            group_shares = {group: psd / total for group, psd in group_psd.items()}
             switch_share = shares.switches / total
             tia_share = shares.tia / total
 
     # TRANSISTOR GAIN AT THE SAME CODE
     stab.simulate(chain_deck(header, netlist, code), "chain.sp", directory)
     time, signals = measure.read_wrdata(os.path.join(directory, "chain.data"), ["src", "ifp", "ifn"])
-    emf = measure.tone(time, signals["src"], FLO + FIF, 40e-9, 90e-9)
-    output = measure.tone(time, signals["ifp"] - signals["ifn"], FIF, 40e-9, 90e-9)
+    emf = measure.tone(time, signals["src"], FLO + FIF, *CHAIN_WINDOW)
+    output = measure.tone(time, signals["ifp"] - signals["ifn"], FIF, *CHAIN_WINDOW)
     transistor = measure.conversion_gain_db(output, emf)
 
     powers = np.arange(-40.0, 2.1, 2.0)
@@ -552,7 +608,8 @@ def main():
     print(f"nf_ssb_db = {nf:.2f}")
     print(f"noise_switch_share = {switch_share:.3f}")
     print(f"noise_tia_share = {tia_share:.3f}")
-    print(f"noise_sinks_share = {sinks_share:.3f}")
+    for group, share in group_shares.items():
+        print(f"noise_{group}_share = {share:.3f}")
     print(f"if_source_ohm = {source_ohm:.2f}")
     print(f"replica_final_ua = {1e6 * replica_final:.3f}")
     print(f"replica_above_ua = {1e6 * replica_above:.3f}")
