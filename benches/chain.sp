@@ -2,8 +2,8 @@ odimix chain: calibration from START with the LO idle, then LO and RF, gain over
 .param frf=2.44g prf_dbm=-30 plo_dbm=0 rf_on=1
 .include include/drive.inc
 .include include/rf_port.inc
-* The gates settle within 5 Rg (Cc+Cg), 17 ns, so the window opens 40 ns after the LO starts.
-.param win_start={lo_start+40n} win_stop={lo_start+90n}
+* The gates settle within 5 Rg (Cc+Cg), 17 ns, so the window opens 20 ns after the LO starts.
+.param win_start={lo_start+20n} win_stop={lo_start+70n}
 .csparam frf={frf}
 .csparam flo={flo}
 .csparam win_start={win_start}
@@ -18,7 +18,9 @@ odimix chain: calibration from START with the LO idle, then LO and RF, gain over
 * ngspice lowers trtol to 1 for XSPICE devices, which doubles the run time and
 * moved the gain by under 0.01 dB, so the analog default of 7 is kept.
 set xtrtol=7
-tran 10p 230n 0 40p
+* reltol 1e-3 halves the run with the LO running. The kit's MOS needs gear for it.
+option reltol=1e-3
+tran 10p $&win_stop 0 40p
 .include include/calibration.ctl
 
 * SUPPLY POWER, LO RUNNING
