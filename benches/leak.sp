@@ -16,7 +16,7 @@ odimix leak: LO power at the RF port into 50 ohm, no RF, over 20 LO periods
 
 .control
 set xtrtol=7
-option reltol=1e-3
+* reltol stays at 1e-4 here: at 1e-3 the isolation of one sample moved by 0.3 dB.
 tran 10p 180n 0 40p
 .include include/calibration.ctl
 linearize v(rfin)
