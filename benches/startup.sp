@@ -37,7 +37,9 @@ cload ifp ifn 2p
 .save v(vdd) v(done) v(ifp) v(ifn) v(xdut.vicm) v(xdut.vocm) v(xdut.rf) v(xdut.xlo.inp) v(xdut.xlo.inn)
 
 .control
-tran 100p 1200n
+* The analog default trtol of 7 for the XSPICE logic too, which ngspice lowers to 1.
+set xtrtol=7
+tran 100p 500n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran t_done when v(done)=half rise=1
 let done_ns = 1e9 * t_done
@@ -46,7 +48,9 @@ print done_ns
 linearize v(xdut.vicm) v(xdut.vocm) v(ifp) v(ifn) v(xdut.rf) v(xdut.xlo.inp) v(xdut.xlo.inn)
 let ifcm = (v(ifp) + v(ifn)) / 2
 wrdata startup.data v(xdut.vicm) v(xdut.vocm) ifcm v(xdut.rf) v(xdut.xlo.inp) v(xdut.xlo.inn)
+* Every node must have held its band for the last 200 ns of the run, or the bench fails.
 let tolerance = 0.02
-print tolerance > startup.params
+let hold = 200e-9
+print tolerance hold > startup.params
 .endc
 .end
