@@ -210,22 +210,41 @@ def p1db(where):
     return figures
 
 
+def third_order(emf, product):
+    """Third-order coefficient of a product line measured at two EMFs, with a second-order part beside it.
+
+    Each complex line is c2 E^2 + c3 E^3, so two powers give both coefficients.
+    """
+    (low, high), (line_low, line_high) = emf, product
+    if low <= 0 or high <= low * 1.1:
+        raise MeasureError("the two powers must differ by more than 1 dB")
+    coefficients = np.linalg.solve(np.array([[low ** 2, low ** 3], [high ** 2, high ** 3]]),
+                                   np.array([line_low, line_high], complex))
+    return coefficients[0], coefficients[1]
+
+
 def two_tone(where):
     params = read_params(os.path.join(where, "two_tone.params"))
-    f_rf1, f_rf2, f_lo, start, stop = need(params, "frf1", "frf2", "flo", "win_start", "win_stop")
+    f_rf1, f_rf2, f_lo, first, width, pitch = need(params, "frf1", "frf2", "flo", "win_start", "win_width", "win_pitch")
     time, wave = read_wrdata(os.path.join(where, "two_tone.data"), ["src", "ifp", "ifn"])
     output = wave["ifp"] - wave["ifn"]
+    windows = [(first, first + width), (first + pitch, first + pitch + width)]
     figures = {}
     sides = {"low": (f_rf1, 2 * f_rf1 - f_rf2), "high": (f_rf2, 2 * f_rf2 - f_rf1)}
     for side, (f_tone, f_product) in sides.items():
-        input_dbm = dbm(abs(tone(time, wave["src"], f_tone, start, stop)) / 2.0)
-        fundamental = abs(tone(time, output, abs(f_tone - f_lo), start, stop))
-        product = abs(tone(time, output, abs(f_product - f_lo), start, stop))
-        if product == 0:
-            raise MeasureError(f"no third-order product at {abs(f_product - f_lo):g} Hz")
-        below = 20.0 * math.log10(fundamental / product)
-        figures[f"im3_{side}_dbc"] = -below
-        figures[f"iip3_{side}_dbm"] = input_dbm + below / 2.0
+        emf = [abs(tone(time, wave["src"], f_tone, *window)) for window in windows]
+        gain = abs(tone(time, output, abs(f_tone - f_lo), *windows[0])) / emf[0]
+        lines = [tone(time, output, abs(f_product - f_lo), *window) for window in windows]
+        if min(abs(line) for line in lines) == 0:
+            raise MeasureError(f"no product at {abs(f_product - f_lo):g} Hz")
+        second, third = third_order(emf, lines)
+        if third == 0:
+            raise MeasureError(f"no third-order part in the product at {abs(f_product - f_lo):g} Hz")
+        # the line's growth in dB per dB of input, 2 for second order and 3 for third
+        figures[f"im_{side}_slope"] = math.log10(abs(lines[1]) / abs(lines[0])) / math.log10(emf[1] / emf[0])
+        figures[f"im2_{side}_dbc"] = 20 * math.log10(abs(second) * emf[1] / gain)
+        figures[f"im3_{side}_dbc"] = 20 * math.log10(abs(third) * emf[1] ** 2 / gain)
+        figures[f"iip3_{side}_dbm"] = dbm(math.sqrt(gain / abs(third)) / 2.0)
     figures["iip3_dbm"] = min(figures["iip3_low_dbm"], figures["iip3_high_dbm"])
     return figures
 

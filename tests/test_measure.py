@@ -265,46 +265,70 @@ def test_fine_compression_without_fine_steps_fails():
         measure.fine_compression_point([-30, -9], [13, 11])
 
 
-def two_tone_case(folder, low_dbc, high_dbc, power_dbm=-20.0, gain_db=17.0, missing=None):
-    time = grid(250e-9, 140e-9)
-    emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (power_dbm / 10))
-    source = emf * (np.sin(2 * np.pi * 2.44e9 * time) + np.sin(2 * np.pi * 2.45e9 * time))
-    fundamental = emf / 2 * 10 ** (gain_db / 20)
-    output = fundamental * (np.sin(2 * np.pi * 20e6 * time + 0.3) + np.sin(2 * np.pi * 30e6 * time - 0.5))
-    output += fundamental * 10 ** (low_dbc / 20) * np.sin(2 * np.pi * 10e6 * time + 1.1)
-    output += fundamental * 10 ** (high_dbc / 20) * np.sin(2 * np.pi * 40e6 * time)
-    output += 0.05 * np.sin(2 * np.pi * 2.42e9 * time)
+def two_tone_case(folder, third, second=(0.0, 0.0), powers=(-26.0, -20.0), gain=7.0, missing=None):
+    """Two windows of two tones; each product line is c2 E^2 + c3 E^3, given per side (low, high)."""
+    starts = (160e-9, 265e-9)
+    time = grid(370e-9, 150e-9)
+    source, output = np.zeros_like(time), np.zeros_like(time)
+    for start, power in zip(starts, powers):
+        inside = (time >= start - 5e-9) & (time < start + 100e-9)
+        t = time[inside]
+        emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (power / 10))
+        source[inside] = emf * (np.sin(2 * np.pi * 2.44e9 * t) + np.sin(2 * np.pi * 2.45e9 * t))
+        wave = gain * emf * (np.sin(2 * np.pi * 20e6 * t + 0.3) + np.sin(2 * np.pi * 30e6 * t - 0.5))
+        for freq, c3, c2 in ((10e6, third[0], second[0]), (40e6, third[1], second[1])):
+            line = c2 * emf ** 2 + c3 * emf ** 3
+            wave += abs(line) * np.cos(2 * np.pi * freq * t + np.angle(line))
+        wave += 0.05 * np.sin(2 * np.pi * 2.42e9 * t)
+        output[inside] = wave
     write_wrdata(os.path.join(folder, "two_tone.data"), time, [source, 0.45 + output / 2, 0.45 - output / 2])
-    params = dict(frf1=2.44e9, frf2=2.45e9, flo=2.42e9, prf_dbm=power_dbm, win_start=150e-9, win_stop=250e-9)
+    params = dict(frf1=2.44e9, frf2=2.45e9, flo=2.42e9, win_start=starts[0], win_width=100e-9, win_pitch=105e-9)
     params.pop(missing, None)
     write_params(os.path.join(folder, "two_tone.params"), **params)
 
 
-def test_two_tone_iip3_of_known_products(tmp_path):
-    two_tone_case(str(tmp_path), -40.0, -36.0)
-    figures = measure.two_tone(str(tmp_path))
-    assert figures["im3_low_dbc"] == pytest.approx(-40.0, abs=0.01)
-    assert figures["im3_high_dbc"] == pytest.approx(-36.0, abs=0.01)
-    assert figures["iip3_low_dbm"] == pytest.approx(-20.0 + 20.0, abs=0.01)
-    assert figures["iip3_high_dbm"] == pytest.approx(-20.0 + 18.0, abs=0.01)
-    assert figures["iip3_dbm"] == pytest.approx(-2.0, abs=0.01)
+def iip3_of(gain, c3):
+    return 10 * math.log10((math.sqrt(gain / c3) / 2) ** 2 / 100 / 1e-3)
 
 
-def test_two_tone_takes_the_worse_product_in_either_order(tmp_path):
-    two_tone_case(str(tmp_path), -34.0, -42.0, power_dbm=-26.0)
+def test_two_tone_iip3_of_pure_third_order_products(tmp_path):
+    two_tone_case(str(tmp_path), third=(3.0, 6.0))
     figures = measure.two_tone(str(tmp_path))
-    assert figures["iip3_dbm"] == pytest.approx(-26.0 + 17.0, abs=0.01)
-    assert figures["iip3_high_dbm"] == pytest.approx(-26.0 + 21.0, abs=0.01)
+    assert figures["iip3_low_dbm"] == pytest.approx(iip3_of(7.0, 3.0), abs=0.01)
+    assert figures["iip3_high_dbm"] == pytest.approx(iip3_of(7.0, 6.0), abs=0.01)
+    assert figures["iip3_dbm"] == pytest.approx(iip3_of(7.0, 6.0), abs=0.01)
+    assert figures["im_low_slope"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_two_tone_takes_the_worse_side_in_either_order(tmp_path):
+    two_tone_case(str(tmp_path), third=(6.0, 3.0))
+    assert measure.two_tone(str(tmp_path))["iip3_dbm"] == pytest.approx(iip3_of(7.0, 6.0), abs=0.01)
+
+
+def test_two_tone_separates_a_second_order_part(tmp_path):
+    # c2 E on the same line is larger than c3 E^2 at both powers, so the slope is near 2
+    two_tone_case(str(tmp_path), third=(2.0, 2.0), second=(0.5j, -0.4))
+    figures = measure.two_tone(str(tmp_path))
+    assert figures["iip3_dbm"] == pytest.approx(iip3_of(7.0, 2.0), abs=0.01)
+    assert figures["im_low_slope"] < 2.5
+    high_emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (-20 / 10))
+    assert figures["im2_low_dbc"] == pytest.approx(20 * math.log10(0.5 * high_emf / 7.0), abs=0.01)
+
+
+def test_two_tone_equal_powers_fail(tmp_path):
+    two_tone_case(str(tmp_path), third=(3.0, 3.0), powers=(-20.0, -20.0))
+    with pytest.raises(measure.MeasureError, match="two powers"):
+        measure.two_tone(str(tmp_path))
 
 
 def test_two_tone_missing_param_fails(tmp_path):
-    two_tone_case(str(tmp_path), -40.0, -40.0, missing="frf2")
-    with pytest.raises(measure.MeasureError, match="frf2"):
+    two_tone_case(str(tmp_path), third=(3.0, 3.0), missing="win_pitch")
+    with pytest.raises(measure.MeasureError, match="win_pitch"):
         measure.two_tone(str(tmp_path))
 
 
 def test_two_tone_garbled_data_fails(tmp_path):
-    two_tone_case(str(tmp_path), -40.0, -40.0)
+    two_tone_case(str(tmp_path), third=(3.0, 3.0))
     with open(tmp_path / "two_tone.data", "a") as stream:
         stream.write("1e-7 nonsense\n")
     with pytest.raises(measure.MeasureError, match="unreadable"):
