@@ -331,7 +331,6 @@ def chain_deck(header, netlist, code):
         "cload ifp ifn 2p",
         ".control",
         "set xtrtol=7",
-        "option reltol=1e-3",
     ]
     for bit, level in stab.code_levels(code):
         lines.append(f"altermod code_bridge{bit} out_low={level} out_high={level}")
