@@ -18,8 +18,6 @@ odimix chain: calibration from START with the LO idle, then LO and RF, gain over
 * ngspice lowers trtol to 1 for XSPICE devices, which doubles the run time and
 * moved the gain by under 0.01 dB, so the analog default of 7 is kept.
 set xtrtol=7
-* reltol 1e-3 halves the time with the LO running and moved the gain by under 0.03 dB.
-option reltol=1e-3
 tran 10p $&win_stop 0 40p
 .include include/calibration.ctl
 
