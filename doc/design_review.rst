@@ -75,20 +75,21 @@ result is given, it names that run.
        1.1 to 1.5 % over the four corners, against 92 to 95 % for the rest of the TIA
        (CI run of 2026-12-23 on 8e2da64). The sinks are not the largest source; the input
        pair is, and the noise figure estimate misses its stretch row (``doc/failures.md``).
+       The model now prints the TIA's share by device group. At 20 MHz the input pair
+       gives 57.9 % of the output noise at tt (57.3 % at fast), the first-stage loads
+       32.6 % (31.4 %), Rf 1.4 % (1.6 %), the sinks 1.2 % (1.5 %) and the common-mode
+       parts under 0.1 % (scratch ``signoff sim`` of ``model``, 2026-12-23).
    * - R8
-     - The whole sign-off run overran its 30-minute aim.
+     - The whole sign-off run overran its 30-minute aim, and then the 18-minute one.
      - medium
-     - Gate settling under 5 ns, one 50 ns window of whole periods, leak over 20 LO
-       periods, p1db in six steps of one window.
-     - CI prints the wall time of each bench run and of the whole run. In the two CI runs
-       of 2026-12-22 the whole of ``.ci/run`` took 26 and 28 minutes on 8 cores. Running
-       the LO only from 140 ns and keeping ngspice's trtol at 7 took the chain at tt from
-       13.7 to 4.7 minutes. In the signoff run of 2026-12-23, 03:10 UTC, with the extracted
-       core, the transistor benches took 26 minutes on 8 cores, a chain-length run 3.7 to
-       6.4 minutes (the aim of 3 is still missed), and ``p1db`` 21 minutes. With the model,
-       its fault and the logic's benches the whole of ``.ci/run`` took 52 minutes (CI run of
-       2026-12-23 on 8e2da64): the specification check 35 minutes for 16,300 CPU seconds,
-       the faults check 16 minutes. The aim of 30 minutes is missed.
+     - Windows open 20 ns after the LO starts (the gates settle within 17 ns), ``leak``
+       ends at 180 ns, ``p1db`` has seven 1 dB steps at reltol 3e-3, ``startup`` runs at
+       trtol 7 over 500 ns. Every other bench keeps reltol 1e-4.
+     - CI prints the wall time of each bench run and of the whole run. A clean-clone CI
+       run on 8e2da64 took 2385 s (specification 1583 s, faults 768 s). The budget below,
+       from scratch runs, gives about 21 minutes for the specification check and 32 for
+       ``.ci/run``, so the 18-minute aim and the 3-minute chain-length run are still
+       missed. No CI run has confirmed it yet.
    * - S1
      - An inverted comparator ends the search at code 31 with DONE on time, and the LO
        still pumps the switches, so every locked row passes with the technique broken.
@@ -271,3 +272,194 @@ result is given, it names that run.
      - Every row held but lo_edge (27.7 ps, met here): gain 17.7 dB, S11 -17.2 dB, tia_pm
        68.6 degrees, pair margin 0.109 V, duty 49.3 %, skew 0.65 ps.
      - ``make crossings`` of 2026-12-23, 03:25 UTC.
+
+Run time and figures before and after
+-------------------------------------
+
+Every figure in this section comes from scratch ``signoff sim`` runs of 2026-12-23 on the
+extracted core, one ngspice process a run, timed in CPU seconds (the user time of the
+whole ``signoff sim``, so a command bench includes its Python). "Before" ran the decks of
+commit f06d025 and "after" the decks as committed, unless the row says otherwise. The
+machine was shared with other work, so wall times were not used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - change
+     - corner
+     - before
+     - after
+     - CPU s before
+     - CPU s after
+   * - s11
+     - window 20 ns after the LO starts
+     - tt, 2.44 GHz
+     - -21.525 dB
+     - -21.543 dB
+     - 292
+     - 245
+   * - s11
+     -
+     - fast, 2.40 GHz
+     - -12.358 dB
+     - -12.371 dB
+     - 373
+     - 290
+   * - leak
+     - window from 170.8 ns, run to 180 ns
+     - tt, samples 1 and 2
+     - 55.056, 40.407 dB
+     - 55.090, 40.415 dB
+     - 287 a sample
+     - 221 a sample
+   * - model
+     - transistor run of 70 ns, window from 20 ns
+     - fast
+     - 17.151 dB, error 0.105 dB
+     - 17.147 dB, error 0.110 dB
+     - 500
+     - 457
+   * - startup
+     - trtol 7, 500 ns
+     - tt
+     - 125.4 ns
+     - 125.4 ns
+     - 367
+     - 98
+   * - startup
+     -
+     - slow
+     - 184.2 ns
+     - 184.2 ns
+     - 351
+     - 88
+   * - p1db
+     - reference and seven 1 dB steps, reltol 3e-3
+     - tt
+     - -8.8 dBm (CI run of 8e2da64)
+     - -7.73 dBm
+     - 1129 (CI run)
+     - 432
+   * - two_tone
+     - new bench, two powers at reltol 1e-3
+     - tt
+     -
+     - IIP3 +2.6 dBm
+     -
+     - 444
+
+The s11, leak and model figures moved by at most 0.034 dB, and startup's not at all. The
+chain as committed (the window moved, reltol 1e-4) was not run. Its window change is the
+one that s11 and the model carry, which moved no figure beyond 0.02 dB, and its CPU time
+is taken from s11's ratio.
+
+Three attempts at reltol 1e-3 were dropped, because they moved figures beyond the
+tolerance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - reltol 1e-4
+     - reltol 1e-3
+     - CPU s
+   * - chain gain, power
+     - tt
+     - 16.993 dB, 9.471 mW
+     - 16.976 dB, 9.501 mW
+     - 290 to 124
+   * - chain gain, power
+     - slow
+     - 16.508 dB, 7.684 mW
+     - 16.482 dB, 7.693 mW
+     - 211 to 87
+   * - chain gain, power
+     - fast
+     - 17.151 dB, 11.51 mW
+     - 17.064 dB, 11.53 mW
+     - 386 to 167
+   * - model, transistor gain
+     - tt
+     - 16.992 dB
+     - 16.974 dB
+     - 405 to 227
+   * - model, transistor gain
+     - fast
+     - 17.151 dB
+     - 17.074 dB
+     - 500 to 315
+   * - s11
+     - tt, 2.44 GHz
+     - -21.543 dB
+     - -20.986 dB
+     - 245 to 129
+   * - leak isolation, samples 1 and 2
+     - tt
+     - 55.090, 40.415 dB
+     - 55.367, 40.358 dB
+     - 221 to 130 a sample
+
+``p1db`` and ``two_tone`` run at tt alone and keep their looser tolerances. ``p1db`` has no
+"before" in 1 dB steps at reltol 1e-4, which would take about 25 minutes. Against ten 1 dB
+steps at reltol 1e-3 (830 CPU s) the compression point moved from -7.77 to -7.73 dBm. Its
+reference step read 16.93 dB against the chain's 16.99 dB at reltol 1e-4, so the steps sit
+0.05 to 0.07 dB low together, and only their differences are used. The point is 1 dB above
+the CI run's -8.8 dBm because the old steps interpolated over 5 dB.
+
+Budget of the specification check in CPU seconds. The other corners are scaled by the
+ratio measured at tt and at the worst corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU s before (CI run)
+     - CPU s after
+   * - s11
+     - 12
+     - 3252
+     - 2620
+   * - leak
+     - 10
+     - 2633
+     - 2030
+   * - model
+     - 4
+     - 1480
+     - 1350
+   * - chain
+     - 4
+     - 1057
+     - 890
+   * - two_tone
+     - 1
+     -
+     - 444
+   * - p1db
+     - 1
+     - 1129
+     - 432
+   * - startup
+     - 4
+     - 1309
+     - 340
+   * - the other benches (stab, comparator, dac_step, tia_recover, lo_buffer,
+       calibration, mismatch_reach, sar, flow)
+     -
+     - at most 1800
+     - at most 1800
+   * - total
+     -
+     - at most 12,660
+     - at most 9,910
+
+The other benches were not timed here. Their bound is what the CI run's specification
+check (1583 s on 8 cores) leaves after the six benches it named. Over 8 cores the total
+gives about 21 minutes for the specification check, with no run over 8 minutes (``p1db``
+7.2, ``s11`` at fast 4.8). A chain-length run takes about 4 minutes at tt against the aim
+of 3. The faults check reruns the model at four corners for ``lo_inputs_tied`` and takes
+about the longest model run, 8 to 11 minutes, so ``.ci/run`` comes to about 32 minutes
+against the aim of 18. ``s11`` and ``leak`` hold 47 % of the budget.

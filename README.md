@@ -106,12 +106,14 @@ The second passes the tests: the measurement tests with pytest, then the whole s
 
 `make test` is what CI runs (`.ci/run`): it builds the drawn core's GDS, runs
 `signoff/core.toml` and `signoff/odimix.toml`, and prints `signoff/pending` and the wall
-time of each bench run. In the CI run named above the whole of `.ci/run` took 52 minutes
-on 8 cores against an aim of 30. The benches of the locked rows take 16,300 CPU seconds
-(12 runs of `s11` and 10 of `leak`, each 4.4 to 7.5 minutes, 4 of `model`, 6.2 to 10
-minutes, and `p1db` 25 minutes alone), so the specification check alone needs 35 minutes,
-and the faults check another 16, most of it the model at four corners for
-`lo_inputs_tied`. A chain-length run took 4.5 to 7.6 minutes against an aim of 3.
+time of each bench run. The aim is 18 minutes on 8 cores, with no bench run over 8 minutes
+and a chain-length run within 3. A clean-clone CI run on 8e2da64 took 2385 s. The budget
+in `doc/design_review.rst`, from scratch runs of 2026-12-23, gives the specification check
+at most 9,910 CPU seconds, about 21 minutes on 8 cores, and the faults check 8 to 11
+minutes, so `.ci/run` should take about 32 minutes, over the aim. `s11` (12 runs of about
+4.5 minutes) and `leak` (10 runs of 3.7 minutes) hold nearly half of it, because small
+reflections and leakage move at a looser reltol than 1e-4. `p1db` takes 7.2 minutes, and a
+chain-length run about 4 minutes, over its aim. No CI run has confirmed these times yet.
 
 `make model` runs the model at tt, `make sar` and `make flow` the logic's benches.
 `make model-samples` runs the model under ten mismatch samples (outside CI), and `make

@@ -142,3 +142,42 @@ Each entry says what failed, its cause and its fix.
   against -8.8 dBm). The model's TIA is its DC transfer and its switches are fitted with
   the drains held at VICM, and which of the two makes the difference was not looked into.
   The datasheet shows both figures, each under its own source.
+- reltol 1e-3 in place of 1e-4 halves a run with the LO running, but it does not hold
+  the figures. In scratch `signoff sim` runs of 2026-12-23, with the window opened 20 ns
+  after the LO starts, it moved the chain's gain by 0.017 dB at tt and 0.026 dB at slow,
+  but by 0.087 dB at fast (17.151 to 17.064 dB), and the model's transistor gain at fast
+  by 0.077 dB. It moved S11 at 2.44 GHz and tt from -21.54 to -20.99 dB (with a 20 ps
+  largest step as well, -20.94 dB), and one of two mismatch samples' isolation in `leak`
+  by 0.28 dB. The new windows alone moved none of these by more than 0.034 dB, so every
+  bench but `p1db` and `two_tone` keeps 1e-4. reltol 3e-3 moved the chain's gain at tt by
+  0.055 dB (16.993 to 16.938 dB) and its power by 1 %.
+- `p1db` in 1 dB steps from -10 to -2 dBm with a reference at -30 dBm (ten windows, 565 ns
+  with the LO running) took 830 CPU seconds at reltol 1e-3 (scratch `signoff sim` at tt,
+  2026-12-23) against the 8-minute aim, and placed compression at -7.77 dBm. The kept
+  bench has the reference and seven 1 dB steps from fine_first (-9 dBm) at reltol 3e-3: 432
+  CPU seconds and -7.73 dBm. Its first fine step, right after the 21 dB jump from the
+  reference, read 0.17 dB lower than the same power did in the longer run, so it only
+  bounds the point from below. If the reworked IF amplifier moves the point outside -9
+  to -3 dBm, the bench fails with a message, and fine_first must be moved.
+- Both runs place compression about 1 dB above the six-step bench of the CI run of
+  8e2da64 (-8.8 dBm), which interpolated over 5 dB between -10 and -5 dBm.
+- A two-tone run at one power gave products that do not grow 3 dB per dB. Between -26 and
+  -20 dBm a tone (scratch `signoff sim` of `two_tone` at tt, 2026-12-23) the product at 10
+  MHz grew 2.0 dB per dB and the one at 40 MHz 2.6 dB per dB, because second-order
+  products of the two IF tones (30 - 20 MHz and 2 x 20 MHz) fall on the same lines. The
+  bench now runs both powers in one transient and solves each line for its second- and
+  third-order parts.
+- The two-power bench first stepped the tones 5 ns ahead of the second window, as `p1db`
+  does, and both products then grew 4.8 dB per dB: the step's own transient at the IF
+  outweighed products 45 to 65 dB below the tones. With 20 ns the product at 40 MHz grows
+  3.1 dB per dB and gives an IIP3 of +5.4 dBm, but the one at 10 MHz grows 1.7 dB per dB,
+  and its parts give +2.6 dBm, against +6.0 dBm from the two single-power runs (scratch
+  `signoff sim` of `two_tone` at tt, 2026-12-23). The 10 MHz line is the one that slow
+  settling reaches, and how much of it is left after 20 ns was not found. The bench
+  reports the worse side, +2.6 dBm.
+- The model's IIP3 at tt is -1.06 dBm, 3.7 dB below the transistors' +2.6 dBm, against
+  the 1 dB of the goal `iip3_model_error_db`, which fails. The model applies the TIA's
+  DC transfer, a degree-7 fit over plus and minus 3 mA, to the IF current, and its
+  compression point is also 2.7 dB below the transistors' (-10.5 against -7.7 dBm at tt).
+  Whether the fit's small-signal cubic term or the TIA's feedback at 10 to 40 MHz makes
+  the difference was not looked into.
