@@ -315,6 +315,13 @@ machine was shared with other work, so wall times were not used.
      - 221 a sample
    * - model
      - transistor run of 70 ns, window from 20 ns
+     - tt
+     - 16.992 dB, error 0.078 dB
+     - 16.992 dB, error 0.078 dB
+     - 405
+     - 395
+   * - model
+     -
      - fast
      - 17.151 dB, error 0.105 dB
      - 17.147 dB, error 0.110 dB
@@ -352,7 +359,9 @@ machine was shared with other work, so wall times were not used.
 The s11, leak and model figures moved by at most 0.034 dB, and startup's not at all. The
 chain as committed (the window moved, reltol 1e-4) was not run. Its window change is the
 one that s11 and the model carry, which moved no figure beyond 0.02 dB, and its CPU time
-is taken from s11's ratio.
+is taken from s11's ratio. With the planted fault ``lo_inputs_tied`` the model bench at tt
+gave a transistor gain of -23.5 dB and a gain error of 40.6 dB (388 CPU s), so the fault
+still fails ``model_gain_error``.
 
 Three attempts at reltol 1e-3 were dropped, because they moved figures beyond the
 tolerance:
@@ -429,7 +438,7 @@ ratio measured at tt and at the worst corner.
    * - model
      - 4
      - 1480
-     - 1350
+     - 1390
    * - chain
      - 4
      - 1057
@@ -454,7 +463,7 @@ ratio measured at tt and at the worst corner.
    * - total
      -
      - at most 12,660
-     - at most 9,910
+     - at most 9,950
 
 The other benches were not timed here. Their bound is what the CI run's specification
 check (1583 s on 8 cores) leaves after the six benches it named. Over 8 cores the total

@@ -109,7 +109,7 @@ The second passes the tests: the measurement tests with pytest, then the whole s
 time of each bench run. The aim is 18 minutes on 8 cores, with no bench run over 8 minutes
 and a chain-length run within 3. A clean-clone CI run on 8e2da64 took 2385 s. The budget
 in `doc/design_review.rst`, from scratch runs of 2026-12-23, gives the specification check
-at most 9,910 CPU seconds, about 21 minutes on 8 cores, and the faults check 8 to 11
+at most 9,950 CPU seconds, about 21 minutes on 8 cores, and the faults check 8 to 11
 minutes, so `.ci/run` should take about 32 minutes, over the aim. `s11` (12 runs of about
 4.5 minutes) and `leak` (10 runs of 3.7 minutes) hold nearly half of it, because small
 reflections and leakage move at a looser reltol than 1e-4. `p1db` takes 7.2 minutes, and a
