@@ -13,8 +13,10 @@ xm6 BTAIL IBT VDD VDD sg13_lv_pmos w=8u l=0.26u ng=4 ad=1.36p as=2.04p pd=9.36u 
 * INPUT STAGE
 * The pair's wells sit on VDD. The body effect lifts the tail node, which gives
 * the pair its margin at fast and hot while the wider PMOS sources keep the tail's.
-xm10 S1N INP TAIL VDD sg13_lv_pmos w=200u l=0.18u ng=40 ad=34p as=35.7p pd=213.6u ps=224.3u  ; PMOS because the inputs sit at 0.21 VDD, l=0.18u for flicker noise
-xm11 S1P INN TAIL VDD sg13_lv_pmos w=200u l=0.18u ng=40 ad=34p as=35.7p pd=213.6u ps=224.3u
+* The pair has 4 um fingers, because with 5 um fingers the operating point of the
+* TIA with the switches' source impedance at tt needed gmin stepping.
+xm10 S1N INP TAIL VDD sg13_lv_pmos w=200u l=0.18u ng=50 ad=34p as=35.36p pd=217u ps=225.7u  ; PMOS because the inputs sit at 0.21 VDD, l=0.18u for flicker noise
+xm11 S1P INN TAIL VDD sg13_lv_pmos w=200u l=0.18u ng=50 ad=34p as=35.36p pd=217u ps=225.7u
 xm12 S1P CM1 LSP VSS sg13_lv_nmos w=80u l=0.13u ng=16 ad=13.6p as=15.3p pd=85.44u ps=96.12u  ; 250 uA plus half the injection, degenerated so the loads add little noise
 xm13 S1N CM1 LSN VSS sg13_lv_nmos w=80u l=0.13u ng=16 ad=13.6p as=15.3p pd=85.44u ps=96.12u
 xr10 S1P CM1 VSS rppd w=1u l=15u b=0  ; loads are diodes for the common mode only, 3.9 kohm
