@@ -42,7 +42,7 @@ xr135 LSN VSS VSS rppd w=1u l=15u b=0
 xm5 CM1 IBT VDD VDD sg13_lv_pmos w=56u l=0.26u ng=28 ad=9.52p as=10.2p pd=65.52u ps=70.2u  ; 140 uA into CM1, 0.27 V across the CM resistors
 
 * OUTPUT STAGE
-xm20 OUTP S1P VSS VSS sg13_lv_nmos w=360u l=0.13u ng=72 ad=61.2p as=62.9p pd=384.5u ps=395.2u  ; 4.5 input loads, about 0.8 to 1.1 mA, the rest of xm2's current to xm22 and xm23
+xm20 OUTP S1P VSS VSS sg13_lv_nmos w=360u l=0.13u ng=72 ad=61.2p as=62.9p pd=384.5u ps=395.2u  ; 4.5 input loads, 0.5 to 1.2 mA over the corners, the rest of xm2's current to xm22 and xm23
 xm21 OUTN S1N VSS VSS sg13_lv_nmos w=360u l=0.13u ng=72 ad=61.2p as=62.9p pd=384.5u ps=395.2u
 xm22 OUTP CMO VSS VSS sg13_lv_nmos w=72u l=0.13u ng=4 ad=12.24p as=18.36p pd=73.36u ps=110.04u  ; common-mode pull-down, recovers from high outputs
 xm23 OUTN CMO VSS VSS sg13_lv_nmos w=72u l=0.13u ng=4 ad=12.24p as=18.36p pd=73.36u ps=110.04u

@@ -142,3 +142,95 @@ Each entry says what failed, its cause and its fix.
   against -8.8 dBm). The model's TIA is its DC transfer and its switches are fitted with
   the drains held at VICM, and which of the two makes the difference was not looked into.
   The datasheet shows both figures, each under its own source.
+- With the LO running the IF amplifier's input pair kept only 0.088 V over VDSsat at slow
+  (`pair_headroom_v` of `chain` in the CI run of 8e2da64), and 0.058 V at the crossing of
+  fast, 85 C and 1.08 V in `stab`. The pair's drains sit at the VGS of the output devices,
+  and its sources at VICM plus its own VSG, so its margin is least where the PMOS
+  threshold is low. The tail and the pair share what VDD leaves after that VGS and both
+  VDSsat, and the tail's VDSsat was 0.19 to 0.21 V at 5 uA/um. Three changes were made
+  together:
+  - The pair's wells moved from TAIL to VDD. The body effect lifts the tail node by 33
+    to 63 mV, most at fast and hot where the pair needs it.
+  - Every PMOS source went to 2.5 uA/um (xm0 8 um and every copy twice as wide), which
+    gives the tail about 30 mV back at every corner.
+  - The pair went to 200/0.18 um for its noise. At l=0.13 um a wider pair lowers its VSG
+    and hands margin back to the tail (0.125 to 0.100 V at tt for 120 to 240 um in a
+    scratch deck of the TIA with its switch source), and l=0.18 um takes that back.
+  The wider output sources cost phase margin (54.95 degrees at fast against 59.3) and
+  the common-mode loop lost more (56.45 degrees at slow_cold against 71.7), because with
+  degenerated loads and a wider tail the first stage carries more of the output's common
+  mode at high frequency. The Miller capacitor went from 1.0 to 1.6 pF with the nulling
+  resistor at 1.1 kohm, and the CMO capacitor from 1.9 to 3.9 pF. A longer nulling
+  resistor (1.6 kohm) lost 2 degrees at fast (scratch `signoff sim` of `stab`,
+  2026-12-23). The input impedance at 20 MHz rose to 22.6 to 42.4 ohm from 20.2 to 38.4.
+  The results on the final cut, with the extracted core (`signoff sim` of `stab` and
+  `chain` at each corner, 2026-12-23), in volts over VDSsat:
+
+  | corner | pair, chain window | pair, stab | tail, stab |
+  |---|---|---|---|
+  | tt | 0.174 | 0.192 | 0.271 |
+  | slow | 0.117 | 0.132 | 0.157 |
+  | fast | 0.229 | 0.249 | 0.389 |
+  | slow_cold | 0.156 | 0.176 | 0.144 |
+  | fast, 85 C, 1.08 V | not run | 0.131 | 0.246 |
+
+  The crossing now holds its 0.1 V, so it is no longer out of reach.
+- The first-stage NMOS loads made 32 % of the IF amplifier's output noise at 20 MHz, tt
+  (scratch `.noise` deck of the TIA with core_caps and a 140 ohm differential source,
+  2026-12-23). Each load now has 650 ohm of degeneration (six 1x15 um rppd units), which
+  drops about 0.2 V. That alone lifts S1 by the drop and the loads' body effect and took
+  28 mV from the pair at the crossing (same scratch deck). The loads' gates are now held
+  above S1 by a current injected into CM1 (xm5, 140 uA) that flows out through the two
+  3.9 kohm common-mode resistors. The offset, 0.27 V, is set a little above the drop so
+  that S1 sits no higher than with plain loads. The loads and their degeneration now make
+  14 % of the output noise (loads 2 %, resistors 12 %), and the input-referred noise
+  current at 20 MHz fell from 84 to 66 pA/rtHz at tt with the pair change above. The
+  loads carry 320 uA instead of 250, and the TIA takes 5.28 mW at tt against 4.99
+  (`stab`). Because S1 now sits below the loads' own level, xm20 and xm21 idle at 0.54
+  (slow_cold) to 1.15 mA (the crossing) instead of 0.85 to 1.26 mA, and xm22 and xm23 take
+  the rest (same scratch deck).
+- With the pair in 5 um fingers (ng=40), the model's noise deck at tt found its operating
+  point only through source stepping, after dynamic and true gmin stepping failed, and
+  the model bench rightly refused the run (`signoff sim` of `model` at tt, 2026-12-23).
+  The same deck converged at slow, fast and slow_cold, and at tt with 4 or 10 um fingers,
+  with a pair of 180 or 192 um, or with l=0.2 um (op runs of that deck with the cell
+  swapped). The pair now has 4 um fingers (ng=50). The earlier design
+  also met singular matrices in the same deck at fast that dynamic gmin stepping cleared,
+  so the deck's starting point is marginal in general.
+- The single-sideband noise estimate still misses the stretch limit of 14 dB. On the
+  reworked IF amplifier it is 15.9 dB at tt, 17.3 dB at slow, 14.3 dB at fast and 14.4
+  dB at slow_cold (`signoff sim` of `model` at each corner, 2026-12-23), against 16.3 to
+  19.2 dB before. The TIA still makes 88 to 92 % of the output noise, and its input pair
+  makes 77 % of the TIA's own at tt (scratch `.noise` deck). Slow is the worst corner, and
+  three attempts were run there (`signoff sim` of `model` at slow, the last two in scratch
+  copies of the project with the pair in 5 um fingers, 2026-12-23):
+  - the reworked amplifier with a 500 uA tail: 17.3 dB,
+  - a 600 uA tail (xm1 240 um, injection scaled with it): 16.8 dB, with the TIA at 5.44
+    mW at tt in a scratch deck,
+  - a 700 uA tail and a 240 um pair: 16.1 dB, but the pair kept only 0.104 V at the fast,
+    85 C and 1.08 V crossing in the same scratch deck, which leaves nothing for the
+    chain window's dips (15 mV at slow), so it was not kept.
+  Each 100 uA of tail current bought 0.5 to 0.7 dB. Reaching 14 dB at slow needs the
+  TIA's noise about 2.4 dB under the last attempt, and the pair's margin at the crossing
+  fell with every step of tail current (0.122, 0.115 and 0.104 V for 500, 600 and 700 uA
+  with the 240 um pair, scratch deck), because S1 and the pair's VDSsat rise faster than
+  the tail node. The reworked amplifier with the 500 uA tail was kept. Its best figure
+  is 14.3 dB (fast), its worst 17.3 dB (slow).
+- The model's input IP3 still misses the stretch limit of +5 dBm. On the reworked IF
+  amplifier it is -1.0 dBm at tt, -0.6 dBm at slow, -1.3 dBm at fast and -1.6 dBm at
+  slow_cold (the same `model` runs), against -2.0 to -0.6 dBm before. The model takes the
+  TIA from its DC transfer, so only a DC-coupled change counts. Three attempts at
+  slow_cold, the worst corner (`signoff sim` of `model` at slow_cold, the last two in
+  scratch copies of the project with the pair in 5 um fingers, 2026-12-23):
+  - the reworked amplifier: -1.6 dBm with 17.6 dB of transistor gain,
+  - Rf of three units in parallel (270 ohm) with the sinks and their degeneration scaled
+    to 24 replica units: -1.46 dBm with 14.7 dB of gain, and the noise estimate up from
+    14.4 to 15.1 dB,
+  - the same with the output sources at 840 um (2.1 mA a side), which takes the TIA to
+    6.02 mW at tt in a scratch deck: -0.25 dBm with 14.6 dB of gain.
+  Cutting the gain by 2.9 dB bought 0.13 dB, so the output stage is current-limited, not
+  swing-limited. The output devices work in class A, and the upswing ends when xm20 or
+  xm21 runs out of its 0.5 to 1.2 mA idle current, whatever Rf is. Raising the limit by 7
+  dB needs about 2.2 times the output current at the same gain, which the 6 mW budget does
+  not hold, or a DC-coupled class-AB output stage, which was not tried. The reworked
+  amplifier was kept.
