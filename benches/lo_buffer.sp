@@ -16,10 +16,13 @@ LO buffer on its real load: the core's final inverters and switches through core
 .csparam lo_start={lo_start}
 
 * SUPPLY AND BENCH LEVELS
-* The supply feeds the LO chain and the core's final inverters alone, so its current is their power.
+* The two supplies feed the LO chain and the core's final inverters alone, so their currents
+* are the chains' power. The final inverters have their own source to show that they are off
+* with the LO idle.
 * VICM and VRD are the vref ratios. VBR and VBG start at code 13 and are moved to the
 * replica's crossing before the transient.
 vlo vdd_lo 0 {vdd}
+vfin vdd_fin 0 {vdd}
 vicm vicm 0 {5/24*vdd}
 vrd vrd 0 {6/24*vdd}
 vbr vbr 0 {45/80*vdd}
@@ -33,7 +36,7 @@ rlon lon_src lon 50
 
 * DEVICE UNDER TEST
 xbuf lop lon dip din vdd_lo 0 lo_buffer
-xcore rf mdp mdn gp gn dip din drvp drvn vbr vrd vicm vdd_lo 0 core
+xcore rf mdp mdn gp gn dip din drvp drvn vbr vrd vicm vdd_fin 0 core
 xcaps drvp drvn gp gn vbg mdp mdn 0 core_caps
 cwdip dip 0 20f
 cwdin din 0 20f
@@ -48,7 +51,7 @@ rtiap mdp vicm 20
 rtian mdn vicm 20
 
 .control
-save v(drvp) v(drvn) v(gp) v(gn) i(vlo) i(vrd)
+save v(drvp) v(drvn) v(gp) v(gn) i(vlo) i(vfin) i(vrd)
 let period = 1/flo
 let half = supply/2
 
@@ -71,9 +74,14 @@ tran 1p 57n
 * Idle from 10 ns, running over 40 whole periods once the gates have settled.
 let run_start = 40n
 let run_stop = run_start + 40*period
-meas tran idle_current avg i(vlo) from=10n to=20n
-meas tran run_current avg i(vlo) from=$&run_start to=$&run_stop
+meas tran idle_buffer avg i(vlo) from=10n to=20n
+meas tran idle_final avg i(vfin) from=10n to=20n
+meas tran run_buffer avg i(vlo) from=$&run_start to=$&run_stop
+meas tran run_final avg i(vfin) from=$&run_start to=$&run_stop
+let idle_current = idle_buffer + idle_final
+let run_current = run_buffer + run_final
 let lo_idle_power_mw = -1e3*supply*idle_current
+let final_idle_ua = -1e6*idle_final
 let lo_power_mw = -1e3*supply*run_current
 let lo_idle_ratio = idle_current/run_current
 
@@ -139,6 +147,7 @@ echo "drv_edge_ps = $&drv_edge_ps"
 echo "lo_power_mw = $&lo_power_mw"
 echo "lo_idle_power_mw = $&lo_idle_power_mw"
 echo "lo_idle_ratio = $&lo_idle_ratio"
+echo "final_idle_ua = $&final_idle_ua"
 echo "gate_low_v = $&gate_low_v"
 echo "gate_high_v = $&gate_high_v"
 .endc
