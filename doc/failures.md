@@ -142,3 +142,49 @@ Each entry says what failed, its cause and its fix.
   against -8.8 dBm). The model's TIA is its DC transfer and its switches are fitted with
   the drains held at VICM, and which of the two makes the difference was not looked into.
   The datasheet shows both figures, each under its own source.
+- The LO skew misses 2 ps under mismatch at tt: 1.96 to 5.61 ps over ten samples, with
+  duty 48.49 to 50.93 % (`signoff sim` of `lo_buffer --samples 10` on the extracted core,
+  2026-12-23). Scratch runs of the same deck on two of those samples (4 and 9), with the
+  kit's mismatch switched off block by block (mm_ok=0), gave the worst skew below.
+
+  | draws left on | sample 4 | sample 9 |
+  |---|---|---|
+  | every device | 4.63 ps | 5.57 ps |
+  | all but lo_buffer | 0.71 ps | 1.07 ps |
+  | all but stages 1 and 2 | 0.55 ps | 2.54 ps |
+  | all but stage 3 | 1.80 ps | 3.29 ps |
+
+  Stages 1 and 2 and stage 3 each carry about half of it, and the drawn final inverters
+  little (every extracted finger has its own draw). The kit draws its 2 nm length
+  offset once an instance, which for 0.13 um devices is a 1.5 % drive error that no width
+  reduces. Writing stages 1 to 3 as repeated one- and two-finger instances gave 0.94 to
+  4.16 ps and 48.68 to 51.16 % over ten samples, 0.50 ps nominal, and 4.17 mW against
+  4.03 mW because of the extra junction ends (the same bench, 2026-12-23). It was not
+  kept. At tt nominal the slopes are 16 mV/ps at p1 and p2, 25 mV/ps at DIP and 37 mV/ps
+  at DRVP (scratch run of the deck). Which mechanism turns the stage mismatch into
+  picoseconds of skew was not worked out.
+- With the LO idle the final inverters are not off in every sample. Their own supply drew
+  318 and 380 uA in samples 1 and 4 of ten at tt, 4.4 uA in sample 6 and under 3 uA in the
+  rest, and the chains took 0.99 to 1.85 mW idle against 4.03 mW running (`signoff sim` of
+  `lo_buffer --samples 10` on the extracted core, 2026-12-23). With the split stages above,
+  three of ten samples drew 212 to 454 uA.
+  At tt nominal the idle current is 0.21 mA in stage 1, 0.21 mA in stage 2 and 0.65 mA in
+  stage 3, both sides together, with the finals off (scratch run with a supply per stage).
+  Stage 3 conducts because the 6 % offset, amplified by stage 2 alone, leaves p2 within
+  50 mV of its trip, and a few millivolts of mismatch between the stage 1 and stage 2
+  trips can cancel the offset and leave DIP or DIN near mid-supply. Longer offset devices
+  with the same width ratio were tried in scratch runs of the deck, each with other changes
+  of this page. At 1.2/0.48 um and 0.26 um, with the tail cut to 0.6 (below), one of six
+  samples still left DIP at 0.42 V. At 0.9/0.36 um, with the split instances above, the
+  nominal duty at slow_cold fell to 46.5 %, and at 2.0/0.8 um (10 %), with the cut tail, to
+  42.6 %. None was kept.
+- The LO chains take 4.03 mW at tt against 3 mW. In scratch runs at tt on the schematic
+  core, the final inverters and stage 3 cut to 0.6 of their size (14.4/38.22 um and
+  9/23.52 um) gave 3.22 mW with 44.8 ps rising edges and 4.1 ps of nominal skew from a
+  duty error common to both sides (51.6 and 50.4 %). A stage 3 PMOS of 27.2 or 29.2 um
+  to rebalance it gave 3.32 and 3.36 mW with the N side at 48.6 and 48.0 % duty. At 0.55
+  of their size the chains took 2.95 mW with 47 ps edges. Reaching 3 mW therefore needs
+  the tail at about 0.55 of its size and the rise and fall balance set again over the
+  corners, which was not done, so the finals and stage 3 were left as they are. These runs
+  are the edge and power trade of the earlier `lo_edge` entry once more, and no new attempt on
+  `lo_edge` was made.
