@@ -23,7 +23,8 @@ xmp1n n1 inn VDD VDD sg13_lv_pmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=11.52u 
 * A latch gave the same state only through gmin stepping. Mismatch of a few mV can cancel
 * the offset and leave a final inverter partly on. With an 8 % device and the smaller
 * final stage, the idle current then stayed under half the running current in ten tt
-* samples; the 6 % device has not been run under mismatch. The offsets are mirrored, so they shift the
+* samples. With the 6 % device two of ten tt samples leave a final inverter partly on, at
+* 0.3 to 0.4 mA. The offsets are mirrored, so they shift the
 * two duty cycles in opposite directions and leave the skew alone. Each side carries a
 * dummy gate equal to the other side's extra device to keep p1 and n1 loaded alike.
 xmn2p p2 p1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
