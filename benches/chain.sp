@@ -9,6 +9,8 @@ odimix chain: calibration from START with the LO idle, then LO and RF, gain over
 .csparam win_start={win_start}
 .csparam win_stop={win_stop}
 .csparam tclk={tclk}
+.csparam lo_dbm={plo_dbm}
+.csparam rf_dbm={prf_dbm}
 .save v(src) v(ifp) v(ifn) v(clk) v(start) v(done) i(vdd) v(vdd)
 + v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xdut.rd) v(xdut.vicm) v(xdut.vrd)
 + v(xdut.gp) v(xdut.gn) v(xdut.xtia.tail) v(xdut.xtia.s1n) v(xdut.xtia.s1p)
@@ -48,5 +50,5 @@ print gate_low_v gate_high_v
 * WINDOW FOR THE GAIN
 linearize v(src) v(ifp) v(ifn)
 wrdata chain.data v(src) v(ifp) v(ifn)
-print frf flo win_start win_stop > chain.params
+print frf flo win_start win_stop lo_dbm rf_dbm > chain.params
 .endc

@@ -399,7 +399,8 @@ def echoed_rows(log, name, count):
 # mirror) are counted apart.
 TIA_NOISE_GROUPS = {
     "pair": ["xm10", "xm11"],
-    "loads": ["xm12", "xm13", "xr10", "xr11"],
+    "loads": (["xm12", "xm13", "xr10", "xr11", "xm5"]
+              + [f"xr{n}" for n in (*range(120, 126), *range(130, 136))]),
     "rf": ["xr30", "xr31", "xr32", "xr33"],
     "sinks": ["xm60", "xm61"] + [f"xr{n}" for n in range(100, 108)],
     "common_mode": (["xm4", "xm6", "xr40", "xr41", "xm40", "xm41", "xm42", "xm43"]

@@ -12,7 +12,7 @@ odimix p1db: gain over RF power steps with the LO running, for the input compres
 * RF STEPS
 * A small-signal reference at -30 dBm available power, then seven 1 dB steps from
 * fine_first. The EMF steps 5 ns ahead of each window, so the IF settles inside the guard.
-.param fine_first=-9
+.param fine_first=-11
 .param p1={sqrt(8*50*1e-3*pwr(10, -30/10))}
 .param p2={sqrt(8*50*1e-3*pwr(10, fine_first/10))}
 .param p3={sqrt(8*50*1e-3*pwr(10, (fine_first+1)/10))}

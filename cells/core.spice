@@ -4,7 +4,7 @@
 * as separate 5 um fingers, so their junctions are those of 24 single fingers.
 
 * SWITCHES
-* 24 fingers of 5 um: 15 ohm at the LO peak, Cg 0.13 pF at the calibrated bias
+* 24 fingers of 5 um: 6.8 to 10.9 ohm at the lower LO peak (core_ron), Cg 0.13 pF at the calibrated bias
 XM1 MDP GP RF VSS sg13_lv_nmos w=120u l=0.13u ng=24 ad=40.8p as=40.8p pd=256.3u ps=256.3u
 XM2 MDN GN RF VSS sg13_lv_nmos w=120u l=0.13u ng=24 ad=40.8p as=40.8p pd=256.3u ps=256.3u
 
