@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 worked concrete cases through it by hand. A second reading of the plan and the
 specification added case S1. The first cut was then read and its block benches run,
 which gave findings C1 to C8. Closing the corners and drawing the core added D1 to D6,
-and the crossings outside the four corners X1 to X3. Each finding below names the failing case, its
+and the crossings outside the four corners X1 to X3. A review of the drawn and modelled
+mixer gave E1 to E5 and four lesser points, L1 to L4. Each finding below names the failing case, its
 severity, what we did about it, and the test or run that covers it. Where a run's
 result is given, it names that run.
 
@@ -272,6 +273,87 @@ result is given, it names that run.
      - Every row held but lo_edge (27.7 ps, met here): gain 17.7 dB, S11 -17.2 dB, tia_pm
        68.6 degrees, pair margin 0.109 V, duty 49.3 %, skew 0.65 ps.
      - ``make crossings`` of 2026-12-23, 03:25 UTC.
+   * - E1
+     - The input pair's headroom row took the stab bench's DC state, 0.102 V at slow, while
+       the chain's own window with the LO running gave 0.0876 V at slow (CI run of
+       58c75a1).
+     - high
+     - The IF amplifier was reworked: the pair's wells on VDD lift the tail node by 33 to
+       63 mV through the body effect, and every PMOS source runs at half its former
+       density, which pays the tail's share back. The chain's window minimum is 0.117 V at
+       slow, and the fast, 85 C, 1.08 V crossing keeps 0.131 V (scratch ``signoff sim``
+       of ``chain`` and ``stab``, 2026-12-23).
+     - row ``tia_pair_headroom_lo`` on ``chain.pair_headroom_v`` at every corner, beside
+       ``tia_pair_headroom`` and ``tia_pair_headroom_hot_low``.
+   * - E2
+     - LO skew and duty were judged on the nominal circuit alone; six samples at tt gave
+       2.08 to 4.66 ps against 2 ps.
+     - high
+     - Not fixed. Ten samples give 1.96 to 5.61 ps and 48.5 to 50.9 % duty. Stages 1 and
+       2 and stage 3 each carry about half of the skew, and the kit draws its length
+       offset once an instance. Three attempts are recorded in ``doc/failures.md``.
+     - rows ``lo_skew_mismatch`` and ``lo_duty_mismatch`` with ten samples; the skew row
+       is pending. Row ``lo_idle_mismatch`` judges the idle current under the same
+       samples.
+   * - E3
+     - The second LO harmonic at RFIN had no row (-40.1 to -44.3 dBm over the CI run's
+       samples).
+     - medium
+     - ``leak`` prints ``lo2_leak_dbm``. The gates' waveforms were not rebalanced: the
+       row is met with 5 dB to spare, and the attempts on the LO chain went to its skew.
+     - row ``lo_leak_h2`` (at most -35 dBm, ten samples).
+   * - E4
+     - The noise diagnosis left out the first-stage loads (33 % of the TIA's noise).
+     - medium
+     - The model prints the TIA's noise shares by device group. The loads are degenerated
+       by 650 ohm a side, with a current injected into their common gate node so S1 does
+       not rise, which took their share from 32 % to 14 % in a scratch ``.noise`` run at
+       tt. The estimate is 14.3 to 17.3 dB, still over 14 dB.
+     - ``model`` prints ``noise_*_share``; stretch row ``nf_ssb_estimate``.
+   * - E5
+     - icp1db was interpolated between 5 dB steps, and the model's IIP3 had no transistor
+       check.
+     - medium
+     - ``p1db`` has a -30 dBm reference and seven 1 dB steps, and fails when compression
+       lies outside them. A two-tone bench at tt (2.44 and 2.45 GHz, products at 10 and
+       40 MHz, two powers in one run to part the second-order products on the same lines)
+       gives the transistors' IIP3. The model lies 3.7 dB under it at tt on the first IF
+       amplifier, and the cause has not been found.
+     - row ``icp1db``; stretch rows ``iip3_two_tone`` and ``iip3_model_tt`` and the goal
+       ``iip3_model_error_db`` (at most 1 dB, pending).
+   * - L1
+     - The switches' on-resistance was judged at gate peaks typed into ``signoff/core.toml``
+       from an earlier chain run (1.211 V at tt), while the peak under mismatch is lower
+       (1.192 V at tt).
+     - low
+     - ``core_ron`` now drives its own copy of the LO chain into the core and core_caps at
+       the bias of the replica's crossing, takes the lower of the two gate peaks over 40
+       periods with the LO running, and measures each switch of a second copy of the core
+       at that peak. A row of ten mismatch samples was added.
+     - rows ``switch_ron`` and ``switch_ron_mismatch`` in ``signoff/core.toml``.
+   * - L2
+     - The stock flow bench ended the flow after 15 minutes and each slack session after
+       2, so a slower host could fail where this one passes.
+     - low
+     - The wall-clock limits were removed. The detailed router is bounded by its pass
+       count (``DETAILED_ROUTE_END_ITERATION`` 64 in ``flow/config.mk``) and the rest of
+       the flow by its stock iteration counts.
+     - rows ``flow_violations``, ``flow_setup_slack`` and ``flow_hold_slack``.
+   * - L3
+     - The datasheet called a figure "extracted core" when the word appeared near the top
+       of the bench's netlist, and typed the limit lines of its plots.
+     - low
+     - ``scripts/datasheet.py`` takes each row's netlist from the run's own table
+       (``spec/values.csv``) and the extracted cells from the run's netlist folder, and
+       reads every plotted limit from its row.
+     - ``make datasheet``.
+   * - L4
+     - The README gave the LO port as 100 ohm differential, which is the bench's source,
+       while the input is a 100 fF coupling capacitor a side into a self-biased inverter.
+     - low
+     - A bench ``lo_port`` prints the differential input impedance with the LO running at
+       0 dBm, and the README's port table gives it.
+     - bench ``lo_port`` at every corner.
 
 Run time and figures before and after
 -------------------------------------

@@ -5,7 +5,7 @@ import subprocess
 import sys
 
 CORNERS = ["tt", "slow", "fast", "slow_cold"]
-POWERS_DBM = [-8, -6, -4, -2, 0, 2, 4, 6]
+POWERS_DBM = [-8, -6, -4, -2, 0, 3]
 REFERENCE_DBM = 0
 WINDOW_DB = 1.0
 
@@ -66,7 +66,7 @@ def main():
         "",
         f"Conversion gain of the chain bench at each corner and LO power ({args.run}, `make lo-range`).",
         f"The range is the span of LO powers around {REFERENCE_DBM} dBm over which the gain stays within "
-        f"{WINDOW_DB:g} dB of its value at {REFERENCE_DBM} dBm, on the {POWERS_DBM[1] - POWERS_DBM[0]} dB grid below.",
+        f"{WINDOW_DB:g} dB of its value at {REFERENCE_DBM} dBm, on the grid below.",
         "A blank cell is a run that failed or printed no gain.",
         "",
         "| corner | " + " | ".join(f"{power:+d} dBm" for power in POWERS_DBM) + " | range |",
