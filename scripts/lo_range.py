@@ -1,8 +1,8 @@
 import argparse
-import csv
-import os
 import subprocess
 import sys
+
+from datasheet import DatasheetError, values_of
 
 CORNERS = ["tt", "slow", "fast", "slow_cold"]
 POWERS_DBM = [-8, -6, -4, -2, 0, 3]
@@ -10,24 +10,13 @@ REFERENCE_DBM = 0
 WINDOW_DB = 1.0
 
 
-class RangeError(Exception):
-    pass
-
-
 def gains(folder):
-    """Gain at each corner and LO power from the run's own table, with the points that failed."""
-    path = os.path.join(folder, "spec", "values.csv")
-    if not os.path.exists(path):
-        raise RangeError(f"{path} is missing")
+    """Gain at each corner and LO power from the run's own table; a failed point is absent."""
     found = {}
-    with open(path) as stream:
-        for record in csv.DictReader(stream):
-            if record["row"] != "gain":
-                continue
-            words = dict(word.partition("=")[::2] for word in record["where"].split()[1:])
-            corner = record["where"].split()[0]
-            power = float(words["plo_dbm"])
-            found[(corner, power)] = float(record["value"]) if record["value"] != "" else None
+    for where, value in values_of(folder).get("gain", []):
+        corner, *words = where.split()
+        power = float(dict(word.partition("=")[::2] for word in words)["plo_dbm"])
+        found[(corner, power)] = value
     return found
 
 
@@ -88,6 +77,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (RangeError, OSError, KeyError, ValueError) as error:
+    except (DatasheetError, OSError, KeyError, ValueError) as error:
         print(f"lo_range: {error}", file=sys.stderr)
         sys.exit(1)
