@@ -43,11 +43,14 @@ def main():
     parser.add_argument("--out", default="build/signoff/lo_range")
     parser.add_argument("--document", default="doc/lo_range.md")
     parser.add_argument("-j", default="8")
+    parser.add_argument("--status", type=int, help="write the table from the runs already in --out, "
+                        "with the exit status that their signoff sim gave")
     args = parser.parse_args()
 
     sweep = ",".join(f"{power:g}" for power in POWERS_DBM)
-    status = subprocess.run(["signoff", "sim", "signoff/odimix.toml", "chain", "--corner", ",".join(CORNERS),
-                             "--at", f"plo_dbm={sweep}", "--samples", "0", "-j", args.j, "--out", args.out]).returncode
+    command = ["signoff", "sim", "signoff/odimix.toml", "chain", "--corner", ",".join(CORNERS),
+                             "--at", f"plo_dbm={sweep}", "--samples", "0", "-j", args.j, "--out", args.out]
+    status = args.status if args.status is not None else subprocess.run(command).returncode
     found = gains(args.out)
 
     lines = [
@@ -56,7 +59,8 @@ def main():
         f"Conversion gain of the chain bench at each corner and LO power ({args.run}, `make lo-range`).",
         f"The range is the span of LO powers around {REFERENCE_DBM} dBm over which the gain stays within "
         f"{WINDOW_DB:g} dB of its value at {REFERENCE_DBM} dBm, on the grid below.",
-        "A blank cell is a run that failed or printed no gain.",
+        "A range that reaches an end of the grid may extend beyond it. A blank cell is a run that",
+        "failed or printed no gain. Gains under the gain row's 10 dB make `signoff sim` exit with 1.",
         "",
         "| corner | " + " | ".join(f"{power:+d} dBm" for power in POWERS_DBM) + " | range |",
         "|---" * (len(POWERS_DBM) + 2) + "|",
