@@ -49,7 +49,7 @@ def main():
 
     sweep = ",".join(f"{power:g}" for power in POWERS_DBM)
     command = ["signoff", "sim", "signoff/odimix.toml", "chain", "--corner", ",".join(CORNERS),
-                             "--at", f"plo_dbm={sweep}", "--samples", "0", "-j", args.j, "--out", args.out]
+               "--at", f"plo_dbm={sweep}", "--samples", "0", "-j", args.j, "--out", args.out]
     status = args.status if args.status is not None else subprocess.run(command).returncode
     found = gains(args.out)
 
