@@ -90,7 +90,11 @@ result is given, it names that run.
        run on 8e2da64 took 2385 s (specification 1583 s, faults 768 s). The budget below,
        from scratch runs, gives about 21 minutes for the specification check and 32 for
        ``.ci/run``, so the 18-minute aim and the 3-minute chain-length run are still
-       missed. No CI run has confirmed it yet.
+       missed. The CI check on a clean clone of 92c78de, which shared the machine with
+       ``make lo-range`` and ``make model-samples``, took 3893 s (specification 2821 s,
+       faults 903 s). The ten mismatch samples of ``lo_buffer`` and the two-tone run are
+       new, and ``calibration`` (4 runs, 903 s) and ``tia_recover`` (645 s) had not been
+       in the budget.
    * - S1
      - An inverted comparator ends the search at code 31 with DONE on time, and the LO
        still pumps the switches, so every locked row passes with the technique broken.
@@ -317,8 +321,10 @@ result is given, it names that run.
      - ``p1db`` has a -30 dBm reference and seven 1 dB steps, and fails when compression
        lies outside them. A two-tone bench at tt (2.44 and 2.45 GHz, products at 10 and
        40 MHz, two powers in one run to part the second-order products on the same lines)
-       gives the transistors' IIP3. The model lies 3.7 dB under it at tt on the first IF
-       amplifier, and the cause has not been found.
+       gives the transistors' IIP3. The model lay 3.7 dB under it at tt on the first IF
+       amplifier. On the reworked one the two figures are -1.04 and -2.09 dBm, 1.05 dB
+       apart, but the products grow 1.9 and 1.4 dB a dB, so the transistor figure is not
+       yet a clean intercept (CI check on a clean clone of 92c78de).
      - row ``icp1db``; stretch rows ``iip3_two_tone`` and ``iip3_model_tt`` and the goal
        ``iip3_model_error_db`` (at most 1 dB, pending).
    * - L1

@@ -56,13 +56,21 @@ def values_of(run):
     return values
 
 
-def extracted_cells(run):
-    """The cells that the run simulated from their extracted netlists."""
-    folder = os.path.join(run, "netlists")
-    if not os.path.isdir(folder):
-        raise DatasheetError(f"{folder} is missing")
-    return sorted(name[:-len(".spice")] for name in os.listdir(folder)
-                  if name.endswith(".spice") and not name.endswith(".schematic.spice"))
+def extracted_cells(run, bench):
+    """The cells that a bench's runs took from their extracted netlists, as each run's cells.spice heads them."""
+    netlists = glob.glob(os.path.join(run, "spec", bench, "*", "cells.spice"))
+    if not netlists:
+        raise DatasheetError(f"no run folder of bench {bench} under {run}")
+    found = set()
+    for path in netlists:
+        with open(path) as stream:
+            text = stream.read()
+        if not text.startswith(f"* The cells of bench {bench}"):
+            raise DatasheetError(f"{path} does not begin with its bench's list of cells")
+        found.add(tuple(sorted(re.findall(r"^\* (\S+), extracted by ", text, re.MULTILINE))))
+    if len(found) != 1:
+        raise DatasheetError(f"the runs of bench {bench} differ in their extracted cells")
+    return list(found.pop())
 
 
 def limit(rows, name, key):
@@ -129,7 +137,7 @@ def source(run, row, values):
         return "transistors, extracted layout"
     if netlists != {"schematic"}:
         return "transistors, " + " and ".join(sorted(netlists))
-    extracted = extracted_cells(run)
+    extracted = extracted_cells(run, bench)
     if extracted:
         return f"transistors, schematic with {', '.join(extracted)} extracted"
     return "transistors, schematic"

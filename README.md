@@ -25,62 +25,83 @@ CLK START RST_N ─ sar_cal (d_cosim) ─ code ─┬─ gate string ─ VBG
 
 ## Results
 
-No figure is signed off yet: the last `signoff run signoff/odimix.toml` ended SIGNOFF OPEN,
-with only the rows of `signoff/pending` failing. The switch pair, the replica and the final
-LO inverters are drawn (`layout/core.py`), and every bench runs on the extracted core; the
+No figure is signed off yet: `signoff run signoff/odimix.toml` ends SIGNOFF OPEN, with only
+the rows of `signoff/pending` failing. The switch pair, the replica and the final LO
+inverters are drawn (`layout/core.py`), and every bench runs on the extracted core; the
 other blocks are simulated from their schematics, as the specification has only the core
-drawn. Every figure below comes from the CI run of 2026-12-23 on commit 8e2da64 (`.ci/run`
-on a clean clone, `signoff run` of both configurations). The transistor figures repeat
-those of the CI run on 5aeef9b figure for figure.
-Worst is the worst value over the corners or mismatch samples that the row names.
-`doc/datasheet.md` holds the same figures with their margins and the curves.
+drawn. Every figure below comes from the CI check of 2026-12-23 on a clean clone of
+92c78de (`.ci/run`, `signoff run` of both configurations), whose design is the one
+submitted. Worst is the worst value over the corners or mismatch samples that the row
+names. `doc/datasheet.md` holds the same figures with their margins and the curves.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| function_tt, conversion gain at typical | at least 10 dB | 17.0 dB | tt | met |
-| gain, every corner, extracted core | at least 10 dB | 16.5 dB | slow | met |
-| gain spread over the corners | at most 3 dB | 1.4 dB | 16.5 to 17.9 dB | met |
+| function_tt, conversion gain at typical | at least 10 dB | 17.2 dB | tt | met |
+| gain, every corner, extracted core | at least 10 dB | 16.6 dB | slow | met |
+| gain spread over the corners | at most 3 dB | 1.0 dB | 16.6 to 17.6 dB | met |
 | calibration | at most 8 cycles | 6 cycles | every corner | met |
 | cal_code_error, final code against the DC crossing | within 1 LSB | 0 LSB | every corner | met |
-| cal_code_error_mismatch | within 1 LSB | 1 LSB | tt, ten samples | met |
-| power, LO running | at most 10 mW | 9.47 mW | tt | met |
-| icp1db, input compression | at least -10 dBm | -8.8 dBm | tt | met |
-| lo_isolation, 0 dBm LO, no trim, extracted core | at least 30 dB | 38.6 dB | tt, ten samples | met |
-| s11, 2.40 to 2.48 GHz | at most -10 dB | -12.4 dB | fast, 2.40 GHz | met |
-| tia_pm, differential loop | at least 55 deg | 59.3 deg | fast | met |
-| cmfb_pm, common-mode loop | at least 55 deg | 71.7 deg | slow_cold | met |
-| shift_pm, level-shift servo | at least 55 deg | 66.8 deg | fast | met |
-| startup, supply ramp to every node settled | at most 1000 ns | 184 ns | slow | met |
-| tia_recover, outputs released from VDD | at most 500 ns | 80 ns | slow | met |
-| tia_tail_headroom, tia_pair_headroom | at least 0.1 V | 0.113 V, 0.102 V | slow_cold, slow | met |
-| tia_pair_headroom_hot_low, fast at 85 C and 1.08 V | at least 0.1 V | 0.058 V | the crossing | missed, pending, out of reach proposed |
-| mismatch_reach, devices without a draw of their own | 0 | 0 of 663 | two samples | met |
+| cal_code_error_mismatch | within 1 LSB | 2 LSB | tt, sample 2 of ten | missed, pending |
+| power, LO running | at most 10 mW | 9.76 mW | tt | met |
+| icp1db, input compression, 1 dB steps | at least -10 dBm | -7.8 dBm | tt | met |
+| lo_isolation, 0 dBm LO, no trim, extracted core | at least 30 dB | 46.8 dB | tt, ten samples | met |
+| lo_leak_h2, second LO harmonic at RFIN | at most -35 dBm | -40.4 dBm | tt, ten samples | met |
+| s11, 2.40 to 2.48 GHz | at most -10 dB | -11.8 dB | fast, 2.40 GHz | met |
+| tia_pm, differential loop | at least 55 deg | 60.9 deg | fast | met |
+| cmfb_pm, common-mode loop | at least 55 deg | 61.2 deg | slow_cold | met |
+| shift_pm, level-shift servo | at least 55 deg | 71.7 deg | slow_cold | met |
+| startup, supply ramp to every node settled | at most 1000 ns | 257 ns | slow_cold | met |
+| tia_recover, outputs released from VDD | at most 500 ns | 139 ns | slow | met |
+| tia_tail_headroom, tia_pair_headroom (stab) | at least 0.1 V | 0.144 V, 0.132 V | slow_cold, slow | met |
+| tia_pair_headroom_lo, chain window with the LO running | at least 0.1 V | 0.117 V | slow | met |
+| tia_pair_headroom_hot_low, fast at 85 C and 1.08 V | at least 0.1 V | 0.131 V | the crossing | met |
+| mismatch_reach, devices without a draw of their own | 0 | 0 | two samples | met |
 | lo_edge, final LO edges | at most 30 ps | 49.4 ps (32.9 ps at tt) | slow | missed, pending, out of reach proposed |
-| lo_duty, lo_skew | 48 to 52 %, at most 2 ps | 51.8 %, 1.86 ps | slow, fast | met |
-| tia_zin, TIA input at 20 MHz (stretch) | at most 4.8 ohm | 38 ohm | slow | missed, gates nothing |
-| model_gain_error, model against transistors | at most 1 dB | 0.105 dB | fast | met |
-| iip3_model, from the model (stretch) | at least 5 dBm | -1.96 dBm | slow_cold | missed, gates nothing |
-| nf_ssb_estimate, from the model, an estimate from .noise (stretch) | at most 14 dB | 19.2 dB | slow | missed, gates nothing |
+| lo_duty, lo_skew, nominal | 48 to 52 %, at most 2 ps | 51.8 %, 1.86 ps | slow, fast | met |
+| lo_duty_mismatch | 48 to 52 % | 48.5 % | tt, ten samples | met |
+| lo_skew_mismatch | at most 2 ps | 5.61 ps | tt, sample 9 of ten | missed, pending |
+| lo_idle, lo_idle_mismatch, idle over running LO current | at most 1 | 0.60, 0.46 | fast, tt sample 4 | met |
+| tia_zin, TIA input at 20 MHz (stretch) | at most 4.8 ohm | 42.4 ohm | slow | missed, gates nothing |
+| model_gain_error, model against transistors | at most 1 dB | 0.136 dB | fast | met |
+| iip3_model, from the model (stretch) | at least 5 dBm | -1.60 dBm | slow_cold | missed, gates nothing |
+| nf_ssb_estimate, from the model, an estimate from .noise (stretch) | at most 14 dB | 17.3 dB (14.3 dB at fast) | slow | missed, gates nothing |
+| iip3_two_tone, transistors at tt (stretch) | at least 5 dBm | -2.09 dBm | tt | missed, gates nothing |
+| iip3_model_error_db, model against the two-tone run (goal) | at most 1 dB | 1.05 dB | tt | missed, pending |
 | sar_bench, failed checks of the logic's testbench | 0 | 0 | | met |
 | sar_cycles, start to done | at most 8 cycles | 6 cycles | every threshold code | met |
 | sar_reset, unknown outputs after reset in Icarus | 0 | 0 | | met |
 | flow_violations, routing violations of the stock flow | 0 | 0 | | met |
 | flow_setup_slack, flow_hold_slack, slow and fast with 5 % derate | at least 0 ns | 1.32 ns, 0.116 ns | slow, fast | met |
 
+The stretch rows were worked on with three recorded attempts each (`doc/failures.md`), and
+their best figures are 14.3 dB of noise figure (fast) and -0.55 dBm of model IIP3 (slow).
+The IF amplifier's input pair now has its wells on VDD and its loads degenerated, which
+met the chain's own headroom row with the LO running and the hot, low-supply crossing, and
+cut the loads' share of the amplifier's noise from about a third to 15 % (the model's
+breakdown at tt: input pair 70 %, loads 15 %, Rf 2.1 %, sinks 1.9 %). The LO chains still
+take about 4 mW at tt against the 3 mW aim, and their skew under mismatch is pending.
+
 `signoff run signoff/core.toml`, the drawn core alone, ends SIGNOFF PASS: DRC clean, LVS
-matched, extracted, and the switch on-resistance at the gate's peak 10.9 ohm at worst
-(slow) against 20 ohm (CI run named above). The core is 53.7 by 20.2 um.
+matched, extracted, and the switch on-resistance 10.9 ohm at worst (slow) and 8.7 ohm
+over ten mismatch samples at tt, against 20 ohm. `core_ron` takes each gate peak from its
+own LO chain at the replica's crossing (1.146 V at slow, 1.191 V at worst under mismatch),
+in the CI check named above. The core is 53.7 by 20.2 um.
 
 ![The drawn core: M1 and M2 interleaved in one row with the replica in the middle and the final LO inverters above and below](doc/core_layout.png)
 
-The model (`model/odimix.py`) meets the transistors within 0.11 dB of conversion gain at
-every corner. It carries what CI can't run on transistors: it puts compression at -10.5
-dBm at tt (the transistor bench says -8.8 dBm) and shows that the TIA's output swing sets
-it, gives an input IP3 of -2.0 to -0.6 dBm, and estimates the single-sideband noise figure
-at 16.3 to 19.2 dB, 92 to 95 % of it the TIA's own noise. Both stretch rows are missed
-(`doc/failures.md`). The calibration logic passes its self-checking testbench over every
-threshold code and both out-of-range cases, its reset test in Icarus, and the stock
-OpenROAD flow at 50 MHz with no routing violation.
+The model (`model/odimix.py`) meets the transistors within 0.14 dB of conversion gain at
+every corner. It carries what CI can't run on transistors: it puts compression at -10.4
+dBm at tt (the transistor bench says -7.8 dBm) and shows that the TIA's output swing sets
+it, gives an input IP3 of -1.6 to -0.55 dBm, and estimates the single-sideband noise
+figure at 14.3 to 17.3 dB, 88 to 92 % of it the TIA's own noise. The calibration logic
+passes its self-checking testbench over every threshold code and both out-of-range cases,
+its reset test in Icarus, and the stock OpenROAD flow at 50 MHz with no routing violation.
+
+The gain stays within 1 dB of its 0 dBm value from -8 to +3 dBm of LO power at tt and
+fast, from -6 dBm at slow and from -2 dBm at slow_cold, where the LO chain stops
+switching fully below -2 dBm: 2.6 dB down at -4 dBm, and no longer a mixer at -6 dBm
+(`doc/lo_range.md`, `make lo-range` on 6047b38, the design
+submitted).
 
 Four planted faults are caught by the faults checks of the two `signoff run`s:
 `replica_gate_on_gp` (layout, LVS), `comparator_inputs_swapped` (circuit,
@@ -107,18 +128,21 @@ The second passes the tests: the measurement tests with pytest, then the whole s
 `make test` is what CI runs (`.ci/run`): it builds the drawn core's GDS, runs
 `signoff/core.toml` and `signoff/odimix.toml`, and prints `signoff/pending` and the wall
 time of each bench run. The aim is 18 minutes on 8 cores, with no bench run over 8 minutes
-and a chain-length run within 3. A clean-clone CI run on 8e2da64 took 2385 s. The budget
-in `doc/design_review.rst`, from scratch runs of 2026-12-23, gives the specification check
-at most 9,950 CPU seconds, about 21 minutes on 8 cores, and the faults check 8 to 11
-minutes, so `.ci/run` should take about 32 minutes, over the aim. `s11` (12 runs of about
-4.5 minutes) and `leak` (10 runs of 3.7 minutes) hold nearly half of it, because small
-reflections and leakage move at a looser reltol than 1e-4. `p1db` takes 7.2 minutes, and a
-chain-length run about 4 minutes, over its aim. No CI run has confirmed these times yet.
+and a chain-length run within 3, and it is missed. The CI check on a clean clone of
+92c78de took 3893 s (specification check 2821 s, faults check 903 s) while the machine
+also ran `make lo-range` and `make model-samples`, so its bench times are about 1.5 times
+their CPU time. By its bench times, `s11` (12 runs) and `leak` (10) take 9,700 s together
+at reltol 1e-4, which small reflections and leakage need, the model 2,500 s over four
+corners, and the chain 1,500 s (4 runs of 4 to 8 minutes). `doc/design_review.rst` holds
+the budget and the figures before and after each shorter bench.
 
 `make model` runs the model at tt, `make sar` and `make flow` the logic's benches.
 `make model-samples` runs the model under ten mismatch samples (outside CI), and `make
 datasheet RUN="..." SAMPLES_RUN="..."` writes the datasheet's results table and curves from
 the last runs, each named beside its figures.
+
+`make lo-range RUN="..."` runs the chain at every corner over LO powers from -8 to +3 dBm
+(outside CI) and writes `doc/lo_range.md`, failed points included.
 
 `make crossings` runs, outside CI, each block's shortest bench at the crossings that the
 four corners leave out (fast and hot at low supply, and the passives at the opposite
@@ -137,7 +161,7 @@ pytest, make and g++.
 | port | direction | function |
 |---|---|---|
 | RFIN | in | RF input, 50 ohm |
-| LOP, LON | in | LO input, 100 ohm differential, 0 dBm |
+| LOP, LON | in | LO input, 0 dBm from a 100 ohm differential source; the input is a 100 fF coupling capacitor a side into a self-biased inverter, 2.64 - j5.03 kohm differential at 2.42 GHz with the LO running (`lo_port` at tt, `signoff sim` of 2026-12-23) |
 | IFP, IFN | out | IF output, into 10 kohm and 2 pF |
 | CLK | in | 50 MHz calibration clock |
 | RST_N | in | reset of the calibration logic, active low |
@@ -154,11 +178,11 @@ pytest, make and g++.
 | `rtl/` | the calibration logic and its d_cosim wrapper |
 | `model/` | `odimix.py`, the model's equations |
 | `flow/` | the stock OpenROAD flow on `sar_cal`: configuration, constraints and its script |
-| `benches/` | ngspice benches, `measure.py`, which reads their waveforms, and the command benches (`stab.py`, the loop-gain bench, `model.py`, `sar.py`, `flow.py` and `mismatch_reach.py`) |
+| `benches/` | ngspice benches (among them `two_tone.sp`, the transistors' two-tone run, and `lo_port.sp`, the LO input impedance), `measure.py`, which reads their waveforms, and the command benches (`stab.py`, the loop-gain bench, `model.py`, `sar.py`, `flow.py` and `mismatch_reach.py`) |
 | `tests/` | pytest tests of `measure.py`, of the stability bench's loop-gain code, of the model's equations on cases with known answers and of the mismatch reach; `tests/sar/` holds the logic's testbenches |
 | `signoff/` | the sign-off configurations (`odimix.toml` for the whole circuit, `core.toml` for the drawn core alone), the locked limits and the pending list |
 | `layout/` | `core.py`, the KLayout script that draws the core (`make layout` writes `build/gds/core.gds`) |
 | `crossings/` | the configuration of the crossings outside the four corners (`make crossings`, outside CI) |
-| `scripts/` | set-up, bench wall times, `core_png.py`, which renders the drawn core (`make core-png`), and `datasheet.py`, which writes the datasheet's results and curves |
+| `scripts/` | set-up, bench wall times, `core_png.py`, which renders the drawn core (`make core-png`), `datasheet.py`, which writes the datasheet's results and curves, and `lo_range.py`, the gain over LO power (`make lo-range`) |
 | `tests/faults/` | the planted faults, each a patch that says it is a deliberate test bug |
-| `doc/` | the datasheet and its curves, the design review table, the log of design failures and the picture of the drawn core |
+| `doc/` | the datasheet and its curves, the gain over LO power, the design review table, the log of design failures and the picture of the drawn core |

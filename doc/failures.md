@@ -319,3 +319,16 @@ Each entry says what failed, its cause and its fix.
   corners, which was not done, so the finals and stage 3 were left as they are. These runs
   are the edge and power trade of the earlier `lo_edge` entry once more, and no new attempt on
   `lo_edge` was made.
+- The calibration under mismatch ended 2 LSB above the DC crossing in sample 2 of ten at
+  tt (code 15 against 13; -1 to 2 over the ten), in the CI check on a clean clone of
+  92c78de. At its last decision RD sat 35 mV under VRD, which is a strong replica, and the
+  trial was still read as weak. The rework of the IF amplifier added devices, so every
+  sample is a new draw against the CI run of 8e2da64, where the row held with the same
+  comparator and logic. The comparator's input pair is 2/0.13 um, so its offset under
+  mismatch is the likely cause, but no run of the comparator under that draw was made and
+  nothing was changed. Row `cal_code_error_mismatch` is pending.
+- After the IF amplifier rework the transistors' two-tone IIP3 at tt is -2.09 dBm (+2.6 dBm
+  on the first amplifier) and the model's -1.04 dBm, 1.05 dB apart against the goal of
+  1 dB (the same CI check). Between the bench's two powers the products grow 1.9 dB a dB
+  at 10 MHz and 1.4 dB a dB at 40 MHz instead of 3, so the transistor figure is not yet a
+  clean third-order intercept. Tone powers lower in the third-order region were not tried.
