@@ -130,10 +130,11 @@ The second passes the tests: the measurement tests with pytest, then the whole s
 time of each bench run. The aim is 18 minutes on 8 cores, with no bench run over 8 minutes
 and a chain-length run within 3, and it is missed. The CI check on a clean clone of
 92c78de took 3893 s (specification check 2821 s, faults check 903 s) while the machine
-also ran `make lo-range` and `make model-samples`, so its bench times are about 1.5 times
-their CPU time. By its bench times, `s11` (12 runs) and `leak` (10) take 9,700 s together
-at reltol 1e-4, which small reflections and leakage need, the model 2,500 s over four
-corners, and the chain 1,500 s (4 runs of 4 to 8 minutes). `doc/design_review.rst` holds
+also ran `make lo-range` and `make model-samples`. A second check on 703b2d9 with nothing
+else running still took 2675 s for the specification check alone, because the two-tone run
+starts last and runs alone for about 9 minutes. `s11` (12 runs) and `leak` (10) keep
+reltol 1e-4, which small reflections and leakage need, and the model runs at four corners
+in the specification check and again in the faults check. `doc/design_review.rst` holds
 the budget and the figures before and after each shorter bench.
 
 `make model` runs the model at tt, `make sar` and `make flow` the logic's benches.
