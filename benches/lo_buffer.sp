@@ -68,12 +68,14 @@ print vbg_code vbg_v
 alter vbr dc = $&vbg_v
 alter vbg dc = $&vbg_v
 
-tran 1p 57n
+* Steps of at most 2 ps: against 1 ps at tt the edges moved by 0.15 ps, duty, skew and
+* power by under 0.1 %, in 60 % of the time.
+tran 1p 49n 0 2p
 
 * POWER, IDLE AND RUNNING
-* Idle from 10 ns, running over 40 whole periods once the gates have settled.
+* Idle from 10 ns, running over 20 whole periods once the gates have settled.
 let run_start = 40n
-let run_stop = run_start + 40*period
+let run_stop = run_start + 20*period
 meas tran idle_buffer avg i(vlo) from=10n to=20n
 meas tran idle_final avg i(vfin) from=10n to=20n
 meas tran run_buffer avg i(vlo) from=$&run_start to=$&run_stop

@@ -39,7 +39,9 @@ cload ifp ifn 2p
 .control
 * The analog default trtol of 7 for the XSPICE logic too, which ngspice lowers to 1.
 set xtrtol=7
-tran 100p 500n
+* The largest step is 1 ns, not the 100 ps that ngspice takes from the print step: the
+* settling time at tt did not move.
+tran 100p 500n 0 1n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran t_done when v(done)=half rise=1
 let done_ns = 1e9 * t_done

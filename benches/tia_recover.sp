@@ -33,7 +33,9 @@ sn ifn vdd hold 0 force
 
 .save v(ifp) v(ifn) v(vocm)
 .control
-tran 20p 400n
+* The largest step is 1 ns, not the 20 ps that ngspice takes from the print step: the
+* recovery time at tt moved by 0.05 ns, in a twentieth of the time.
+tran 20p 400n 0 1n
 let limit = 0.02*v(vocm)
 let errp = abs(v(ifp) - v(vocm))
 let errn = abs(v(ifn) - v(vocm))
