@@ -20,9 +20,9 @@ odimix chain: calibration from START with the LO idle, then LO and RF, gain over
 * ngspice lowers trtol to 1 for XSPICE devices, which doubles the run time and
 * moved the gain by under 0.01 dB, so the analog default of 7 is kept.
 set xtrtol=7
-* reltol 1e-3: against 1e-4 at tt the gain moved by 0.02 dB, the power by 0.3 % and the
-* pair headroom by 0.01 mV, in half the time.
-option reltol=1e-3
+* reltol 3e-4: against 1e-4 at fast the gain moved by 0.019 dB, the power and the pair
+* headroom by under 0.05 %, in 70 % of the time. At 1e-3 the gain moved by 0.08 dB.
+option reltol=3e-4
 tran 10p $&win_stop 0 40p
 .include include/calibration.ctl
 

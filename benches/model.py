@@ -269,6 +269,8 @@ def noise_deck(header, netlist, code, source_ohm):
         "cload ifp ifn 2p",
         "iin 0 mdp dc 0 ac 1",
         ".control",
+        "* ngspice's noise analysis runs only on its own sparse solver, not on KLU",
+        "option sparse",
     ]
     for index, freq in enumerate(IF_CURVE):
         lines += [
@@ -336,8 +338,8 @@ def chain_deck(header, netlist, code):
         lines.append(f"altermod code_bridge{bit} out_low={level} out_high={level}")
     lines += [
         "save v(src) v(ifp) v(ifn)",
-        "* reltol 1e-3, as in the chain bench, where the gain at tt moved by 0.02 dB against 1e-4",
-        "option reltol=1e-3",
+        "* reltol 3e-4, as in the chain bench",
+        "option reltol=3e-4",
         f"tran 10p {CHAIN_WINDOW[1]:g} 0 40p",
         "linearize v(src) v(ifp) v(ifn)",
         "wrdata chain.data v(src) v(ifp) v(ifn)",
