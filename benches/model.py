@@ -179,6 +179,8 @@ def gate_deck(header, netlist, code):
         "rtian mdn vicm 20",
         ".control",
         "save v(gp) v(gn)",
+        "* reltol 1e-3: at fast the model's gain, NF and IIP3 did not move against 1e-4",
+        "option reltol=1e-3",
         "tran 2p 24n 0 4p",
         "linearize v(gp) v(gn)",
         "wrdata gates.data v(gp) v(gn)",
