@@ -269,6 +269,8 @@ def noise_deck(header, netlist, code, source_ohm):
         "cload ifp ifn 2p",
         "iin 0 mdp dc 0 ac 1",
         ".control",
+        "* ngspice 45 runs no noise analysis with KLU, the solver of the project's options",
+        "option sparse",
     ]
     for index, freq in enumerate(IF_CURVE):
         lines += [

@@ -332,3 +332,6 @@ Each entry says what failed, its cause and its fix.
   1 dB (the same CI check). Between the bench's two powers the products grow 1.9 dB a dB
   at 10 MHz and 1.4 dB a dB at 40 MHz instead of 3, so the transistor figure is not yet a
   clean third-order intercept. Tone powers lower in the third-order region were not tried.
+- With KLU in the project's solver options the model bench failed at its noise deck
+  (`signoff sim` of `model` at tt, 2026-12-23), because ngspice 45 runs no noise analysis
+  under KLU. The noise deck now selects the sparse solver in its control block.
