@@ -210,41 +210,30 @@ def p1db(where):
     return figures
 
 
-def third_order(emf, product):
-    """Third-order coefficient of a product line measured at two EMFs, with a second-order part beside it.
-
-    Each complex line is c2 E^2 + c3 E^3, so two powers give both coefficients.
-    """
-    (low, high), (line_low, line_high) = emf, product
-    if low <= 0 or high <= low * 1.1:
-        raise MeasureError("the two powers must differ by more than 1 dB")
-    coefficients = np.linalg.solve(np.array([[low ** 2, low ** 3], [high ** 2, high ** 3]]),
-                                   np.array([line_low, line_high], complex))
-    return coefficients[0], coefficients[1]
-
-
 def two_tone(where):
     params = read_params(os.path.join(where, "two_tone.params"))
-    f_rf1, f_rf2, f_lo, first, width, pitch = need(params, "frf1", "frf2", "flo", "win_start", "win_width", "win_pitch")
+    f_rf1, f_rf2, f_lo, start, stop = need(params, "frf1", "frf2", "flo", "win_start", "win_stop")
     time, wave = read_wrdata(os.path.join(where, "two_tone.data"), ["src", "ifp", "ifn"])
     output = wave["ifp"] - wave["ifn"]
-    windows = [(first, first + width), (first + pitch, first + pitch + width)]
-    figures = {}
+    f_if1, f_if2 = abs(f_rf1 - f_lo), abs(f_rf2 - f_lo)
     sides = {"low": (f_rf1, 2 * f_rf1 - f_rf2), "high": (f_rf2, 2 * f_rf2 - f_rf1)}
+
+    # A second-order line on a product would add to it and hide its slope.
+    second_order = [abs(f_if2 - f_if1), 2 * f_if1, 2 * f_if2, f_if1 + f_if2]
+    for _, f_product in sides.values():
+        f_if = abs(f_product - f_lo)
+        if min(abs(f_if - line) for line in second_order) < 0.5 / (stop - start):
+            raise MeasureError(f"the product at {f_if:g} Hz shares its line with a second-order one")
+
+    figures = {}
     for side, (f_tone, f_product) in sides.items():
-        emf = [abs(tone(time, wave["src"], f_tone, *window)) for window in windows]
-        gain = abs(tone(time, output, abs(f_tone - f_lo), *windows[0])) / emf[0]
-        lines = [tone(time, output, abs(f_product - f_lo), *window) for window in windows]
-        if min(abs(line) for line in lines) == 0:
-            raise MeasureError(f"no product at {abs(f_product - f_lo):g} Hz")
-        second, third = third_order(emf, lines)
-        if third == 0:
-            raise MeasureError(f"no third-order part in the product at {abs(f_product - f_lo):g} Hz")
-        # the line's growth in dB per dB of input, 2 for second order and 3 for third
-        figures[f"im_{side}_slope"] = math.log10(abs(lines[1]) / abs(lines[0])) / math.log10(emf[1] / emf[0])
-        figures[f"im2_{side}_dbc"] = 20 * math.log10(abs(second) * emf[1] / gain)
-        figures[f"im3_{side}_dbc"] = 20 * math.log10(abs(third) * emf[1] ** 2 / gain)
-        figures[f"iip3_{side}_dbm"] = dbm(math.sqrt(gain / abs(third)) / 2.0)
+        input_dbm = dbm(tone(time, wave["src"], f_tone, start, stop) / 2.0)
+        fundamental = abs(tone(time, output, abs(f_tone - f_lo), start, stop))
+        product = abs(tone(time, output, abs(f_product - f_lo), start, stop))
+        if fundamental == 0 or product == 0:
+            raise MeasureError(f"no line at {abs(f_tone - f_lo):g} or {abs(f_product - f_lo):g} Hz")
+        figures[f"im3_{side}_dbc"] = 20 * math.log10(product / fundamental)
+        figures[f"iip3_{side}_dbm"] = input_dbm - figures[f"im3_{side}_dbc"] / 2
     figures["iip3_dbm"] = min(figures["iip3_low_dbm"], figures["iip3_high_dbm"])
     return figures
 

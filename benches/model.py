@@ -19,6 +19,9 @@ S11_CURVE = np.array([f for f in np.arange(2.30e9, 2.601e9, 10e6) if abs(f - FLO
 IF_GRID = 2e6
 # Window of the transistor gain: the gates settle within 17 ns of the LO starting.
 CHAIN_WINDOW = (20e-9, 70e-9)
+# The tones and power of the transistor two-tone bench, for the same intercept.
+TWO_TONE_IF = (30e6, 40e6)
+TWO_TONE_DBM = -20.0
 DC_STAND_IN = 1e3
 SIDEBANDS = 15
 PRF_DBM = -30
@@ -560,6 +563,7 @@ def main():
         lookup(freqs, z_open)(f), lookup(freqs, h)(f), lookup(freqs, z)(f),
         odimix.rf_input_impedance(mixer, f)))) for f in S11_CURVE])
     iip3 = odimix.iip3_dbm(large)
+    iip3_tones = odimix.iip3_tones_dbm(large, *TWO_TONE_IF, TWO_TONE_DBM)
     leak = odimix.lo_leakage_dbm(
         mixer, gp, gn,
         odimix.gate_charge(cap_gate, caps[1][:, 2]), odimix.gate_charge(cap_gate, caps[2][:, 2]),
@@ -599,7 +603,7 @@ def main():
              two_tone=np.array([odimix.two_tone(large, p, 1e6) for p in np.arange(-40.0, -9.0, 2.0)]),
              two_tone_powers=np.arange(-40.0, -9.0, 2.0),
              if_curve=np.array(IF_CURVE), nf_curve=np.array(noise_curve),
-             gain=gain, transistor=transistor, icp1db=icp1db, iip3=iip3, leak=leak, nf=nf)
+             gain=gain, transistor=transistor, icp1db=icp1db, iip3=iip3, iip3_tones=iip3_tones, leak=leak, nf=nf)
 
     print(f"transistor_gain_db = {transistor:.3f}")
     print(f"gain_db = {gain:.3f}")
@@ -608,6 +612,7 @@ def main():
     print(f"drop_switches_db = {drop_switches:.2f}")
     print(f"drop_tia_db = {drop_tia:.2f}")
     print(f"iip3_dbm = {iip3:.2f}")
+    print(f"iip3_tones_dbm = {iip3_tones:.2f}")
     print(f"lo_leak_dbm = {leak:.2f}")
     print(f"nf_ssb_db = {nf:.2f}")
     print(f"noise_switch_share = {switch_share:.3f}")

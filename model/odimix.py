@@ -394,6 +394,29 @@ def iip3_dbm(large, power_dbm=-30.0, spacing=1e6):
     return power_dbm + (fundamental - third) / 2
 
 
+def iip3_tones_dbm(large, if_low, if_high, power_dbm=-30.0):
+    """Input IP3 of two tones at if_low and if_high, the worse of the two products.
+
+    The products lie at 2 if_low - if_high and 2 if_high - if_low. Each one's IP3 is the
+    tone power plus half the ratio, in dB, of its adjacent fundamental over it. Every tone
+    takes the linear network's response at large.fif.
+    """
+    spacing = if_high - if_low
+    if spacing <= 0 or 2 * if_low <= if_high:
+        raise ModelError("the tones must rise and lie closer than the lower one's frequency")
+    for freq in (if_low, large.fif):
+        if abs(freq / spacing - round(freq / spacing)) > 1e-6:
+            raise ModelError(f"{freq:g} Hz is not a whole multiple of the tone spacing")
+    time, gate1, gate2 = tone_grid(large, spacing)
+    emf = emf_peak(power_dbm)
+    tones = [(if_low - large.fif, emf), (if_high - large.fif, emf)]
+    low, high, product_low, product_high = if_tones(
+        large, time, gate1, gate2, tones, [if_low, if_high, 2 * if_low - if_high, 2 * if_high - if_low])
+    iip3_low = power_dbm + 20 * np.log10(abs(low) / abs(product_low)) / 2
+    iip3_high = power_dbm + 20 * np.log10(abs(high) / abs(product_high)) / 2
+    return min(iip3_low, iip3_high)
+
+
 # LO LEAKAGE
 
 def gate_charge(gate_grid, capacitance):

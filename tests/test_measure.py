@@ -265,70 +265,65 @@ def test_fine_compression_without_fine_steps_fails():
         measure.fine_compression_point([-30, -9], [13, 11])
 
 
-def two_tone_case(folder, third, second=(0.0, 0.0), powers=(-26.0, -20.0), gain=7.0, missing=None):
-    """Two windows of two tones; each product line is c2 E^2 + c3 E^3, given per side (low, high)."""
-    starts = (160e-9, 265e-9)
-    time = grid(370e-9, 150e-9)
-    source, output = np.zeros_like(time), np.zeros_like(time)
-    for start, power in zip(starts, powers):
-        inside = (time >= start - 5e-9) & (time < start + 100e-9)
-        t = time[inside]
-        emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (power / 10))
-        source[inside] = emf * (np.sin(2 * np.pi * 2.44e9 * t) + np.sin(2 * np.pi * 2.45e9 * t))
-        wave = gain * emf * (np.sin(2 * np.pi * 20e6 * t + 0.3) + np.sin(2 * np.pi * 30e6 * t - 0.5))
-        for freq, c3, c2 in ((10e6, third[0], second[0]), (40e6, third[1], second[1])):
-            line = c2 * emf ** 2 + c3 * emf ** 3
-            wave += abs(line) * np.cos(2 * np.pi * freq * t + np.angle(line))
-        wave += 0.05 * np.sin(2 * np.pi * 2.42e9 * t)
-        output[inside] = wave
+def two_tone_case(folder, im3_dbc, power=-20.0, gain=7.0, tones=(2.45e9, 2.46e9), width=100e-9, missing=None):
+    """One window of two tones; the output holds the IF tones, the third-order products at
+    im3_dbc (low, high) below their adjacent tones, every second-order line and the LO."""
+    time = grid(265e-9, 150e-9)
+    emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (power / 10))
+    f_lo = 2.42e9
+    f_if1, f_if2 = tones[0] - f_lo, tones[1] - f_lo
+    source = emf * (np.sin(2 * np.pi * tones[0] * time) + np.sin(2 * np.pi * tones[1] * time))
+    output = gain * emf * (np.sin(2 * np.pi * f_if1 * time + 0.3) + np.sin(2 * np.pi * f_if2 * time - 0.5))
+    for freq, dbc in ((2 * f_if1 - f_if2, im3_dbc[0]), (2 * f_if2 - f_if1, im3_dbc[1])):
+        output += gain * emf * 10 ** (dbc / 20) * np.cos(2 * np.pi * freq * time + 1.1)
+    for freq in (f_if2 - f_if1, 2 * f_if1, 2 * f_if2, f_if1 + f_if2):
+        output += 0.01 * gain * emf * np.cos(2 * np.pi * freq * time - 0.7)
+    output += 0.05 * np.sin(2 * np.pi * f_lo * time)
     write_wrdata(os.path.join(folder, "two_tone.data"), time, [source, 0.45 + output / 2, 0.45 - output / 2])
-    params = dict(frf1=2.44e9, frf2=2.45e9, flo=2.42e9, win_start=starts[0], win_width=100e-9, win_pitch=105e-9)
+    params = dict(frf1=tones[0], frf2=tones[1], flo=f_lo, win_start=160e-9, win_stop=160e-9 + width, rf_dbm=power)
     params.pop(missing, None)
     write_params(os.path.join(folder, "two_tone.params"), **params)
 
 
-def iip3_of(gain, c3):
-    return 10 * math.log10((math.sqrt(gain / c3) / 2) ** 2 / 100 / 1e-3)
-
-
 def test_two_tone_iip3_of_pure_third_order_products(tmp_path):
-    two_tone_case(str(tmp_path), third=(3.0, 6.0))
+    # the second-order lines of the case lie 40 dB under the tones, more than the products
+    two_tone_case(str(tmp_path), im3_dbc=(-50.0, -56.0))
     figures = measure.two_tone(str(tmp_path))
-    assert figures["iip3_low_dbm"] == pytest.approx(iip3_of(7.0, 3.0), abs=0.01)
-    assert figures["iip3_high_dbm"] == pytest.approx(iip3_of(7.0, 6.0), abs=0.01)
-    assert figures["iip3_dbm"] == pytest.approx(iip3_of(7.0, 6.0), abs=0.01)
-    assert figures["im_low_slope"] == pytest.approx(3.0, abs=0.01)
+    assert figures["im3_low_dbc"] == pytest.approx(-50.0, abs=0.01)
+    assert figures["im3_high_dbc"] == pytest.approx(-56.0, abs=0.01)
+    assert figures["iip3_low_dbm"] == pytest.approx(-20 + 25.0, abs=0.01)
+    assert figures["iip3_high_dbm"] == pytest.approx(-20 + 28.0, abs=0.01)
+    assert figures["iip3_dbm"] == pytest.approx(5.0, abs=0.01)
 
 
 def test_two_tone_takes_the_worse_side_in_either_order(tmp_path):
-    two_tone_case(str(tmp_path), third=(6.0, 3.0))
-    assert measure.two_tone(str(tmp_path))["iip3_dbm"] == pytest.approx(iip3_of(7.0, 6.0), abs=0.01)
-
-
-def test_two_tone_separates_a_second_order_part(tmp_path):
-    # c2 E on the same line is larger than c3 E^2 at both powers, so the slope is near 2
-    two_tone_case(str(tmp_path), third=(2.0, 2.0), second=(0.5j, -0.4))
+    two_tone_case(str(tmp_path), im3_dbc=(-56.0, -50.0), power=-26.0)
     figures = measure.two_tone(str(tmp_path))
-    assert figures["iip3_dbm"] == pytest.approx(iip3_of(7.0, 2.0), abs=0.01)
-    assert figures["im_low_slope"] < 2.5
-    high_emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (-20 / 10))
-    assert figures["im2_low_dbc"] == pytest.approx(20 * math.log10(0.5 * high_emf / 7.0), abs=0.01)
+    assert figures["iip3_low_dbm"] == pytest.approx(-26 + 28.0, abs=0.01)
+    assert figures["iip3_dbm"] == pytest.approx(-26 + 25.0, abs=0.01)
 
 
-def test_two_tone_equal_powers_fail(tmp_path):
-    two_tone_case(str(tmp_path), third=(3.0, 3.0), powers=(-20.0, -20.0))
-    with pytest.raises(measure.MeasureError, match="two powers"):
+def test_two_tone_refuses_a_second_order_line_on_a_product(tmp_path):
+    # IF tones at 20 and 30 MHz: 30 - 20 MHz falls on the product at 10 MHz
+    two_tone_case(str(tmp_path), im3_dbc=(-50.0, -50.0), tones=(2.44e9, 2.45e9))
+    with pytest.raises(measure.MeasureError, match="second-order"):
+        measure.two_tone(str(tmp_path))
+
+
+def test_two_tone_refuses_a_window_of_partial_periods(tmp_path):
+    two_tone_case(str(tmp_path), im3_dbc=(-50.0, -50.0), width=95e-9)
+    with pytest.raises(measure.MeasureError, match="periods"):
         measure.two_tone(str(tmp_path))
 
 
 def test_two_tone_missing_param_fails(tmp_path):
-    two_tone_case(str(tmp_path), third=(3.0, 3.0), missing="win_pitch")
-    with pytest.raises(measure.MeasureError, match="win_pitch"):
+    two_tone_case(str(tmp_path), im3_dbc=(-50.0, -50.0), missing="win_stop")
+    with pytest.raises(measure.MeasureError, match="win_stop"):
         measure.two_tone(str(tmp_path))
 
 
 def test_two_tone_garbled_data_fails(tmp_path):
-    two_tone_case(str(tmp_path), third=(3.0, 3.0))
+    two_tone_case(str(tmp_path), im3_dbc=(-50.0, -50.0))
     with open(tmp_path / "two_tone.data", "a") as stream:
         stream.write("1e-7 nonsense\n")
     with pytest.raises(measure.MeasureError, match="unreadable"):

@@ -176,6 +176,23 @@ def test_iip3_of_a_cubic_tia():
     assert odimix.iip3_dbm(large, -30) == pytest.approx(expected, abs=0.2)
 
 
+def test_iip3_of_a_cubic_tia_at_given_tones():
+    # the same intercept from tones at 30 and 40 MHz, products at 20 and 50 MHz
+    c = 0.5
+    large = large_signal(np.array([400.0, -c * 400.0 ** 3, 0.0, 0.0]))
+    output = abs(odimix.rf_node_response(large.mixer, FIF)[1]) * odimix.emf_peak(-30)
+    expected = -30 + 20 * np.log10(np.sqrt(4 / (3 * c)) / output)
+    assert odimix.iip3_tones_dbm(large, 30e6, 40e6, -30) == pytest.approx(expected, abs=0.2)
+
+
+def test_iip3_tones_off_the_spacing_fail():
+    large = large_signal(np.array([400.0, -0.5 * 400.0 ** 3, 0.0, 0.0]))
+    with pytest.raises(odimix.ModelError, match="whole multiple"):
+        odimix.iip3_tones_dbm(large, 33e6, 44e6)
+    with pytest.raises(odimix.ModelError, match="rise"):
+        odimix.iip3_tones_dbm(large, 40e6, 30e6)
+
+
 def test_cubic_tia_compresses_where_a_cubic_does():
     # y = x - c x^3 loses 1 dB at x = sqrt(0.145/c) for a sine
     c = 0.5

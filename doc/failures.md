@@ -332,6 +332,32 @@ Each entry says what failed, its cause and its fix.
   1 dB (the same CI check). Between the bench's two powers the products grow 1.9 dB a dB
   at 10 MHz and 1.4 dB a dB at 40 MHz instead of 3, so the transistor figure is not yet a
   clean third-order intercept. Tone powers lower in the third-order region were not tried.
+- The two-tone bench drove tones at 2.44 and 2.45 GHz, whose third-order products at 10
+  and 40 MHz share their lines with second-order ones (30 - 20 and 2 x 20 MHz). It ran two
+  powers, -26 and -20 dBm a tone, to solve each line for both parts, took about 9 minutes,
+  and its lines still grew 1.9 and 1.4 dB a dB. Tones at 2.45 and 2.46 GHz put the
+  products at 20 and 50 MHz, clear of every second-order line, and a sweep of one power a
+  tone from -26 to -14 dBm (scratch `signoff sim` of `two_tone` at tt, 2026-12-23) showed
+  the rest of the cause. At -26 dBm the products (-74 and -73 dBV peak) are no stronger
+  than the floor that reltol 1e-3 leaves on the output lines, which stays near -72 dBV at
+  10 MHz from -26 to -17 dBm and lies at -78 to -88 dBV above 100 MHz. They grew only
+  1.8 and 1.5 dB a dB up to -23 dBm, against 3.2 dB a dB from -20 to -17 dBm. The bench
+  now runs the new tones at -20 dBm alone in one 100 ns window. It takes 4.6 minutes and
+  gives +2.95 dBm, the product at 50 MHz (+3.50 dBm at 20 MHz), in `signoff sim` of
+  `two_tone` at tt of the same day.
+- On the same tones and power the model's IIP3 at tt is -1.08 dBm (`signoff sim` of
+  `model` at tt, 2026-12-23), 4.03 dB under the transistors' +2.95 dBm against the 1 dB
+  of the goal `iip3_model_error_db`, which fails. The 1.05 dB of the earlier comparison
+  rested on the old bench's error. The model's intercept comes from its TIA: with the
+  same run's tables the switches alone give +12.1 dBm and the TIA alone -0.89 dBm. The
+  TIA's DC transfer is linear up to about 1.1 mA, where the output reaches 0.79 V, and
+  then folds back to 0.36 V at 3 mA. The odd degree-7 polynomial fitted over plus and
+  minus 3 mA can't follow the fold, misses it by up to 0.11 V, and has a cubic term 35
+  times that of the curve near zero and of opposite sign. Fitted over plus and minus
+  0.75 mA, the same tables give +15.1 dBm. The fit's range is therefore the likely cause
+  of this gap and of the model's compression point lying 2.6 dB under the transistors'
+  (-10.44 dBm in the same run against -7.80 dBm in the CI check on a clean clone of
+  92c78de). The model was left as it is.
 - With KLU in the project's solver options the model bench failed at its noise deck
   (`signoff sim` of `model` at tt, 2026-12-23), because ngspice 45 runs no noise analysis
   under KLU. The noise deck now selects the sparse solver in its control block.
