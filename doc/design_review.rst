@@ -560,3 +560,151 @@ gives about 21 minutes for the specification check, with no run over 8 minutes (
 of 3. The faults check reruns the model at four corners for ``lo_inputs_tied`` and takes
 about the longest model run, 8 to 11 minutes, so ``.ci/run`` comes to about 32 minutes
 against the aim of 18. ``s11`` and ``leak`` hold 47 % of the budget.
+
+Run time, second round
+----------------------
+
+The figures in this section come from scratch ``signoff sim`` runs and direct ngspice runs
+of the same decks on 2026-12-23, on the extracted core, one ngspice process a run. CPU
+seconds are user time on a shared machine (four to eleven processes on eight cores), so
+they compare a change only with the run beside it. The time of a whole transient with the
+LO running went 85 % to device evaluation (``rusage`` of the s11 deck at tt: 279 of 329 s,
+91,225 iterations over 20,479 accepted points). A PSP transistor took 4.1 us an
+evaluation against 0.65 us for an rppd resistor (200 of each in a scratch deck), and the
+bias DAC, which stands still while the LO runs, holds 308 of the circuit's 547 PSP
+transistors, so it takes about half of every LO-running step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - change
+     - corner
+     - before
+     - after
+     - CPU s before
+     - CPU s after
+   * - calibration, leak
+     - DC search of the crossing by halving from the top bit, then the code and the next
+       one confirmed (7 operating points, not 32)
+     - tt
+     - crossing 13, error 0
+     - crossing 13, error 0
+     - 149
+     - 93
+   * - s11
+     - KLU solver
+     - tt, 2.44 GHz
+     - -19.629 dB
+     - -19.628 dB
+     - 343
+     - 312
+   * - s11
+     - code from the DC search, logic held in reset, LO and RF from 0 s
+     - tt, 2.44 GHz
+     - -19.628 dB
+     - -19.651 dB
+     - 312
+     - 261
+   * - s11
+     -
+     - fast, 2.40 GHz
+     - -11.787 dB
+     - -11.791 dB
+     - 362
+     - 293
+   * - chain
+     - reltol 3e-4
+     - fast
+     - 17.286 dB, 11.852 mW, 0.2287 V
+     - 17.267 dB, 11.852 mW, 0.2288 V
+     - 323
+     - 230
+   * - model
+     - gate waveforms at reltol 1e-3
+     - fast
+     - 17.423 dB, error 0.156 dB, NF 14.25 dB
+     - 17.423 dB, error 0.156 dB, NF 14.24 dB
+     - 72 (gate deck)
+     - 50 (gate deck)
+   * - lo_buffer
+     - steps of at most 2 ps, power over 20 periods
+     - tt
+     - 32.89 ps, 0.76 ps, 49.112 %, 4.0323 mW
+     - 33.04 ps, 0.76 ps, 49.109 %, 4.0322 mW
+     - 89
+     - 38
+   * - lo_buffer
+     -
+     - tt, ten samples
+     - skew 1.96 to 5.61 ps (CI check of 92c78de)
+     - skew 1.95 to 5.61 ps
+     -
+     - 380 (ten runs)
+   * - tia_recover
+     - largest step 1 ns
+     - tt
+     - 121.23 ns
+     - 121.27 ns
+     - 134
+     - 8
+   * - startup
+     - largest step 1 ns
+     - tt
+     - 159.2 ns
+     - 159.2 ns
+     - 131
+     - 101
+   * - p1db
+     - reference and five 1 dB steps from -10 dBm
+     - tt
+     - -7.80 dBm (CI check of 92c78de)
+     - -7.807 dBm
+     - about 700 (CI check)
+     - 358
+   * - two_tone
+     - tones at 2.45 and 2.46 GHz, one power, one window
+     - tt
+     - -2.09 dBm (CI check of 92c78de)
+     - +2.95 dBm
+     - about 540
+     - 273
+
+Before these, ngspice took its largest step from the print step in ``tia_recover`` (20 ps
+over 400 ns), ``startup`` (100 ps) and ``lo_buffer`` (1 ps). The two-tone bench's change is
+a new measurement, not a faster one: its old products at 10 and 40 MHz shared their lines
+with second-order products, which is why they grew 1.9 and 1.4 dB a dB.
+
+Tried and dropped, because a figure moved by more than the tolerance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - change
+     - corner
+     - before
+     - after
+   * - chain
+     - reltol 1e-3
+     - fast
+     - 17.286 dB
+     - 17.206 dB
+   * - s11
+     - reltol 1e-3, and 2e-4, with -20 dBm of RF
+     - tt, 2.44 GHz
+     - -19.712 dB
+     - -19.144 dB, -19.610 dB
+   * - leak
+     - reltol 3e-4
+     - tt, sample 1
+     - 61.29 dB, -44.07 dBm second harmonic
+     - 61.11 dB, -43.74 dBm
+   * - leak
+     - window from 160.8 ns, run to 170 ns
+     - tt, sample 1
+     - 61.29 dB
+     - 60.97 dB
+
+The s11 run at -20 dBm and reltol 1e-4 read -19.712 dB against -19.629 dB at -30 dBm, so
+raising the RF does not make the reflection less sensitive to the tolerance.
