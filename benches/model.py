@@ -28,7 +28,10 @@ PRF_DBM = -30
 PLO_DBM = 0
 GATE_SWEEP = (-0.3, 1.7, 0.05)
 RF_SWEEP = 0.25
-TIA_SWEEP_A = 3e-3
+# Drives of the TIA at the IF, (iP - iN)/2 peak, from its third-order region through its
+# compression. Each tone settles for 100 ns, the settling time of the common-mode loop.
+TIA_DRIVE_A = (0.5e-3, 1.0e-3, 1.5e-3, 2.0e-3)
+TIA_SETTLE_S = 100e-9
 CAP_GATES = np.arange(-0.3, 1.701, 0.05)
 
 
@@ -240,25 +243,54 @@ def baseband_deck(header, netlist, code):
     return "\n".join(lines)
 
 
-def tia_dc_deck(header, netlist, code):
-    """The TIA's DC transfer: differential output for currents +u into INP and -u out of INN."""
-    lines = preamble("TIA transfer", header, netlist, code, tia=True)
+def tia_if_deck(header, netlist, code, source_ohm):
+    """The TIA on the switches' IF impedance, driven at the IF: small signal, then a tone at each drive."""
+    lines = preamble("TIA at the IF", header, netlist, code, tia=True)
     lines += [
-        "xtia inp inn ifp ifn vicm vocm ibt vdd 0 tia",
+        "xcaps 0 0 vbg vbg vbg mdp mdn 0 core_caps",
+        "cwmdp mdp 0 40f",
+        "cwmdn mdn 0 40f",
+        f"rsource mdp mdn {source_ohm:.6g}",
+        "xtia mdp mdn ifp ifn vicm vocm ibt vdd 0 tia",
         "rload ifp ifn 10k",
+        "cload ifp ifn 2p",
         "* u in amperes is the control voltage in volts",
-        "vcontrol u 0 0",
-        "ginp 0 inp u 0 1",
-        "ginn inn 0 u 0 1",
+        f"vcontrol u 0 dc 0 ac 1 sin(0 0 {FIF:g})",
+        "ginp 0 mdp u 0 1",
+        "ginn mdn 0 u 0 1",
         ".control",
-        f"dc vcontrol {-TIA_SWEEP_A:g} {TIA_SWEEP_A:g} {TIA_SWEEP_A / 40:g}",
-        "let vout = v(ifp) - v(ifn)",
-        "wrdata tia_dc.data vout",
-        ".endc",
-        ".end",
-        "",
+        "option reltol=1e-3",
+        f"ac lin 1 {FIF:g} {FIF:g}",
+        "let small = v(ifp) - v(ifn)",
+        "let small_re = real(small)",
+        "let small_im = imag(small)",
+        "echo tia_small = $&small_re $&small_im",
+        "destroy all",
     ]
+    for index, drive in enumerate(TIA_DRIVE_A):
+        lines += [
+            f"alter @vcontrol[sin] = [ 0 {drive:g} {FIF:g} ]",
+            f"tran 0.1n {TIA_SETTLE_S + 1 / FIF:g} {TIA_SETTLE_S:g} 0.2n",
+            "linearize v(u) v(ifp) v(ifn)",
+            f"wrdata tia_if_{index}.data v(u) v(ifp)-v(ifn)",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def tia_tones(directory, small):
+    """Linear output peak of each IF tone through the TIA, and its fundamental over that peak."""
+    stop = TIA_SETTLE_S + 1 / FIF
+    amplitudes, gains = [], []
+    for index in range(len(TIA_DRIVE_A)):
+        time, signals = measure.read_wrdata(os.path.join(directory, f"tia_if_{index}.data"), ["u", "out"])
+        drive = measure.tone(time, signals["u"], FIF, TIA_SETTLE_S, stop)
+        output = measure.tone(time, signals["out"], FIF, TIA_SETTLE_S, stop)
+        linear = drive * small
+        amplitudes.append(abs(linear))
+        gains.append(abs(output / linear))
+    return np.array(amplitudes), np.array(gains)
 
 
 def noise_deck(header, netlist, code, source_ohm):
@@ -498,8 +530,6 @@ def main():
     log = stab.simulate(replica_deck(header, netlist, code), "replica.sp", directory)
     replica_final, target = stab.echoed(log, "replica_final")
     replica_above, _ = stab.echoed(log, "replica_above")
-    stab.simulate(tia_dc_deck(header, netlist, code), "tia_dc.sp", directory)
-    tia_dc = read_table(os.path.join(directory, "tia_dc.data"), 2)
 
     # SWITCH FITS
     rf_steps = int(round(2 * RF_SWEEP / 0.01)) + 1
@@ -548,13 +578,19 @@ def main():
         sidebands=SIDEBANDS,
     )
 
+    # TIA AT THE IF
+    source_ohm = odimix.baseband_source_impedance(mixer, FIF).real
+    log = stab.simulate(tia_if_deck(header, netlist, code, source_ohm), "tia_if.sp", directory)
+    small = complex(*stab.echoed(log, "tia_small"))
+    tia_amplitudes, tia_gains = tia_tones(directory, small)
+
     # MODEL FIGURES
     gain = odimix.conversion_gain_db(mixer, FIF)
     large = odimix.LargeSignal(
         mixer=mixer, fif=FIF,
         gate1=odimix.resample_period(gp, 32), gate2=odimix.resample_period(gn, 32),
         fit1=fits[1], fit2=fits[2], gate_grid=gates,
-        tia_fit=odimix.fit_tia(tia_dc[:, 0], tia_dc[:, 1]),
+        tia_fit=odimix.fit_tia(tia_amplitudes, tia_gains),
     )
     icp1db = odimix.compression_point_dbm(large)
     switches_alone = odimix.LargeSignal(**{**large.__dict__, "tia_fit": large.tia_fit[:1]})
@@ -572,7 +608,6 @@ def main():
         cap_gate, lookup(freqs, back))
 
     # NOISE ESTIMATE
-    source_ohm = odimix.baseband_source_impedance(mixer, FIF).real
     log = stab.simulate(noise_deck(header, netlist, code, source_ohm), "noise.sp", directory)
     noise_curve = []
     for index, fif in enumerate(IF_CURVE):
@@ -605,6 +640,7 @@ def main():
              two_tone=np.array([odimix.two_tone(large, p, 1e6) for p in np.arange(-40.0, -9.0, 2.0)]),
              two_tone_powers=np.arange(-40.0, -9.0, 2.0),
              if_curve=np.array(IF_CURVE), nf_curve=np.array(noise_curve),
+             tia_amplitudes=tia_amplitudes, tia_gains=tia_gains, tia_fit=large.tia_fit,
              gain=gain, transistor=transistor, icp1db=icp1db, iip3=iip3, iip3_tones=iip3_tones, leak=leak, nf=nf)
 
     print(f"transistor_gain_db = {transistor:.3f}")
@@ -613,6 +649,9 @@ def main():
     print(f"icp1db_dbm = {icp1db:.2f}")
     print(f"drop_switches_db = {drop_switches:.2f}")
     print(f"drop_tia_db = {drop_tia:.2f}")
+    for index, (amplitude, tia_gain) in enumerate(zip(tia_amplitudes, tia_gains)):
+        print(f"tia_tone{index}_v = {amplitude:.3f}")
+        print(f"tia_tone{index}_db = {20 * np.log10(tia_gain):.3f}")
     print(f"iip3_dbm = {iip3:.2f}")
     print(f"iip3_tones_dbm = {iip3_tones:.2f}")
     print(f"lo_leak_dbm = {leak:.2f}")

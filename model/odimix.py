@@ -1,4 +1,5 @@
 from dataclasses import dataclass
+from math import comb
 from typing import Callable
 
 import numpy as np
@@ -256,18 +257,41 @@ def conductance(gate_fit, gate_grid, gate):
     return -np.interp(gate, gate_grid, gate_fit[:, 1])
 
 
-def fit_tia(input_current, output_voltage, degree=7):
-    """Odd polynomial of the TIA's DC transfer, differential output over (iP - iN)/2."""
-    u = np.asarray(input_current, dtype=float)
-    basis = np.stack([u ** n for n in range(1, degree + 1, 2)], axis=1)
-    coefficients, *_ = np.linalg.lstsq(basis, np.asarray(output_voltage, dtype=float), rcond=None)
-    return coefficients
+def describing_basis(amplitude, degree):
+    """Fundamental of x**n over A for x = A cos(wt), for each odd n from 3 up to degree."""
+    a = np.asarray(amplitude, dtype=float)[:, None]
+    n = np.arange(3, degree + 1, 2)[None, :]
+    share = np.array([comb(int(k), int(k) // 2) for k in n[0]]) / 2.0 ** (n - 1)
+    return share * a ** (n - 1)
+
+
+def fit_tia(amplitude, gain, degree=7):
+    """Odd curve y = x + b3 x^3 + ... of the TIA's output over its linear output, from tones at the IF.
+
+    The curve comes from tones at the IF rather than from the DC transfer, because the loop
+    gain that linearises the TIA is far lower at the IF than at DC. amplitude is the linear
+    output's peak of each tone, gain its fundamental over that. Each tone is weighed by
+    1/A^2, so the small tones, which set the intercept, count as much as the large ones,
+    which set the compression.
+    """
+    a = np.asarray(amplitude, dtype=float)
+    g = np.asarray(gain, dtype=float)
+    if a.ndim != 1 or a.shape != g.shape:
+        raise ModelError("TIA tones: amplitudes and gains differ in shape")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(g)) and np.all(a > 0) and np.all(g > 0)):
+        raise ModelError("TIA tones: an amplitude or a gain is not a positive number")
+    terms = (degree - 1) // 2
+    if a.size < terms:
+        raise ModelError(f"{a.size} TIA tones can't fix {terms} odd terms")
+    basis = describing_basis(a, degree) / a[:, None] ** 2
+    higher, *_ = np.linalg.lstsq(basis, (g - 1) / a ** 2, rcond=None)
+    return np.concatenate([[1.0], higher])
 
 
 def tia_output(tia_fit, linear_output):
-    """The TIA's output for a given linear output: its DC curve, normalised to unit slope."""
-    u = np.asarray(linear_output, dtype=float) / tia_fit[0]
-    return sum(c * u ** (2 * i + 1) for i, c in enumerate(tia_fit))
+    """The TIA's output for a given linear output, through its curve at the IF."""
+    x = np.asarray(linear_output, dtype=float)
+    return sum(c * x ** (2 * i + 1) for i, c in enumerate(tia_fit))
 
 
 @dataclass

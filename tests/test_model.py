@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import sys
 
@@ -7,6 +8,11 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 
 import odimix  # noqa: E402
+
+BENCH_PATH = os.path.join(os.path.dirname(__file__), "..", "benches", "model.py")
+bench_spec = importlib.util.spec_from_file_location("model_bench", BENCH_PATH)
+bench = importlib.util.module_from_spec(bench_spec)
+bench_spec.loader.exec_module(bench)
 
 FLO = 2.42e9
 FIF = 20e6
@@ -160,7 +166,7 @@ def large_signal(tia_fit):
 
 
 def test_linear_chain_never_compresses():
-    large = large_signal(np.array([400.0, 0.0, 0.0, 0.0]))
+    large = large_signal(np.array([1.0, 0.0, 0.0, 0.0]))
     gains = odimix.gain_over_power(large, [-40, 0])
     assert gains[1] == pytest.approx(gains[0], abs=1e-6)
     with pytest.raises(odimix.ModelError):
@@ -170,7 +176,7 @@ def test_linear_chain_never_compresses():
 def test_iip3_of_a_cubic_tia():
     # y = x - c x^3 in the linear output x: output IP3 at an amplitude sqrt(4/(3c)).
     c = 0.5
-    large = large_signal(np.array([400.0, -c * 400.0 ** 3, 0.0, 0.0]))
+    large = large_signal(np.array([1.0, -c, 0.0, 0.0]))
     output = abs(odimix.rf_node_response(large.mixer, FIF)[1]) * odimix.emf_peak(-30)
     expected = -30 + 20 * np.log10(np.sqrt(4 / (3 * c)) / output)
     assert odimix.iip3_dbm(large, -30) == pytest.approx(expected, abs=0.2)
@@ -179,14 +185,14 @@ def test_iip3_of_a_cubic_tia():
 def test_iip3_of_a_cubic_tia_at_given_tones():
     # the same intercept from tones at 30 and 40 MHz, products at 20 and 50 MHz
     c = 0.5
-    large = large_signal(np.array([400.0, -c * 400.0 ** 3, 0.0, 0.0]))
+    large = large_signal(np.array([1.0, -c, 0.0, 0.0]))
     output = abs(odimix.rf_node_response(large.mixer, FIF)[1]) * odimix.emf_peak(-30)
     expected = -30 + 20 * np.log10(np.sqrt(4 / (3 * c)) / output)
     assert odimix.iip3_tones_dbm(large, 30e6, 40e6, -30) == pytest.approx(expected, abs=0.2)
 
 
 def test_iip3_tones_off_the_spacing_fail():
-    large = large_signal(np.array([400.0, -0.5 * 400.0 ** 3, 0.0, 0.0]))
+    large = large_signal(np.array([1.0, -0.5, 0.0, 0.0]))
     with pytest.raises(odimix.ModelError, match="whole multiple"):
         odimix.iip3_tones_dbm(large, 33e6, 44e6)
     with pytest.raises(odimix.ModelError, match="rise"):
@@ -196,10 +202,81 @@ def test_iip3_tones_off_the_spacing_fail():
 def test_cubic_tia_compresses_where_a_cubic_does():
     # y = x - c x^3 loses 1 dB at x = sqrt(0.145/c) for a sine
     c = 0.5
-    large = large_signal(np.array([400.0, -c * 400.0 ** 3, 0.0, 0.0]))
+    large = large_signal(np.array([1.0, -c, 0.0, 0.0]))
     output = abs(odimix.rf_node_response(large.mixer, FIF)[1]) * odimix.emf_peak(-30)
     expected = -30 + 20 * np.log10(np.sqrt(0.145 / c) / output)
     assert odimix.compression_point_dbm(large) == pytest.approx(expected, abs=0.3)
+
+
+# TIA AT THE IF
+
+def tone_gains(curve, amplitudes, points=512):
+    """Fundamental over the peak of a cosine through a curve, from its sampled period."""
+    phase = 2 * np.pi * np.arange(points) / points
+    return np.array([2 * np.mean(curve(a * np.cos(phase)) * np.cos(phase)) / a for a in amplitudes])
+
+
+@pytest.mark.parametrize("terms", [[-0.2, 0.0, 0.0], [-0.05, 0.004, -0.0002]])
+def test_a_known_odd_curve_comes_back_from_its_tones(terms):
+    def curve(x):
+        return x + terms[0] * x ** 3 + terms[1] * x ** 5 + terms[2] * x ** 7
+
+    amplitudes = np.array([0.3, 0.6, 0.9, 1.2])
+    fit = odimix.fit_tia(amplitudes, tone_gains(curve, amplitudes))
+    assert fit == pytest.approx([1.0, *terms], abs=1e-9)
+
+
+def test_the_fitted_curve_gives_the_tones_back():
+    amplitudes = np.array([0.3, 0.6, 0.9, 1.2])
+    gains = tone_gains(np.tanh, amplitudes)
+    fit = odimix.fit_tia(amplitudes, gains)
+    assert tone_gains(lambda x: odimix.tia_output(fit, x), amplitudes) == pytest.approx(gains, rel=2e-3)
+
+
+@pytest.mark.parametrize("amplitudes, gains", [
+    ([0.3, 0.6, 0.9], [1.0, 0.99, 0.95, 0.9]),
+    ([0.3, 0.6], [1.0, 0.99]),
+    ([0.3, 0.6, np.nan, 1.2], [1.0, 0.99, 0.95, 0.9]),
+    ([0.3, 0.6, 0.9, 1.2], [1.0, 0.99, 0.0, 0.9]),
+])
+def test_garbled_tia_tones_fail(amplitudes, gains):
+    with pytest.raises(odimix.ModelError):
+        odimix.fit_tia(np.array(amplitudes), np.array(gains))
+
+
+def write_tia_tones(directory, gains, small=500.0):
+    stop = bench.TIA_SETTLE_S + 1 / bench.FIF
+    time = np.arange(bench.TIA_SETTLE_S, stop + 0.05e-9, 0.1e-9)
+    for index, (drive, gain) in enumerate(zip(bench.TIA_DRIVE_A, gains)):
+        u = drive * np.sin(2 * np.pi * bench.FIF * time)
+        table = np.column_stack([time, u, time, gain * small * u])
+        np.savetxt(os.path.join(directory, f"tia_if_{index}.data"), table)
+
+
+def test_tia_tones_read_back(tmp_path):
+    gains = [0.999, 0.98, 0.9, 0.75]
+    write_tia_tones(str(tmp_path), gains)
+    amplitudes, read = bench.tia_tones(str(tmp_path), 500.0)
+    assert amplitudes == pytest.approx(500.0 * np.array(bench.TIA_DRIVE_A), rel=1e-6)
+    assert read == pytest.approx(gains, rel=1e-6)
+
+
+def test_a_missing_tia_tone_fails(tmp_path):
+    write_tia_tones(str(tmp_path), [0.999, 0.98, 0.9, 0.75])
+    os.remove(os.path.join(str(tmp_path), "tia_if_2.data"))
+    with pytest.raises(bench.measure.MeasureError):
+        bench.tia_tones(str(tmp_path), 500.0)
+
+
+def test_a_garbled_tia_tone_fails(tmp_path):
+    write_tia_tones(str(tmp_path), [0.999, 0.98, 0.9, 0.75])
+    path = os.path.join(str(tmp_path), "tia_if_1.data")
+    with open(path) as stream:
+        text = stream.read()
+    with open(path, "w") as stream:
+        stream.write(text.replace("e", "x", 40))
+    with pytest.raises(bench.measure.MeasureError):
+        bench.tia_tones(str(tmp_path), 500.0)
 
 
 # LO LEAKAGE
