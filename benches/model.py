@@ -280,7 +280,7 @@ def tia_if_deck(header, netlist, code, source_ohm):
 
 
 def tia_tones(directory, small):
-    """Linear output peak of each IF tone through the TIA, and its fundamental over that peak."""
+    """Linear output peak of each IF tone through the TIA, and its fundamental over its linear output."""
     stop = TIA_SETTLE_S + 1 / FIF
     amplitudes, gains = [], []
     for index in range(len(TIA_DRIVE_A)):
@@ -289,7 +289,7 @@ def tia_tones(directory, small):
         output = measure.tone(time, signals["out"], FIF, TIA_SETTLE_S, stop)
         linear = drive * small
         amplitudes.append(abs(linear))
-        gains.append(abs(output / linear))
+        gains.append(output / linear)
     return np.array(amplitudes), np.array(gains)
 
 
@@ -649,9 +649,12 @@ def main():
     print(f"icp1db_dbm = {icp1db:.2f}")
     print(f"drop_switches_db = {drop_switches:.2f}")
     print(f"drop_tia_db = {drop_tia:.2f}")
-    for index, (amplitude, tia_gain) in enumerate(zip(tia_amplitudes, tia_gains)):
+    tia_fitted = 1 + odimix.describing_basis(tia_amplitudes, 2 * len(large.tia_fit) - 1) @ large.tia_fit[1:]
+    for index, (amplitude, tia_gain, fitted) in enumerate(zip(tia_amplitudes, tia_gains, tia_fitted)):
         print(f"tia_tone{index}_v = {amplitude:.3f}")
-        print(f"tia_tone{index}_db = {20 * np.log10(tia_gain):.3f}")
+        print(f"tia_tone{index}_db = {20 * np.log10(abs(tia_gain)):.3f}")
+        print(f"tia_tone{index}_deg = {np.degrees(np.angle(tia_gain)):.3f}")
+        print(f"tia_tone{index}_fit_db = {20 * np.log10(abs(fitted)):.3f}")
     print(f"iip3_dbm = {iip3:.2f}")
     print(f"iip3_tones_dbm = {iip3_tones:.2f}")
     print(f"lo_leak_dbm = {leak:.2f}")

@@ -266,19 +266,20 @@ def describing_basis(amplitude, degree):
 
 
 def fit_tia(amplitude, gain, degree=7):
-    """Odd curve y = x + b3 x^3 + ... of the TIA's output over its linear output, from tones at the IF.
+    """Odd terms y = x + b3 x^3 + ... of the TIA's output over its linear output, from tones at the IF.
 
-    The curve comes from tones at the IF rather than from the DC transfer, because the loop
-    gain that linearises the TIA is far lower at the IF than at DC. amplitude is the linear
-    output's peak of each tone, gain its fundamental over that. Each tone is weighed by
-    1/A^2, so the small tones, which set the intercept, count as much as the large ones,
-    which set the compression.
+    The terms come from tones at the IF rather than from the DC transfer, because the loop
+    gain that linearises the TIA is far lower at the IF than at DC. There the loop also
+    turns the distortion out of phase with the signal, so gain is complex (each tone's
+    fundamental over its linear output, of peak amplitude) and so are the terms. Each tone
+    is weighed by 1/A^2, so the small tones, which set the intercept, count as much as the
+    large ones, which set the compression.
     """
     a = np.asarray(amplitude, dtype=float)
-    g = np.asarray(gain, dtype=float)
+    g = np.asarray(gain, dtype=complex)
     if a.ndim != 1 or a.shape != g.shape:
         raise ModelError("TIA tones: amplitudes and gains differ in shape")
-    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(g)) and np.all(a > 0) and np.all(g > 0)):
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(g)) and np.all(a > 0) and np.all(np.abs(g) > 0)):
         raise ModelError("TIA tones: an amplitude or a gain is not a positive number")
     terms = (degree - 1) // 2
     if a.size < terms:
@@ -288,10 +289,24 @@ def fit_tia(amplitude, gain, degree=7):
     return np.concatenate([[1.0], higher])
 
 
+def analytic(period):
+    """Analytic signal x + jH{x} of one period of a real waveform."""
+    count = len(period)
+    weight = np.zeros(count)
+    weight[0] = 1
+    weight[1:(count + 1) // 2] = 2
+    if count % 2 == 0:
+        weight[count // 2] = 1
+    return np.fft.ifft(np.fft.fft(period) * weight)
+
+
 def tia_output(tia_fit, linear_output):
-    """The TIA's output for a given linear output, through its curve at the IF."""
+    """The TIA's output over one period of its linear output, through its odd terms at the IF.
+
+    A complex term turns its products by its own angle at every frequency, as at the IF.
+    """
     x = np.asarray(linear_output, dtype=float)
-    return sum(c * x ** (2 * i + 1) for i, c in enumerate(tia_fit))
+    return np.real(sum(c * analytic(x ** (2 * i + 1)) for i, c in enumerate(tia_fit)))
 
 
 @dataclass

@@ -226,6 +226,27 @@ def test_a_known_odd_curve_comes_back_from_its_tones(terms):
     assert fit == pytest.approx([1.0, *terms], abs=1e-9)
 
 
+def tone_phasors(fit, amplitudes, points=512):
+    """Fundamental over the peak of a cosine through the model's TIA, as a complex gain."""
+    phase = 2 * np.pi * np.arange(points) / points
+    return np.array([2 * np.mean(odimix.tia_output(fit, a * np.cos(phase)) * np.exp(-1j * phase)) / a
+                     for a in amplitudes])
+
+
+def test_quadrature_terms_come_back_from_their_tones():
+    fit = np.array([1.0, 0.01 - 0.06j, -0.18 - 0.02j, -0.03 + 0.04j])
+    amplitudes = np.array([0.3, 0.6, 0.9, 1.2])
+    assert odimix.fit_tia(amplitudes, tone_phasors(fit, amplitudes)) == pytest.approx(fit, abs=1e-9)
+
+
+def test_iip3_of_a_quadrature_cubic_tia():
+    # a cubic term turned by 90 degrees gives the products of a real one of the same size
+    real = large_signal(np.array([1.0, -0.5, 0.0, 0.0]))
+    turned = large_signal(np.array([1.0, -0.5j, 0.0, 0.0]))
+    assert odimix.iip3_tones_dbm(turned, 30e6, 40e6, -30) == pytest.approx(
+        odimix.iip3_tones_dbm(real, 30e6, 40e6, -30), abs=0.05)
+
+
 def test_the_fitted_curve_gives_the_tones_back():
     amplitudes = np.array([0.3, 0.6, 0.9, 1.2])
     gains = tone_gains(np.tanh, amplitudes)

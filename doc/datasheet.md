@@ -66,8 +66,8 @@ current with its drain at VRD. A second START runs the search again from 10000.
 measures the transistor gain in the same command. The blocks it simulates are the
 replica's DC crossing, each switch's channel current over gate and RF voltage, each
 switch's RF and gate capacitance over gate voltage, the gate waveforms from the LO chain
-on its real load, the match, the drain capacitors with the TIA, the TIA's DC transfer and
-its output noise. The transistor figure it is compared with is a 70 ns transient of the
+on its real load, the match, the drain capacitors with the TIA, the TIA driven at the IF
+and its output noise. The transistor figure it is compared with is a 70 ns transient of the
 whole odimix with the code forced to the one found by the DC sweep.
 
 - Conversion gain: the switch pair is a linear periodically varying network, solved with
@@ -75,8 +75,11 @@ whole odimix with the code forced to the one found by the DC sweep.
   the RF node, the baseband nodes as their 2 x 2 admittance, and the TIA as its
   transimpedance at the IF.
 - Compression and intermodulation: quasi-static, from polynomial fits of each switch's
-  channel current and of the TIA's DC transfer. The drains are held at VICM in the fits,
-  so the commutated current is scaled to the linear gain at small signal.
+  channel current and of the TIA's output at the IF. The drains are held at VICM in the
+  switch fits, so the commutated current is scaled to the linear gain at small signal.
+  The TIA's curve is an odd polynomial in its linear output, fitted to the fundamental of
+  20 MHz tones at four drives with the switches' IF impedance at its inputs, because its
+  loop gain at the IF is far below its loop gain at DC.
 - LO leakage: the gate-to-RF charge of each switch over its gate waveform, injected into
   the pumped network and carried to the 50 ohm source through the match.
 - Noise: ngspice has no periodic noise analysis and its devices are silent in transient,
