@@ -361,3 +361,40 @@ Each entry says what failed, its cause and its fix.
 - With KLU in the project's solver options the model bench failed at its noise deck
   (`signoff sim` of `model` at tt, 2026-12-23), because ngspice 45 runs no noise analysis
   under KLU. The noise deck now selects the sparse solver in its control block.
+- The model's TIA was its DC transfer, fitted with an odd degree-7 polynomial over plus
+  and minus 3 mA. That transfer holds the TIA's full loop gain, while at the IF, on the
+  switches' IF impedance (136 ohm at tt), the loop is far weaker. There the TIA's
+  transimpedance is 576 ohm against 810 ohm at DC, and its compression begins near 0.6 V
+  of output (scratch block runs of the TIA at tt, 2026-12-23). The model now drives the
+  TIA alone, on that impedance with the drain capacitors, with 20 MHz tones of 0.5 to
+  2 mA, and fits the odd terms of its output to the tones' fundamentals. The deck takes
+  18 CPU seconds at tt.
+- The first cut of that deck ran seven tones of 250 ns at reltol 1e-4 and took 89 CPU
+  seconds. Taking the small-signal reference from a 0.1 mA tone after 50 ns of settling
+  instead of from an AC point left 0.26 % of error at 1.2 mA, because large drives
+  settle more slowly. The deck now settles each of four tones for 100 ns at reltol 1e-3
+  and takes its reference from an AC point.
+- The first fit used only the size of each tone's fundamental. At tt it gave icp1db of
+  -7.60 dBm, iip3 of +14.8 dBm and iip3_tones of +7.4 dBm, and at fast +21.59 dBm
+  (scratch `signoff sim` of `model` at tt, slow_cold and fast, 2026-12-23). The TIA's
+  distortion at the IF lies mostly in quadrature. At 0.29 V of output the fundamental
+  turns by -0.23 degrees while its size falls by only 0.006 dB, and the turn grows with
+  the square of the drive (-0.91 degrees at 0.58 V), a cubic term of 0.064 per V^2 of
+  which the size shows a fifth. Driven alone with two tones at 30 and 40 MHz of 0.45 mA
+  each, the TIA gave products at -58.5 and -57.2 dBV, against -74.0 and -74.4 dBV from
+  that fit. The terms are now complex, fitted to the fundamental's phase as well as its
+  size, and act on the analytic signal of the linear output, so each product is turned
+  by its term's angle.
+- An unweighted fit of the tones also gave the real cubic term the wrong sign (+0.10 per
+  V^2, scratch fit of the same runs), because three odd terms can't follow the knee
+  between 0.86 and 1.15 V. Each tone is now weighed by the inverse square of its
+  amplitude, which leaves the real cubic small (+0.011 per V^2) against the quadrature
+  one (-0.061 per V^2).
+- With the complex terms fitted at 20 MHz, the TIA's own products at 30 and 40 MHz are
+  still 6.6 to 9 dB above what the fitted terms give for the same tones (scratch block
+  runs at tt, 2026-12-23). The loop gain at 40 and 50 MHz is lower again than at 20 MHz,
+  and terms taken at one frequency can't follow that.
+  With the complex terms the model gives iip3_tones of +5.05 dBm at tt, 2.10 dB above
+  the transistors' +2.95 dBm against the 1 dB of the goal `iip3_model_error_db`, which
+  still fails. Its iip3 is +6.11 dBm and its icp1db -7.60 dBm against the transistor
+  bench's -7.80 dBm (scratch `signoff sim` of `model` at tt, 2026-12-23).
