@@ -270,17 +270,17 @@ def fit_tia(amplitude, gain, degree=7):
 
     The terms come from tones at the IF rather than from the DC transfer, because the loop
     gain that linearises the TIA is far lower at the IF than at DC. There the loop also
-    turns the distortion out of phase with the signal, so gain is complex (each tone's
-    fundamental over its linear output, of peak amplitude) and so are the terms. Each tone
-    is weighed by 1/A^2, so the small tones, which set the intercept, count as much as the
-    large ones, which set the compression.
+    turns the distortion out of phase with the signal. amplitude is each tone's linear
+    output peak and gain its fundamental over its linear output, a complex ratio, so the
+    terms are complex too. Each tone is weighed by 1/A^2, so the small tones, which set
+    the intercept, count as much as the large ones, which set the compression.
     """
     a = np.asarray(amplitude, dtype=float)
     g = np.asarray(gain, dtype=complex)
     if a.ndim != 1 or a.shape != g.shape:
         raise ModelError("TIA tones: amplitudes and gains differ in shape")
     if not (np.all(np.isfinite(a)) and np.all(np.isfinite(g)) and np.all(a > 0) and np.all(np.abs(g) > 0)):
-        raise ModelError("TIA tones: an amplitude or a gain is not a positive number")
+        raise ModelError("TIA tones: an amplitude is not positive or a gain is zero or not finite")
     terms = (degree - 1) // 2
     if a.size < terms:
         raise ModelError(f"{a.size} TIA tones can't fix {terms} odd terms")

@@ -77,9 +77,10 @@ whole odimix with the code forced to the one found by the DC sweep.
 - Compression and intermodulation: quasi-static, from polynomial fits of each switch's
   channel current and of the TIA's output at the IF. The drains are held at VICM in the
   switch fits, so the commutated current is scaled to the linear gain at small signal.
-  The TIA's curve is an odd polynomial in its linear output, fitted to the fundamental of
-  20 MHz tones at four drives with the switches' IF impedance at its inputs, because its
-  loop gain at the IF is far below its loop gain at DC.
+  The TIA enters as odd terms in its linear output, fitted to the fundamental of 20 MHz
+  tones at four drives with the switches' IF impedance at its inputs, because its loop
+  gain at the IF is far below its loop gain at DC. The terms are complex, because that
+  loop turns the distortion out of phase with the signal, and act on the analytic signal.
 - LO leakage: the gate-to-RF charge of each switch over its gate waveform, injected into
   the pumped network and carried to the 50 ohm source through the match.
 - Noise: ngspice has no periodic noise analysis and its devices are silent in transient,
