@@ -397,4 +397,6 @@ Each entry says what failed, its cause and its fix.
   With the complex terms the model gives iip3_tones of +5.05 dBm at tt, 2.10 dB above
   the transistors' +2.95 dBm against the 1 dB of the goal `iip3_model_error_db`, which
   still fails. Its iip3 is +6.11 dBm and its icp1db -7.60 dBm against the transistor
-  bench's -7.80 dBm (scratch `signoff sim` of `model` at tt, 2026-12-23).
+  bench's -7.80 dBm (scratch `signoff sim` of `model` at tt, 2026-12-23). At slow_cold
+  and fast the same bench gives iip3_tones of +2.27 and +6.77 dBm and icp1db of -9.09
+  and -7.14 dBm (scratch runs of the same day).
