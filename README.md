@@ -106,8 +106,9 @@ submitted).
 Four planted faults are caught by the faults checks of the two `signoff run`s:
 `replica_gate_on_gp` (layout, LVS), `comparator_inputs_swapped` (circuit,
 `comparator_errors`), `lo_inputs_tied` (circuit, both LO inputs of the buffer on LOP in the
-top, which only `model_gain_error` sees, because the model simulates the LO chain wired
-correctly on its own) and `sar_start_keeps_done` (logic, `sar_bench`).
+top, which only the model's gain agreement sees, because the model simulates the LO chain
+wired correctly on its own; it is judged on `model_gain_error_tt`, the specification's row
+at typical alone, so the faults check reruns one model run) and `sar_start_keeps_done` (logic, `sar_bench`).
 
 Every operating point that holds the bias DAC's mirror still needs dynamic gmin stepping
 in ngspice, which is listed in `signoff/pending`. `doc/design_review.rst` holds the review findings
