@@ -406,5 +406,5 @@ Each entry says what failed, its cause and its fix.
   delay at 0.95 to 2.63 ns with no wrong decision at the four corners (scratch `signoff sim`
   of `calibration --samples 10` and `comparator`, 2026-12-23). The whole circuit at
   slow_cold then failed two of the seven operating points of the DC search of the crossing
-  (gmin stepping, source stepping and the transient operating point all failed), which
-  voids the calibration run, so it was not kept and `cal_code_error_mismatch` stays pending.
+  (ngspice's transient fallback for the operating point failed too), which voids the
+  calibration run, so it was not kept and `cal_code_error_mismatch` stays pending.
