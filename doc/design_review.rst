@@ -599,20 +599,6 @@ transistors, so it takes about half of every LO-running step.
      - -19.628 dB
      - 343
      - 312
-   * - s11
-     - code from the DC search, logic held in reset, LO and RF from 0 s
-     - tt, 2.44 GHz
-     - -19.628 dB
-     - -19.651 dB
-     - 312
-     - 261
-   * - s11
-     -
-     - fast, 2.40 GHz
-     - -11.787 dB
-     - -11.791 dB
-     - 362
-     - 293
    * - chain
      - reltol 3e-4
      - fast
@@ -705,6 +691,16 @@ Tried and dropped, because a figure moved by more than the tolerance:
      - tt, sample 1
      - 61.29 dB
      - 60.97 dB
+   * - s11
+     - code from a DC search, logic held in reset, LO and RF from 0 s
+     - tt, 2.44 GHz; fast, 2.40 GHz
+     - -19.628 dB; -11.787 dB
+     - -19.651 dB; -11.791 dB
 
 The s11 run at -20 dBm and reltol 1e-4 read -19.712 dB against -19.629 dB at -30 dBm, so
-raising the RF does not make the reflection less sensitive to the tolerance.
+raising the RF does not make the reflection less sensitive to the tolerance. The s11 deck
+with its code from a DC search (16 % less CPU time at tt) held its figures at tt and fast,
+but at slow_cold its operating points before any transient failed in the CI check on a
+clean clone of bc4ffa0 (gmin stepping and ngspice's transient fallback), which left the
+search on code 15 against the crossing's 23 and voided the three runs. The deck went
+back to the search in the transient.

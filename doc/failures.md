@@ -408,3 +408,10 @@ Each entry says what failed, its cause and its fix.
   slow_cold then failed two of the seven operating points of the DC search of the crossing
   (ngspice's transient fallback for the operating point failed too), which voids the
   calibration run, so it was not kept and `cal_code_error_mismatch` stays pending.
+- The s11 deck with its code from a DC search and the logic held in reset, so the LO ran
+  from 0 s instead of after the 140 ns search, read within 0.024 dB of the search's deck at
+  tt and fast and took 16 % less CPU time. At slow_cold its operating points before any
+  transient failed to converge (CI check on a clean clone of bc4ffa0), so the search ended
+  on code 15 against the crossing's 23 and the three slow_cold runs were void. The operating
+  points of the crossing search after a transient converge at every corner, so s11 went
+  back to the search in the transient.
