@@ -243,17 +243,25 @@ def baseband_deck(header, netlist, code):
     return "\n".join(lines)
 
 
-def tia_if_deck(header, netlist, code, source_ohm):
-    """The TIA on the switches' IF impedance, driven at the IF: small signal, then a tone at each drive."""
-    lines = preamble("TIA at the IF", header, netlist, code, tia=True)
-    lines += [
+def tia_on_switches(source_ohm, noiseless=False):
+    """The TIA with the switches' IF impedance and the drain capacitors at its inputs, and the IF load."""
+    flag = " noisy=0" if noiseless else ""
+    return [
         "xcaps 0 0 vbg vbg vbg mdp mdn 0 core_caps",
         "cwmdp mdp 0 40f",
         "cwmdn mdn 0 40f",
-        f"rsource mdp mdn {source_ohm:.6g}",
+        f"rsource mdp mdn {source_ohm:.6g}{flag}",
         "xtia mdp mdn ifp ifn vicm vocm ibt vdd 0 tia",
-        "rload ifp ifn 10k",
+        f"rload ifp ifn 10k{flag}",
         "cload ifp ifn 2p",
+    ]
+
+
+def tia_if_deck(header, netlist, code, source_ohm):
+    """The TIA on the switches' IF impedance, driven at the IF: small signal, then a tone at each drive."""
+    lines = preamble("TIA at the IF", header, netlist, code, tia=True)
+    lines += tia_on_switches(source_ohm)
+    lines += [
         "* u in amperes is the control voltage in volts",
         f"vcontrol u 0 dc 0 ac 1 sin(0 0 {FIF:g})",
         "ginp 0 mdp u 0 1",
@@ -296,14 +304,8 @@ def tia_tones(directory, small):
 def noise_deck(header, netlist, code, source_ohm):
     """The TIA's output noise with the switches' IF impedance, noiseless, across its inputs."""
     lines = preamble("TIA noise", header, netlist, code, tia=True)
+    lines += tia_on_switches(source_ohm, noiseless=True)
     lines += [
-        "xcaps 0 0 vbg vbg vbg mdp mdn 0 core_caps",
-        "cwmdp mdp 0 40f",
-        "cwmdn mdn 0 40f",
-        f"rsource mdp mdn {source_ohm:.6g} noisy=0",
-        "xtia mdp mdn ifp ifn vicm vocm ibt vdd 0 tia",
-        "rload ifp ifn 10k noisy=0",
-        "cload ifp ifn 2p",
         "iin 0 mdp dc 0 ac 1",
         ".control",
         "* ngspice's noise analysis runs only on its own sparse solver, not on KLU",
