@@ -37,13 +37,15 @@ xeq INP eq INN VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=
 xeqdummy INP eq_bar INP VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * STRONGARM CORE
-xmt tail clkd VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ twice an input device, keeps the tail near VDD
-xm1 p sp tail VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ small gate against the sample capacitor
-xm2 q sn tail VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ matches xm1
-xm3 x y p VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ carries the input current, regenerates
-xm4 y x q VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ matches xm3
-xm5 x y VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ regenerates, half of xm3 for mobility
-xm6 y x VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ matches xm5
+* The kit draws a 2 nm length error for every instance whatever its width, a 1.5 % drive
+* error at 0.13 um, so the pair and the latch are longer than minimum.
+xmt tail clkd VDD VDD sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u  $ twice an input device, keeps the tail near VDD
+xm1 p sp tail VDD sg13_lv_pmos w=8u l=0.3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 2.4 um2 for offset; 12 um, with xm3 at 6 um, took the slow_cold delay from 2.6 to 3.2 ns
+xm2 q sn tail VDD sg13_lv_pmos w=8u l=0.3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ matches xm1
+xm3 x y p VDD sg13_lv_pmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ carries the input current, regenerates; 0.3 um against the length draw
+xm4 y x q VDD sg13_lv_pmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ matches xm3
+xm5 x y VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ regenerates; more area than xm3, as NMOS thresholds scatter more
+xm6 y x VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ matches xm5
 xr1 p clkd VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ reset in well under 10 ns, little load
 xr2 q clkd VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xr3 x clkd VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

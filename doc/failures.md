@@ -321,12 +321,45 @@ Each entry says what failed, its cause and its fix.
   `lo_edge` was made.
 - The calibration under mismatch ended 2 LSB above the DC crossing in sample 2 of ten at
   tt (code 15 against 13; -1 to 2 over the ten), in the CI check on a clean clone of
-  92c78de. At its last decision RD sat 35 mV under VRD, which is a strong replica, and the
-  trial was still read as weak. The rework of the IF amplifier added devices, so every
-  sample is a new draw against the CI run of 8e2da64, where the row held with the same
-  comparator and logic. The comparator's input pair is 2/0.13 um, so its offset under
-  mismatch is the likely cause, but no run of the comparator under that draw was made and
-  nothing was changed. Row `cal_code_error_mismatch` is pending.
+  92c78de. The calibration bench runs the same netlist with the same draws, and `signoff
+  sim` of `calibration --samples 10` at tt on 96a6623 gave the same: 15 against 13 in
+  sample 2 and -1 to 2 over the ten. The cause was the comparator's input offset. In that
+  run the trial of code 16 sampled RD 34.5 mV under VRD and was read strong, while the
+  trial of code 15, 27.8 mV under, was read weak. A scratch deck of the comparator alone,
+  with the drawn values of sample 2's comparator and the input stepped by 1 mV, read a
+  strong replica only below -30 mV at the sample capacitors. With the draws of the input
+  pair set to nominal it left -10 mV, without those of xm3 and xm4 -23 mV, and without
+  those of xm5 and xm6 -25 mV. Every device was 0.13 um long, and the kit draws a 2 nm
+  length error for each instance whatever its width, which is a 1.5 % drive error there.
+  Over 20 seeds of the same scratch deck with the kit's mismatch the offset averaged
+  -3.5 mV with a standard deviation of 7.4 mV, so sample 2 was a draw of about 3.6 sigma.
+  The pair is now 8/0.3 um with a 16 um tail, xm3 and xm4 are 4/0.3 um and xm5 and xm6
+  4/0.5 um. Over the same 20 seeds the offset averages -1.4 mV with a standard deviation
+  of 2.6 mV (largest 8.5 mV), and sample 2's draw leaves -10.8 mV. The calibration bench
+  under ten samples at tt now gives 0 or +1 in every sample (sample 2: 14 against 13), and
+  the slowest 1 mV decision takes 2.63 ns at slow_cold against 1.90 ns before (`signoff
+  sim` of `calibration --samples 10` and of `comparator` at each corner, 2026-12-23). The
+  +1 of samples 8 and 9 is not the comparator's: at code 14 RD sat only 0.8 and 0.2 mV
+  under VRD when it was sampled, against 10.1 mV in sample 2. The leak bench, which holds
+  the row, gives the same code in each sample, 0 to +1 LSB, and its isolation and second
+  harmonic did not move (46.8 dB and -40.4 dBm at worst; `signoff sim` of `leak --samples
+  10` at tt, 2026-12-23). Under ten samples of `comparator`, whose inputs are 1 mV apart,
+  every sample made 12 to 18 wrong decisions before, and now two of ten make none.
+  Other sizes were run in the scratch deck and in `comparator` at slow_cold and not kept,
+  because they bought little offset for the delay:
+  - pair 8/0.3 um with xm5 and xm6 at 2/0.3 um: 3.9 mV standard deviation,
+  - xm3 and xm4 at 4/0.5 um: -13.6 mV on sample 2's draw,
+  - pair 12/0.3 um with xm3 and xm4 at 6/0.3 um: -8.9 mV on sample 2's draw, 3.22 ns,
+  - the same with xm5 and xm6 at 6/0.5 um: 2.0 mV standard deviation, 3.53 ns,
+  - pair 16/0.3 um with xm3 and xm4 at 8/0.3 um: 1.9 mV standard deviation, 4.39 ns.
+- With the longer comparator devices the DC search of the code found no operating point
+  at code 23 at slow_cold, through dynamic gmin, true gmin and source stepping, although
+  the transient before it ran (`signoff sim` of `calibration` at slow_cold, 2026-12-23). The
+  same operating point with the old comparator converged. The comparator sits in its reset
+  phase at every point of the search, so the `calibration` and `leak` decks now set
+  nodesets at its reset-phase levels. That point then converged to the same RD (0.35617 V)
+  as with the old comparator (scratch operating points of that code), and the row holds at
+  every corner, with codes 13, 17, 10 and 23 at tt, slow, fast and slow_cold.
 - After the IF amplifier rework the transistors' two-tone IIP3 at tt is -2.09 dBm (+2.6 dBm
   on the first amplifier) and the model's -1.04 dBm, 1.05 dB apart against the goal of
   1 dB (the same CI check). Between the bench's two powers the products grow 1.9 dB a dB
