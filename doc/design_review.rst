@@ -293,11 +293,12 @@ result is given, it names that run.
      - LO skew and duty were judged on the nominal circuit alone; six samples at tt gave
        2.08 to 4.66 ps against 2 ps.
      - high
-     - Not fixed. Ten samples give 1.96 to 5.61 ps and 48.5 to 50.9 % duty. Stages 1 and
+     - Not fixed. Ten samples give 1.95 to 5.61 ps and 48.5 to 50.9 % duty. Stages 1 and
        2 and stage 3 each carry about half of the skew, and the kit draws its length
-       offset once an instance. Three attempts are recorded in ``doc/failures.md``.
+       offset once an instance. Three attempts are recorded in ``doc/attempts/``, which
+       the row names as out of reach.
      - rows ``lo_skew_mismatch`` and ``lo_duty_mismatch`` with ten samples; the skew row
-       is pending. Row ``lo_idle_mismatch`` judges the idle current under the same
+       is pending, out of reach. Row ``lo_idle_mismatch`` judges the idle current under the same
        samples.
    * - E3
      - The second LO harmonic at RFIN had no row (-40.1 to -44.3 dBm over the CI run's
@@ -318,13 +319,20 @@ result is given, it names that run.
      - icp1db was interpolated between 5 dB steps, and the model's IIP3 had no transistor
        check.
      - medium
-     - ``p1db`` has a -30 dBm reference and seven 1 dB steps, and fails when compression
-       lies outside them. A two-tone bench at tt (2.44 and 2.45 GHz, products at 10 and
-       40 MHz, two powers in one run to part the second-order products on the same lines)
-       gives the transistors' IIP3. The model lay 3.7 dB under it at tt on the first IF
-       amplifier. On the reworked one the two figures are -1.04 and -2.09 dBm, 1.05 dB
-       apart, but the products grow 1.9 and 1.4 dB a dB, so the transistor figure is not
-       yet a clean intercept (CI check on a clean clone of 92c78de).
+     - ``p1db`` has a -30 dBm reference and five 1 dB steps from -10 dBm, and fails when
+       compression lies outside them. A two-tone bench at tt gives the transistors' IIP3 on
+       tones at 2.45 and 2.46 GHz (IF 30 and 40 MHz), whose third-order products at 20 and
+       50 MHz lie clear of every second-order line, at -20 dBm a tone in one 100 ns window:
+       +2.95 dBm. The first plan (2.44 and 2.45 GHz) put its products on the lines of
+       f2-f1 and of the 20 MHz tone's second harmonic, which is why they grew 1.9 and 1.4
+       dB a dB. The model now takes the IF amplifier's odd terms, complex, from tones at
+       20 MHz on the switches' IF impedance instead of from its DC curve, which held the
+       amplifier's full loop gain. Its compression at tt moved from -10.4 to -7.6 dBm
+       against the transistors' -7.8 dBm, and its IIP3 at the two-tone bench's tones is
+       +5.05 dBm, 2.10 dB above the transistors (CI check on a clean clone of 36789d1).
+       Terms from one frequency can't follow the loop gain's further fall at 40 to 50 MHz:
+       the amplifier alone on the bench's tones gave products 6.6 to 9 dB above what the
+       20 MHz terms predict.
      - row ``icp1db``; stretch rows ``iip3_two_tone`` and ``iip3_model_tt`` and the goal
        ``iip3_model_error_db`` (at most 1 dB, pending).
    * - L1

@@ -25,14 +25,17 @@ CLK START RST_N ─ sar_cal (d_cosim) ─ code ─┬─ gate string ─ VBG
 
 ## Results
 
-No figure is signed off yet: `signoff run signoff/odimix.toml` ends SIGNOFF OPEN, with only
-the rows of `signoff/pending` failing. The switch pair, the replica and the final LO
-inverters are drawn (`layout/core.py`), and every bench runs on the extracted core; the
-other blocks are simulated from their schematics, as the specification has only the core
-drawn. Every figure below comes from the CI check of 2026-12-23 on a clean clone of
-92c78de (`.ci/run`, `signoff run` of both configurations), whose design is the one
-submitted. Worst is the worst value over the corners or mismatch samples that the row
-names. `doc/datasheet.md` holds the same figures with their margins and the curves.
+No figure is signed off yet. `signoff run signoff/odimix.toml` ends SIGNOFF OPEN: what
+fails is listed in `signoff/pending`, namely one own row, `cal_code_error_mismatch`, the
+goal on the model's IIP3, and two LO rows that carry three recorded attempts as out of
+reach.
+The switch pair, the replica and the final LO inverters are drawn (`layout/core.py`), and
+every bench runs on the extracted core; the other blocks are simulated from their
+schematics, as the specification has only the core drawn. Every figure below comes from
+the CI check of 2026-12-23 on a clean clone of 36789d1 (`.ci/run`, `signoff run` of both
+configurations), whose design is the one submitted. Worst is the worst value over the
+corners or mismatch samples that the row names. `doc/datasheet.md` holds the same figures
+with their margins and the curves.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -42,7 +45,7 @@ names. `doc/datasheet.md` holds the same figures with their margins and the curv
 | calibration | at most 8 cycles | 6 cycles | every corner | met |
 | cal_code_error, final code against the DC crossing | within 1 LSB | 0 LSB | every corner | met |
 | cal_code_error_mismatch | within 1 LSB | 2 LSB | tt, sample 2 of ten | missed, pending |
-| power, LO running | at most 10 mW | 9.76 mW | tt | met |
+| power, LO running | at most 10 mW | 9.77 mW | tt | met |
 | icp1db, input compression, 1 dB steps | at least -10 dBm | -7.8 dBm | tt | met |
 | lo_isolation, 0 dBm LO, no trim, extracted core | at least 30 dB | 46.8 dB | tt, ten samples | met |
 | lo_leak_h2, second LO harmonic at RFIN | at most -35 dBm | -40.4 dBm | tt, ten samples | met |
@@ -56,44 +59,51 @@ names. `doc/datasheet.md` holds the same figures with their margins and the curv
 | tia_pair_headroom_lo, chain window with the LO running | at least 0.1 V | 0.117 V | slow | met |
 | tia_pair_headroom_hot_low, fast at 85 C and 1.08 V | at least 0.1 V | 0.131 V | the crossing | met |
 | mismatch_reach, devices without a draw of their own | 0 | 0 | two samples | met |
-| lo_edge, final LO edges | at most 30 ps | 49.4 ps (32.9 ps at tt) | slow | missed, pending, out of reach proposed |
+| lo_edge, final LO edges | at most 30 ps | 49.5 ps (33.0 ps at tt) | slow | missed, out of reach (three attempts) |
 | lo_duty, lo_skew, nominal | 48 to 52 %, at most 2 ps | 51.8 %, 1.86 ps | slow, fast | met |
 | lo_duty_mismatch | 48 to 52 % | 48.5 % | tt, ten samples | met |
-| lo_skew_mismatch | at most 2 ps | 5.61 ps | tt, sample 9 of ten | missed, pending |
+| lo_skew_mismatch | at most 2 ps | 5.61 ps | tt, sample 9 of ten | missed, out of reach (three attempts) |
 | lo_idle, lo_idle_mismatch, idle over running LO current | at most 1 | 0.60, 0.46 | fast, tt sample 4 | met |
 | tia_zin, TIA input at 20 MHz (stretch) | at most 4.8 ohm | 42.4 ohm | slow | missed, gates nothing |
-| model_gain_error, model against transistors | at most 1 dB | 0.136 dB | fast | met |
-| iip3_model, from the model (stretch) | at least 5 dBm | -1.60 dBm | slow_cold | missed, gates nothing |
-| nf_ssb_estimate, from the model, an estimate from .noise (stretch) | at most 14 dB | 17.3 dB (14.3 dB at fast) | slow | missed, gates nothing |
-| iip3_two_tone, transistors at tt (stretch) | at least 5 dBm | -2.09 dBm | tt | missed, gates nothing |
-| iip3_model_error_db, model against the two-tone run (goal) | at most 1 dB | 1.05 dB | tt | missed, pending |
+| model_gain_error, model against transistors | at most 1 dB | 0.156 dB | fast | met |
+| iip3_model, from the model (stretch) | at least 5 dBm | 1.77 dBm | slow_cold | missed, gates nothing |
+| nf_ssb_estimate, from the model, an estimate from .noise (stretch) | at most 14 dB | 17.3 dB (14.2 dB at fast) | slow | missed, gates nothing |
+| iip3_two_tone, transistors at tt (stretch) | at least 5 dBm | +2.95 dBm | tt | missed, gates nothing |
+| iip3_model_tt, the model at the two-tone run's tones (stretch) | at least 5 dBm | +5.05 dBm | tt | met |
+| iip3_model_error_db, model against the two-tone run (goal) | at most 1 dB | 2.10 dB | tt | missed, pending |
 | sar_bench, failed checks of the logic's testbench | 0 | 0 | | met |
 | sar_cycles, start to done | at most 8 cycles | 6 cycles | every threshold code | met |
 | sar_reset, unknown outputs after reset in Icarus | 0 | 0 | | met |
 | flow_violations, routing violations of the stock flow | 0 | 0 | | met |
 | flow_setup_slack, flow_hold_slack, slow and fast with 5 % derate | at least 0 ns | 1.32 ns, 0.116 ns | slow, fast | met |
 
-The stretch rows were worked on with three recorded attempts each (`doc/failures.md`), and
-their best figures are 14.3 dB of noise figure (fast) and -0.55 dBm of model IIP3 (slow).
-The IF amplifier's input pair now has its wells on VDD and its loads degenerated, which
-met the chain's own headroom row with the LO running and the hot, low-supply crossing, and
-cut the loads' share of the amplifier's noise from about a third to 15 % (the model's
-breakdown at tt: input pair 70 %, loads 15 %, Rf 2.1 %, sinks 1.9 %). The LO chains still
-take about 4 mW at tt against the 3 mW aim, and their skew under mismatch is pending.
+The stretch rows were worked on with three recorded attempts each (`doc/failures.md`). The
+transistors' two-tone IIP3 at tt is +2.95 dBm, on tones at 2.45 and 2.46 GHz whose
+third-order products (20 and 50 MHz IF) lie clear of every second-order line. The model's
+IIP3 is 1.77 to 6.8 dBm over the corners, and its noise figure estimate 14.2 to 17.3 dB,
+with the IF amplifier's input pair 70 % of its noise at tt and its degenerated loads
+15 %. The calibration under mismatch ends 2 LSB above the DC crossing in one of ten
+samples, which points at the comparator's offset. A comparator with larger devices held
+every sample within 1 LSB but failed the whole circuit's operating points at slow_cold,
+so it was not kept. The LO chains take about 4 mW at tt against the 3 mW aim, their
+edges and their skew under mismatch are out of reach after three attempts each
+(`doc/attempts/`).
 
 `signoff run signoff/core.toml`, the drawn core alone, ends SIGNOFF PASS: DRC clean, LVS
-matched, extracted, and the switch on-resistance 10.9 ohm at worst (slow) and 8.7 ohm
-over ten mismatch samples at tt, against 20 ohm. `core_ron` takes each gate peak from its
-own LO chain at the replica's crossing (1.146 V at slow, 1.191 V at worst under mismatch),
-in the CI check named above. The core is 53.7 by 20.2 um.
+matched, extracted, and the switch on-resistance 10.9 ohm at worst (slow) and 8.7 ohm over ten mismatch
+samples at tt, against 20 ohm, in the CI check named above.
+`core_ron` takes each gate peak from its own LO chain at the replica's crossing. The core
+is 53.7 by 20.2 um.
 
 ![The drawn core: M1 and M2 interleaved in one row with the replica in the middle and the final LO inverters above and below](doc/core_layout.png)
 
-The model (`model/odimix.py`) meets the transistors within 0.14 dB of conversion gain at
-every corner. It carries what CI can't run on transistors: it puts compression at -10.4
-dBm at tt (the transistor bench says -7.8 dBm) and shows that the TIA's output swing sets
-it, gives an input IP3 of -1.6 to -0.55 dBm, and estimates the single-sideband noise
-figure at 14.3 to 17.3 dB, 88 to 92 % of it the TIA's own noise. The calibration logic
+The model (`model/odimix.py`) meets the transistors within 0.16 dB of conversion gain at
+every corner. It carries what CI can't run on transistors. It takes the IF amplifier's
+odd terms from tones at 20 MHz rather than from its DC curve, because the amplifier's loop
+gain at the IF is far below its DC value. Its compression point at tt is -7.6 dBm against
+the transistor bench's -7.8 dBm, and its IIP3 at the two-tone run's tones +5.05 dBm
+against the transistors' +2.95 dBm. The 2.1 dB between them is pending: terms taken at
+20 MHz can't follow the loop gain's further fall at 40 to 50 MHz. The calibration logic
 passes its self-checking testbench over every threshold code and both out-of-range cases,
 its reset test in Icarus, and the stock OpenROAD flow at 50 MHz with no routing violation.
 

@@ -433,14 +433,6 @@ Each entry says what failed, its cause and its fix.
   bench's -7.80 dBm (scratch `signoff sim` of `model` at tt, 2026-12-23). At slow_cold
   and fast the same bench gives iip3_tones of +2.27 and +6.77 dBm and icp1db of -9.09
   and -7.14 dBm (scratch runs of the same day).
-- The comparator's input pair at 8/0.3 um, its PMOS latch pair at 4/0.3 um, its NMOS latch
-  pair at 4/0.5 um and its tail at 16 um brought every one of ten mismatch samples at tt
-  within 1 LSB of the DC crossing (sample 2 from +2 to +1 LSB), and held the comparator's
-  delay at 0.95 to 2.63 ns with no wrong decision at the four corners (scratch `signoff sim`
-  of `calibration --samples 10` and `comparator`, 2026-12-23). The whole circuit at
-  slow_cold then failed two of the seven operating points of the DC search of the crossing
-  (ngspice's transient fallback for the operating point failed too), which voids the
-  calibration run, so it was not kept and `cal_code_error_mismatch` stays pending.
 - The s11 deck with its code from a DC search and the logic held in reset, so the LO ran
   from 0 s instead of after the 140 ns search, read within 0.024 dB of the search's deck at
   tt and fast and took 16 % less CPU time. At slow_cold its operating points before any
