@@ -94,7 +94,11 @@ result is given, it names that run.
        ``make lo-range`` and ``make model-samples``, took 3893 s (specification 2821 s,
        faults 903 s). The ten mismatch samples of ``lo_buffer`` and the two-tone run are
        new, and ``calibration`` (4 runs, 903 s) and ``tia_recover`` (645 s) had not been
-       in the budget.
+       in the budget. A second round (below) halved the DC search, bounded the largest
+       steps, ran the chain at reltol 3e-4, cut ``p1db`` to five steps and the two-tone run
+       to one window, and judged the planted LO fault at tt alone: the CI check on a clean
+       clone of 6e8b0ac took 1735 s (specification 1207 s, faults 379 s), still over
+       the aim; a chain-length run takes 159 to 251 s.
    * - S1
      - An inverted comparator ends the search at code 31 with DONE on time, and the LO
        still pumps the switches, so every locked row passes with the technique broken.
@@ -323,13 +327,13 @@ result is given, it names that run.
        compression lies outside them. A two-tone bench at tt gives the transistors' IIP3 on
        tones at 2.45 and 2.46 GHz (IF 30 and 40 MHz), whose third-order products at 20 and
        50 MHz lie clear of every second-order line, at -20 dBm a tone in one 100 ns window:
-       +2.95 dBm. The first plan (2.44 and 2.45 GHz) put its products on the lines of
+       +2.88 dBm. The first plan (2.44 and 2.45 GHz) put its products on the lines of
        f2-f1 and of the 20 MHz tone's second harmonic, which is why they grew 1.9 and 1.4
        dB a dB. The model now takes the IF amplifier's odd terms, complex, from tones at
        20 MHz on the switches' IF impedance instead of from its DC curve, which held the
        amplifier's full loop gain. Its compression at tt moved from -10.4 to -7.6 dBm
        against the transistors' -7.8 dBm, and its IIP3 at the two-tone bench's tones is
-       +5.05 dBm, 2.10 dB above the transistors (CI check on a clean clone of 36789d1).
+       +5.05 dBm, 2.17 dB above the transistors (CI check on a clean clone of 6e8b0ac).
        Terms from one frequency can't follow the loop gain's further fall at 40 to 50 MHz:
        the amplifier alone on the bench's tones gave products 6.6 to 9 dB above what the
        20 MHz terms predict.

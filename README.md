@@ -26,13 +26,12 @@ CLK START RST_N ─ sar_cal (d_cosim) ─ code ─┬─ gate string ─ VBG
 ## Results
 
 No figure is signed off yet. `signoff run signoff/odimix.toml` ends SIGNOFF OPEN: what
-fails is listed in `signoff/pending`, namely one own row, `cal_code_error_mismatch`, the
-goal on the model's IIP3, and two LO rows that carry three recorded attempts as out of
-reach.
+fails is listed in `signoff/pending`, namely two LO rows that carry three recorded
+attempts as out of reach, and the goal on the model's IIP3.
 The switch pair, the replica and the final LO inverters are drawn (`layout/core.py`), and
 every bench runs on the extracted core; the other blocks are simulated from their
 schematics, as the specification has only the core drawn. Every figure below comes from
-the CI check of 2026-12-23 on a clean clone of 36789d1 (`.ci/run`, `signoff run` of both
+the CI check of 2026-12-24 on a clean clone of 6e8b0ac (`.ci/run`, `signoff run` of both
 configurations), whose design is the one submitted. Worst is the worst value over the
 corners or mismatch samples that the row names. `doc/datasheet.md` holds the same figures
 with their margins and the curves.
@@ -44,8 +43,8 @@ with their margins and the curves.
 | gain spread over the corners | at most 3 dB | 1.0 dB | 16.6 to 17.6 dB | met |
 | calibration | at most 8 cycles | 6 cycles | every corner | met |
 | cal_code_error, final code against the DC crossing | within 1 LSB | 0 LSB | every corner | met |
-| cal_code_error_mismatch | within 1 LSB | 2 LSB | tt, sample 2 of ten | missed, pending |
-| power, LO running | at most 10 mW | 9.77 mW | tt | met |
+| cal_code_error_mismatch | within 1 LSB | 1 LSB | tt, samples 2, 8 and 9 of ten | met |
+| power, LO running | at most 10 mW | 9.78 mW | tt | met |
 | icp1db, input compression, 1 dB steps | at least -10 dBm | -7.8 dBm | tt | met |
 | lo_isolation, 0 dBm LO, no trim, extracted core | at least 30 dB | 46.8 dB | tt, ten samples | met |
 | lo_leak_h2, second LO harmonic at RFIN | at most -35 dBm | -40.4 dBm | tt, ten samples | met |
@@ -65,12 +64,12 @@ with their margins and the curves.
 | lo_skew_mismatch | at most 2 ps | 5.61 ps | tt, sample 9 of ten | missed, out of reach (three attempts) |
 | lo_idle, lo_idle_mismatch, idle over running LO current | at most 1 | 0.60, 0.46 | fast, tt sample 4 | met |
 | tia_zin, TIA input at 20 MHz (stretch) | at most 4.8 ohm | 42.4 ohm | slow | missed, gates nothing |
-| model_gain_error, model against transistors | at most 1 dB | 0.156 dB | fast | met |
+| model_gain_error, model against transistors | at most 1 dB | 0.157 dB | fast | met |
 | iip3_model, from the model (stretch) | at least 5 dBm | 1.77 dBm | slow_cold | missed, gates nothing |
 | nf_ssb_estimate, from the model, an estimate from .noise (stretch) | at most 14 dB | 17.3 dB (14.2 dB at fast) | slow | missed, gates nothing |
-| iip3_two_tone, transistors at tt (stretch) | at least 5 dBm | +2.95 dBm | tt | missed, gates nothing |
+| iip3_two_tone, transistors at tt (stretch) | at least 5 dBm | +2.88 dBm | tt | missed, gates nothing |
 | iip3_model_tt, the model at the two-tone run's tones (stretch) | at least 5 dBm | +5.05 dBm | tt | met |
-| iip3_model_error_db, model against the two-tone run (goal) | at most 1 dB | 2.10 dB | tt | missed, pending |
+| iip3_model_error_db, model against the two-tone run (goal) | at most 1 dB | 2.17 dB | tt | missed, pending |
 | sar_bench, failed checks of the logic's testbench | 0 | 0 | | met |
 | sar_cycles, start to done | at most 8 cycles | 6 cycles | every threshold code | met |
 | sar_reset, unknown outputs after reset in Icarus | 0 | 0 | | met |
@@ -78,14 +77,15 @@ with their margins and the curves.
 | flow_setup_slack, flow_hold_slack, slow and fast with 5 % derate | at least 0 ns | 1.32 ns, 0.116 ns | slow, fast | met |
 
 The stretch rows were worked on with three recorded attempts each (`doc/failures.md`). The
-transistors' two-tone IIP3 at tt is +2.95 dBm, on tones at 2.45 and 2.46 GHz whose
+transistors' two-tone IIP3 at tt is +2.88 dBm, on tones at 2.45 and 2.46 GHz whose
 third-order products (20 and 50 MHz IF) lie clear of every second-order line. The model's
 IIP3 is 1.77 to 6.8 dBm over the corners, and its noise figure estimate 14.2 to 17.3 dB,
 with the IF amplifier's input pair 70 % of its noise at tt and its degenerated loads
-15 %. The calibration under mismatch ends 2 LSB above the DC crossing in one of ten
-samples, which points at the comparator's offset. A comparator with larger devices held
-every sample within 1 LSB but failed the whole circuit's operating points at slow_cold,
-so it was not kept. The LO chains take about 4 mW at tt against the 3 mW aim, their
+15 %. The calibration under mismatch ended 2 LSB above the DC crossing in one of ten
+samples with the first comparator, whose 2/0.13 um input pair left a 30 mV offset on that
+draw, because the kit draws a 2 nm length error for every instance. Its input pair is now
+8/0.3 um and its latch 4/0.3 and 4/0.5 um, which brings every sample within 1 LSB, and the
+two decks that search the crossing in DC start Newton from the comparator's reset levels. The LO chains take about 4 mW at tt against the 3 mW aim, their
 edges and their skew under mismatch are out of reach after three attempts each
 (`doc/attempts/`).
 
@@ -102,7 +102,7 @@ every corner. It carries what CI can't run on transistors. It takes the IF ampli
 odd terms from tones at 20 MHz rather than from its DC curve, because the amplifier's loop
 gain at the IF is far below its DC value. Its compression point at tt is -7.6 dBm against
 the transistor bench's -7.8 dBm, and its IIP3 at the two-tone run's tones +5.05 dBm
-against the transistors' +2.95 dBm. The 2.1 dB between them is pending: terms taken at
+against the transistors' +2.88 dBm. The 2.2 dB between them is pending: terms taken at
 20 MHz can't follow the loop gain's further fall at 40 to 50 MHz. The calibration logic
 passes its self-checking testbench over every threshold code and both out-of-range cases,
 its reset test in Icarus, and the stock OpenROAD flow at 50 MHz with no routing violation.
@@ -139,14 +139,14 @@ The second passes the tests: the measurement tests with pytest, then the whole s
 `make test` is what CI runs (`.ci/run`): it builds the drawn core's GDS, runs
 `signoff/core.toml` and `signoff/odimix.toml`, and prints `signoff/pending` and the wall
 time of each bench run. The aim is 18 minutes on 8 cores, with no bench run over 8 minutes
-and a chain-length run within 3, and it is missed. The CI check on a clean clone of
-92c78de took 3893 s (specification check 2821 s, faults check 903 s) while the machine
-also ran `make lo-range` and `make model-samples`. A second check on 703b2d9 with nothing
-else running still took 2675 s for the specification check alone, because the two-tone run
-starts last and runs alone for about 9 minutes. `s11` (12 runs) and `leak` (10) keep
-reltol 1e-4, which small reflections and leakage need, and the model runs at four corners
-in the specification check and again in the faults check. `doc/design_review.rst` holds
-the budget and the figures before and after each shorter bench.
+and a chain-length run within 3, and the whole is missed. The CI check named above took
+1735 s (specification check 1207 s, faults check 379 s), against 3279 s for the landing
+before. Its longest run was the model at tt (377 s), and its chain-length runs took 159 to
+251 s. Device evaluation takes 85 % of a
+transient with the LO running, and about half of it goes to the bias DAC's 308 PSP
+transistors, which stand still while the LO runs. `s11` (12 runs) and `leak` (10) keep
+reltol 1e-4, which small reflections and leakage need, and hold about half of the CPU
+time. `doc/design_review.rst` holds the figures before and after each shorter bench.
 
 `make model` runs the model at tt, `make sar` and `make flow` the logic's benches.
 `make model-samples` runs the model under ten mismatch samples (outside CI), and `make
