@@ -116,7 +116,7 @@ the LO chain no longer switches fully below -2 dBm, and the gain is 2.6 dB down 
 
 With a 0 dBm LO and no RF, the LO reaches RFIN at -46.8 dBm at worst over ten mismatch
 samples at tt (row `lo_isolation`), and its second harmonic at -40.4 dBm at worst (row
-`lo_leak_h2`), in the CI check on a clean clone of 92c78de. The second harmonic is the
+`lo_leak_h2`), in the CI check on a clean clone of 6e8b0ac. The second harmonic is the
 larger of the two in every sample, because the two gates' charge adds at twice the LO
 in a singly balanced pair.
 
