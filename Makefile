@@ -95,11 +95,15 @@ chain: cosim
 pytest:
 	python3 -m pytest -q tests
 
-# Both configurations run even when the first fails, and either failure fails the target.
+# Both configurations run even when one fails, and either failure fails the target. The
+# drawn core's runs beside odimix's, which leaves cores idle in its faults check, and its
+# log is printed after odimix's.
 signoff: cosim layout
 	status=0; \
-	signoff run signoff/core.toml || status=1; \
+	signoff run signoff/core.toml > $(BUILD)/signoff_core.log 2>&1 & core=$$!; \
 	signoff run signoff/odimix.toml || status=1; \
+	wait $$core || status=1; \
+	cat $(BUILD)/signoff_core.log; \
 	exit $$status
 
 # Outside CI: the crossings of process, supply and passives that the four corners leave out

@@ -14,10 +14,7 @@ odimix leak: LO power at the RF port into 50 ohm, no RF, over 20 LO periods
 .save v(rfin) v(clk) v(start) v(done) v(vdd)
 + v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xdut.rd) v(xdut.vicm) v(xdut.vrd)
 
-* The DC search of the code starts Newton from the comparator's reset-phase levels: from
-* zero, one code at slow_cold found no operating point even with gmin and source stepping.
-.nodeset v(xdut.xcmp.tail)=0 v(xdut.xcmp.p)=0 v(xdut.xcmp.q)=0 v(xdut.xcmp.x)=0
-+ v(xdut.xcmp.y)=0 v(xdut.xcmp.xb)={vdd} v(xdut.xcmp.yb)={vdd}
+.include include/comparator_reset.inc
 
 .control
 set xtrtol=7

@@ -140,169 +140,109 @@ xrrep78 rep_high15 rep_high16 VSS rppd w=4u l=1.3u b=0
 xrrep79 rep_high16 VDD VSS rppd w=4u l=1.3u b=0
 
 * REPLICA TREE
-* Each PMOS has its bulk on its upper node, because with body effect both devices are off
-* near 0.5*VDD at slow_cold. cwrep* is that node's n-well and wire.
+* PMOS switches alone, each with its bulk on its upper node so that no body effect adds to
+* its threshold. The taps lie at 0.4 to 0.79 VDD, so every switch has at least 0.4 VDD of
+* gate drive. NMOS switches beside them (1u) carried almost nothing near 0.5*VDD at
+* slow_cold and were dropped. cwrep* is that node's n-well and wire.
 * PMOS 16u in the lower levels for low path resistance. Near 0.5*VDD at slow_cold the PMOS
 * carry the settling alone, and 24u at level 4 and 12u at the root brought a 16 LSB step
 * down to code 8 from 8.1 to 6.0 ns.
 * level 1, bit 0
-xnrep1_0 rep1_0 code0_bar_rep rep_tap0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_0 rep1_0 code0_rep rep_tap0 rep1_0 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_1 rep1_0 code0_rep rep_tap1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_1 rep1_0 code0_bar_rep rep_tap1 rep1_0 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_0 rep1_0 VSS 4f
-xnrep1_2 rep1_1 code0_bar_rep rep_tap2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_2 rep1_1 code0_rep rep_tap2 rep1_1 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_3 rep1_1 code0_rep rep_tap3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_3 rep1_1 code0_bar_rep rep_tap3 rep1_1 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_1 rep1_1 VSS 4f
-xnrep1_4 rep1_2 code0_bar_rep rep_tap4 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_4 rep1_2 code0_rep rep_tap4 rep1_2 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_5 rep1_2 code0_rep rep_tap5 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_5 rep1_2 code0_bar_rep rep_tap5 rep1_2 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_2 rep1_2 VSS 4f
-xnrep1_6 rep1_3 code0_bar_rep rep_tap6 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_6 rep1_3 code0_rep rep_tap6 rep1_3 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_7 rep1_3 code0_rep rep_tap7 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_7 rep1_3 code0_bar_rep rep_tap7 rep1_3 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_3 rep1_3 VSS 4f
-xnrep1_8 rep1_4 code0_bar_rep rep_tap8 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_8 rep1_4 code0_rep rep_tap8 rep1_4 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_9 rep1_4 code0_rep rep_tap9 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_9 rep1_4 code0_bar_rep rep_tap9 rep1_4 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_4 rep1_4 VSS 4f
-xnrep1_10 rep1_5 code0_bar_rep rep_tap10 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_10 rep1_5 code0_rep rep_tap10 rep1_5 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_11 rep1_5 code0_rep rep_tap11 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_11 rep1_5 code0_bar_rep rep_tap11 rep1_5 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_5 rep1_5 VSS 4f
-xnrep1_12 rep1_6 code0_bar_rep rep_tap12 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_12 rep1_6 code0_rep rep_tap12 rep1_6 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_13 rep1_6 code0_rep rep_tap13 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_13 rep1_6 code0_bar_rep rep_tap13 rep1_6 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_6 rep1_6 VSS 4f
-xnrep1_14 rep1_7 code0_bar_rep rep_tap14 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_14 rep1_7 code0_rep rep_tap14 rep1_7 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_15 rep1_7 code0_rep rep_tap15 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_15 rep1_7 code0_bar_rep rep_tap15 rep1_7 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_7 rep1_7 VSS 4f
-xnrep1_16 rep1_8 code0_bar_rep rep_tap16 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_16 rep1_8 code0_rep rep_tap16 rep1_8 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_17 rep1_8 code0_rep rep_tap17 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_17 rep1_8 code0_bar_rep rep_tap17 rep1_8 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_8 rep1_8 VSS 4f
-xnrep1_18 rep1_9 code0_bar_rep rep_tap18 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_18 rep1_9 code0_rep rep_tap18 rep1_9 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_19 rep1_9 code0_rep rep_tap19 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_19 rep1_9 code0_bar_rep rep_tap19 rep1_9 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_9 rep1_9 VSS 4f
-xnrep1_20 rep1_10 code0_bar_rep rep_tap20 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_20 rep1_10 code0_rep rep_tap20 rep1_10 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_21 rep1_10 code0_rep rep_tap21 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_21 rep1_10 code0_bar_rep rep_tap21 rep1_10 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_10 rep1_10 VSS 4f
-xnrep1_22 rep1_11 code0_bar_rep rep_tap22 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_22 rep1_11 code0_rep rep_tap22 rep1_11 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_23 rep1_11 code0_rep rep_tap23 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_23 rep1_11 code0_bar_rep rep_tap23 rep1_11 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_11 rep1_11 VSS 4f
-xnrep1_24 rep1_12 code0_bar_rep rep_tap24 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_24 rep1_12 code0_rep rep_tap24 rep1_12 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_25 rep1_12 code0_rep rep_tap25 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_25 rep1_12 code0_bar_rep rep_tap25 rep1_12 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_12 rep1_12 VSS 4f
-xnrep1_26 rep1_13 code0_bar_rep rep_tap26 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_26 rep1_13 code0_rep rep_tap26 rep1_13 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_27 rep1_13 code0_rep rep_tap27 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_27 rep1_13 code0_bar_rep rep_tap27 rep1_13 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_13 rep1_13 VSS 4f
-xnrep1_28 rep1_14 code0_bar_rep rep_tap28 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_28 rep1_14 code0_rep rep_tap28 rep1_14 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_29 rep1_14 code0_rep rep_tap29 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_29 rep1_14 code0_bar_rep rep_tap29 rep1_14 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_14 rep1_14 VSS 4f
-xnrep1_30 rep1_15 code0_bar_rep rep_tap30 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_30 rep1_15 code0_rep rep_tap30 rep1_15 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep1_31 rep1_15 code0_rep rep_tap31 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep1_31 rep1_15 code0_bar_rep rep_tap31 rep1_15 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep1_15 rep1_15 VSS 4f
 * level 2, bit 1
-xnrep2_0 rep2_0 code1_bar_rep rep1_0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep2_0 rep2_0 code1_rep rep1_0 rep2_0 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep2_1 rep2_0 code1_rep rep1_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep2_1 rep2_0 code1_bar_rep rep1_1 rep2_0 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep2_0 rep2_0 VSS 4f
-xnrep2_2 rep2_1 code1_bar_rep rep1_2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep2_2 rep2_1 code1_rep rep1_2 rep2_1 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep2_3 rep2_1 code1_rep rep1_3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep2_3 rep2_1 code1_bar_rep rep1_3 rep2_1 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep2_1 rep2_1 VSS 4f
-xnrep2_4 rep2_2 code1_bar_rep rep1_4 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep2_4 rep2_2 code1_rep rep1_4 rep2_2 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep2_5 rep2_2 code1_rep rep1_5 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep2_5 rep2_2 code1_bar_rep rep1_5 rep2_2 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep2_2 rep2_2 VSS 4f
-xnrep2_6 rep2_3 code1_bar_rep rep1_6 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep2_6 rep2_3 code1_rep rep1_6 rep2_3 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep2_7 rep2_3 code1_rep rep1_7 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep2_7 rep2_3 code1_bar_rep rep1_7 rep2_3 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep2_3 rep2_3 VSS 4f
-xnrep2_8 rep2_4 code1_bar_rep rep1_8 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep2_8 rep2_4 code1_rep rep1_8 rep2_4 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep2_9 rep2_4 code1_rep rep1_9 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep2_9 rep2_4 code1_bar_rep rep1_9 rep2_4 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep2_4 rep2_4 VSS 4f
-xnrep2_10 rep2_5 code1_bar_rep rep1_10 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep2_10 rep2_5 code1_rep rep1_10 rep2_5 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep2_11 rep2_5 code1_rep rep1_11 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep2_11 rep2_5 code1_bar_rep rep1_11 rep2_5 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep2_5 rep2_5 VSS 4f
-xnrep2_12 rep2_6 code1_bar_rep rep1_12 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep2_12 rep2_6 code1_rep rep1_12 rep2_6 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep2_13 rep2_6 code1_rep rep1_13 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep2_13 rep2_6 code1_bar_rep rep1_13 rep2_6 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep2_6 rep2_6 VSS 4f
-xnrep2_14 rep2_7 code1_bar_rep rep1_14 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep2_14 rep2_7 code1_rep rep1_14 rep2_7 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep2_15 rep2_7 code1_rep rep1_15 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep2_15 rep2_7 code1_bar_rep rep1_15 rep2_7 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep2_7 rep2_7 VSS 4f
 * level 3, bit 2
-xnrep3_0 rep3_0 code2_bar_rep rep2_0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep3_0 rep3_0 code2_rep rep2_0 rep3_0 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep3_1 rep3_0 code2_rep rep2_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep3_1 rep3_0 code2_bar_rep rep2_1 rep3_0 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep3_0 rep3_0 VSS 4f
-xnrep3_2 rep3_1 code2_bar_rep rep2_2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep3_2 rep3_1 code2_rep rep2_2 rep3_1 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep3_3 rep3_1 code2_rep rep2_3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep3_3 rep3_1 code2_bar_rep rep2_3 rep3_1 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep3_1 rep3_1 VSS 4f
-xnrep3_4 rep3_2 code2_bar_rep rep2_4 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep3_4 rep3_2 code2_rep rep2_4 rep3_2 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep3_5 rep3_2 code2_rep rep2_5 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep3_5 rep3_2 code2_bar_rep rep2_5 rep3_2 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep3_2 rep3_2 VSS 4f
-xnrep3_6 rep3_3 code2_bar_rep rep2_6 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep3_6 rep3_3 code2_rep rep2_6 rep3_3 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xnrep3_7 rep3_3 code2_rep rep2_7 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep3_7 rep3_3 code2_bar_rep rep2_7 rep3_3 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep3_3 rep3_3 VSS 4f
 * level 4, bit 3
-xnrep4_0 rep4_0 code3_bar_rep rep3_0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep4_0 rep4_0 code3_rep rep3_0 rep4_0 sg13_lv_pmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
-xnrep4_1 rep4_0 code3_rep rep3_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep4_1 rep4_0 code3_bar_rep rep3_1 rep4_0 sg13_lv_pmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
 cwrep4_0 rep4_0 VSS 4f
-xnrep4_2 rep4_1 code3_bar_rep rep3_2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep4_2 rep4_1 code3_rep rep3_2 rep4_1 sg13_lv_pmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
-xnrep4_3 rep4_1 code3_rep rep3_3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep4_3 rep4_1 code3_bar_rep rep3_3 rep4_1 sg13_lv_pmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
 cwrep4_1 rep4_1 VSS 4f
 * level 5, bit 4
-xnrep5_0 VBR code4_bar_rep rep4_0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep5_0 VBR code4_rep rep4_0 VBR sg13_lv_pmos w=12u l=0.13u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u
-xnrep5_1 VBR code4_rep rep4_1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprep5_1 VBR code4_bar_rep rep4_1 VBR sg13_lv_pmos w=12u l=0.13u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u
 cwrep5_0 VBR VSS 4f
 
@@ -391,167 +331,105 @@ xrgate78 gate_high15 gate_high16 VSS rppd w=2u l=1.3u b=0
 xrgate79 gate_high16 VDD VSS rppd w=2u l=1.3u b=0
 
 * GATE TREE
-* Each PMOS has its bulk on its upper node, because with body effect both devices are off
-* near 0.5*VDD at slow_cold. cwgate* is that node's n-well and wire.
-* PMOS widths grow towards the root (32u to 128u) against the 3 pF gate network; NMOS 2u.
+* PMOS switches alone, bulk on the upper node, as in the replica tree. cwgate* is that
+* node's n-well and wire.
+* PMOS widths grow towards the root (32u to 128u) against the 3 pF gate network.
 * level 1, bit 0
-xngate1_0 gate1_0 code0_bar_gate gate_tap0 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_0 gate1_0 code0_gate gate_tap0 gate1_0 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xngate1_1 gate1_0 code0_gate gate_tap1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_1 gate1_0 code0_bar_gate gate_tap1 gate1_0 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 cwgate1_0 gate1_0 VSS 6f
-xngate1_2 gate1_1 code0_bar_gate gate_tap2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_2 gate1_1 code0_gate gate_tap2 gate1_1 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xngate1_3 gate1_1 code0_gate gate_tap3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_3 gate1_1 code0_bar_gate gate_tap3 gate1_1 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 cwgate1_1 gate1_1 VSS 6f
-xngate1_4 gate1_2 code0_bar_gate gate_tap4 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_4 gate1_2 code0_gate gate_tap4 gate1_2 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xngate1_5 gate1_2 code0_gate gate_tap5 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_5 gate1_2 code0_bar_gate gate_tap5 gate1_2 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 cwgate1_2 gate1_2 VSS 6f
-xngate1_6 gate1_3 code0_bar_gate gate_tap6 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_6 gate1_3 code0_gate gate_tap6 gate1_3 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xngate1_7 gate1_3 code0_gate gate_tap7 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_7 gate1_3 code0_bar_gate gate_tap7 gate1_3 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 cwgate1_3 gate1_3 VSS 6f
-xngate1_8 gate1_4 code0_bar_gate gate_tap8 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_8 gate1_4 code0_gate gate_tap8 gate1_4 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xngate1_9 gate1_4 code0_gate gate_tap9 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_9 gate1_4 code0_bar_gate gate_tap9 gate1_4 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 cwgate1_4 gate1_4 VSS 6f
-xngate1_10 gate1_5 code0_bar_gate gate_tap10 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_10 gate1_5 code0_gate gate_tap10 gate1_5 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xngate1_11 gate1_5 code0_gate gate_tap11 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_11 gate1_5 code0_bar_gate gate_tap11 gate1_5 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 cwgate1_5 gate1_5 VSS 6f
-xngate1_12 gate1_6 code0_bar_gate gate_tap12 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_12 gate1_6 code0_gate gate_tap12 gate1_6 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xngate1_13 gate1_6 code0_gate gate_tap13 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_13 gate1_6 code0_bar_gate gate_tap13 gate1_6 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 cwgate1_6 gate1_6 VSS 6f
-xngate1_14 gate1_7 code0_bar_gate gate_tap14 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_14 gate1_7 code0_gate gate_tap14 gate1_7 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xngate1_15 gate1_7 code0_gate gate_tap15 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_15 gate1_7 code0_bar_gate gate_tap15 gate1_7 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 cwgate1_7 gate1_7 VSS 6f
-xngate1_16 gate1_8 code0_bar_gate gate_tap16 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_16 gate1_8 code0_gate gate_tap16 gate1_8 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xngate1_17 gate1_8 code0_gate gate_tap17 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_17 gate1_8 code0_bar_gate gate_tap17 gate1_8 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 cwgate1_8 gate1_8 VSS 6f
-xngate1_18 gate1_9 code0_bar_gate gate_tap18 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_18 gate1_9 code0_gate gate_tap18 gate1_9 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xngate1_19 gate1_9 code0_gate gate_tap19 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_19 gate1_9 code0_bar_gate gate_tap19 gate1_9 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 cwgate1_9 gate1_9 VSS 6f
-xngate1_20 gate1_10 code0_bar_gate gate_tap20 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_20 gate1_10 code0_gate gate_tap20 gate1_10 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xngate1_21 gate1_10 code0_gate gate_tap21 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_21 gate1_10 code0_bar_gate gate_tap21 gate1_10 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 cwgate1_10 gate1_10 VSS 6f
-xngate1_22 gate1_11 code0_bar_gate gate_tap22 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_22 gate1_11 code0_gate gate_tap22 gate1_11 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xngate1_23 gate1_11 code0_gate gate_tap23 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_23 gate1_11 code0_bar_gate gate_tap23 gate1_11 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 cwgate1_11 gate1_11 VSS 6f
-xngate1_24 gate1_12 code0_bar_gate gate_tap24 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_24 gate1_12 code0_gate gate_tap24 gate1_12 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xngate1_25 gate1_12 code0_gate gate_tap25 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_25 gate1_12 code0_bar_gate gate_tap25 gate1_12 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 cwgate1_12 gate1_12 VSS 6f
-xngate1_26 gate1_13 code0_bar_gate gate_tap26 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_26 gate1_13 code0_gate gate_tap26 gate1_13 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xngate1_27 gate1_13 code0_gate gate_tap27 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_27 gate1_13 code0_bar_gate gate_tap27 gate1_13 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 cwgate1_13 gate1_13 VSS 6f
-xngate1_28 gate1_14 code0_bar_gate gate_tap28 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_28 gate1_14 code0_gate gate_tap28 gate1_14 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xngate1_29 gate1_14 code0_gate gate_tap29 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_29 gate1_14 code0_bar_gate gate_tap29 gate1_14 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 cwgate1_14 gate1_14 VSS 6f
-xngate1_30 gate1_15 code0_bar_gate gate_tap30 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_30 gate1_15 code0_gate gate_tap30 gate1_15 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xngate1_31 gate1_15 code0_gate gate_tap31 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate1_31 gate1_15 code0_bar_gate gate_tap31 gate1_15 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 cwgate1_15 gate1_15 VSS 6f
 * level 2, bit 1
-xngate2_0 gate2_0 code1_bar_gate gate1_0 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate2_0 gate2_0 code1_gate gate1_0 gate2_0 sg13_lv_pmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u
-xngate2_1 gate2_0 code1_gate gate1_1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate2_1 gate2_0 code1_bar_gate gate1_1 gate2_0 sg13_lv_pmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u
 cwgate2_0 gate2_0 VSS 6f
-xngate2_2 gate2_1 code1_bar_gate gate1_2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate2_2 gate2_1 code1_gate gate1_2 gate2_1 sg13_lv_pmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u
-xngate2_3 gate2_1 code1_gate gate1_3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate2_3 gate2_1 code1_bar_gate gate1_3 gate2_1 sg13_lv_pmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u
 cwgate2_1 gate2_1 VSS 6f
-xngate2_4 gate2_2 code1_bar_gate gate1_4 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate2_4 gate2_2 code1_gate gate1_4 gate2_2 sg13_lv_pmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u
-xngate2_5 gate2_2 code1_gate gate1_5 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate2_5 gate2_2 code1_bar_gate gate1_5 gate2_2 sg13_lv_pmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u
 cwgate2_2 gate2_2 VSS 6f
-xngate2_6 gate2_3 code1_bar_gate gate1_6 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate2_6 gate2_3 code1_gate gate1_6 gate2_3 sg13_lv_pmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u
-xngate2_7 gate2_3 code1_gate gate1_7 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate2_7 gate2_3 code1_bar_gate gate1_7 gate2_3 sg13_lv_pmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u
 cwgate2_3 gate2_3 VSS 6f
-xngate2_8 gate2_4 code1_bar_gate gate1_8 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate2_8 gate2_4 code1_gate gate1_8 gate2_4 sg13_lv_pmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u
-xngate2_9 gate2_4 code1_gate gate1_9 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate2_9 gate2_4 code1_bar_gate gate1_9 gate2_4 sg13_lv_pmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u
 cwgate2_4 gate2_4 VSS 6f
-xngate2_10 gate2_5 code1_bar_gate gate1_10 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate2_10 gate2_5 code1_gate gate1_10 gate2_5 sg13_lv_pmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u
-xngate2_11 gate2_5 code1_gate gate1_11 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate2_11 gate2_5 code1_bar_gate gate1_11 gate2_5 sg13_lv_pmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u
 cwgate2_5 gate2_5 VSS 6f
-xngate2_12 gate2_6 code1_bar_gate gate1_12 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate2_12 gate2_6 code1_gate gate1_12 gate2_6 sg13_lv_pmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u
-xngate2_13 gate2_6 code1_gate gate1_13 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate2_13 gate2_6 code1_bar_gate gate1_13 gate2_6 sg13_lv_pmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u
 cwgate2_6 gate2_6 VSS 6f
-xngate2_14 gate2_7 code1_bar_gate gate1_14 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate2_14 gate2_7 code1_gate gate1_14 gate2_7 sg13_lv_pmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u
-xngate2_15 gate2_7 code1_gate gate1_15 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate2_15 gate2_7 code1_bar_gate gate1_15 gate2_7 sg13_lv_pmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u
 cwgate2_7 gate2_7 VSS 6f
 * level 3, bit 2
-xngate3_0 gate3_0 code2_bar_gate gate2_0 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate3_0 gate3_0 code2_gate gate2_0 gate3_0 sg13_lv_pmos w=64u l=0.13u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u
-xngate3_1 gate3_0 code2_gate gate2_1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate3_1 gate3_0 code2_bar_gate gate2_1 gate3_0 sg13_lv_pmos w=64u l=0.13u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u
 cwgate3_0 gate3_0 VSS 6f
-xngate3_2 gate3_1 code2_bar_gate gate2_2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate3_2 gate3_1 code2_gate gate2_2 gate3_1 sg13_lv_pmos w=64u l=0.13u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u
-xngate3_3 gate3_1 code2_gate gate2_3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate3_3 gate3_1 code2_bar_gate gate2_3 gate3_1 sg13_lv_pmos w=64u l=0.13u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u
 cwgate3_1 gate3_1 VSS 6f
-xngate3_4 gate3_2 code2_bar_gate gate2_4 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate3_4 gate3_2 code2_gate gate2_4 gate3_2 sg13_lv_pmos w=64u l=0.13u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u
-xngate3_5 gate3_2 code2_gate gate2_5 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate3_5 gate3_2 code2_bar_gate gate2_5 gate3_2 sg13_lv_pmos w=64u l=0.13u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u
 cwgate3_2 gate3_2 VSS 6f
-xngate3_6 gate3_3 code2_bar_gate gate2_6 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate3_6 gate3_3 code2_gate gate2_6 gate3_3 sg13_lv_pmos w=64u l=0.13u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u
-xngate3_7 gate3_3 code2_gate gate2_7 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate3_7 gate3_3 code2_bar_gate gate2_7 gate3_3 sg13_lv_pmos w=64u l=0.13u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u
 cwgate3_3 gate3_3 VSS 6f
 * level 4, bit 3
-xngate4_0 gate4_0 code3_bar_gate gate3_0 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate4_0 gate4_0 code3_gate gate3_0 gate4_0 sg13_lv_pmos w=96u l=0.13u ng=24 ad=18.24p as=19.44p pd=105.12u ps=113.72u
-xngate4_1 gate4_0 code3_gate gate3_1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate4_1 gate4_0 code3_bar_gate gate3_1 gate4_0 sg13_lv_pmos w=96u l=0.13u ng=24 ad=18.24p as=19.44p pd=105.12u ps=113.72u
 cwgate4_0 gate4_0 VSS 6f
-xngate4_2 gate4_1 code3_bar_gate gate3_2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate4_2 gate4_1 code3_gate gate3_2 gate4_1 sg13_lv_pmos w=96u l=0.13u ng=24 ad=18.24p as=19.44p pd=105.12u ps=113.72u
-xngate4_3 gate4_1 code3_gate gate3_3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate4_3 gate4_1 code3_bar_gate gate3_3 gate4_1 sg13_lv_pmos w=96u l=0.13u ng=24 ad=18.24p as=19.44p pd=105.12u ps=113.72u
 cwgate4_1 gate4_1 VSS 6f
 * level 5, bit 4
-xngate5_0 VBG code4_bar_gate gate4_0 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate5_0 VBG code4_gate gate4_0 VBG sg13_lv_pmos w=128u l=0.13u ng=32 ad=24.32p as=25.52p pd=140.16u ps=148.76u
-xngate5_1 VBG code4_gate gate4_1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpgate5_1 VBG code4_bar_gate gate4_1 VBG sg13_lv_pmos w=128u l=0.13u ng=32 ad=24.32p as=25.52p pd=140.16u ps=148.76u
 cwgate5_0 VBG VSS 6f
 
