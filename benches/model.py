@@ -47,17 +47,20 @@ def kelvin():
     return float(os.environ["SIGNOFF_TEMP"]) + 273.15
 
 
-def preamble(title, header, netlist, code, tia=False):
+def preamble(title, header, netlist, code, tia=False, dac=True):
     lines = [
         f"odimix model: {title}",
         f".include {header}",
         f".include {netlist}",
         "vdd vdd 0 {vdd}",
         "xvref vicm vrd vocm vdd 0 vref",
-        "iref 0 iref 10u",
     ]
-    lines += [f"vcode{bit} code{bit} 0 {level}" for bit, level in stab.code_levels(code)]
-    lines.append(f"xdac iref code4 code3 code2 code1 code0 vbr vbg rd {'ibt' if tia else 'vdd'} vdd 0 bias_dac")
+    # A deck that uses none of the DAC's outputs leaves it out, because its transistors
+    # would set most of the deck's time.
+    if dac:
+        lines.append("iref 0 iref 10u")
+        lines += [f"vcode{bit} code{bit} 0 {level}" for bit, level in stab.code_levels(code)]
+        lines.append(f"xdac iref code4 code3 code2 code1 code0 vbr vbg rd {'ibt' if tia else 'vdd'} vdd 0 bias_dac")
     return lines
 
 
@@ -110,7 +113,7 @@ def switch_deck(side, header, netlist, code):
     """DC table of one switch's channel current: gate swept, RF node about VICM, drain at VICM."""
     gate, other = ("gp", "gn") if side == 1 else ("gn", "gp")
     drain = "mdp" if side == 1 else "mdn"
-    lines = preamble(f"switch {side} channel current", header, netlist, code)
+    lines = preamble(f"switch {side} channel current", header, netlist, code, dac=False)
     lines += [
         f"vdrain {drain} vicm 0",
         "vrf rf vicm 0",
@@ -133,7 +136,7 @@ def switch_deck(side, header, netlist, code):
 
 def capacitance_deck(header, netlist, code):
     """RF-node capacitance and gate-to-RF capacitance of each switch over its gate voltage, at the LO."""
-    lines = preamble("switch capacitances", header, netlist, code)
+    lines = preamble("switch capacitances", header, netlist, code, dac=False)
     lines += [
         "vdrainp mdp vicm 0",
         "vdrainn mdn vicm 0",
@@ -199,7 +202,7 @@ def gate_deck(header, netlist, code):
 
 def match_deck(header, netlist, code):
     """The match from the 50 ohm source: open-circuit transfer, Thevenin impedance, and back to the source."""
-    lines = preamble("match", header, netlist, code)
+    lines = preamble("match", header, netlist, code, dac=False)
     lines += [
         "vsrc src 0 dc 0 ac 0",
         "rsrc src rfin 50",
