@@ -28,10 +28,14 @@ PRF_DBM = -30
 PLO_DBM = 0
 GATE_SWEEP = (-0.3, 1.7, 0.05)
 RF_SWEEP = 0.25
-# Drives of the TIA at the IF, (iP - iN)/2 peak, from its third-order region through its
-# compression. Each tone settles for 100 ns, the settling time of the common-mode loop.
-TIA_DRIVE_A = (0.5e-3, 1.0e-3, 1.5e-3, 2.0e-3)
+# Drives of the TIA, (iP - iN)/2 peak, from its third-order region through its compression,
+# at the IF and at 50 MHz, the top of the band the two-tone figure uses. The higher drives
+# at 50 MHz give about the same outputs. Each tone settles for 100 ns, the settling time of
+# the common-mode loop.
+TIA_TONES = {FIF: (0.5e-3, 1.0e-3, 1.5e-3, 2.0e-3), 50e6: (0.7e-3, 1.4e-3, 2.1e-3, 2.8e-3)}
 TIA_SETTLE_S = 100e-9
+# The TIA's network functions in 1 MHz steps up to the baseband's edge at a tenth of the LO
+TIA_AC = (1e6, 250e6, 250)
 CAP_GATES = np.arange(-0.3, 1.701, 0.05)
 
 
@@ -258,47 +262,105 @@ def tia_on_switches(source_ohm, noiseless=False):
 
 
 def tia_if_deck(header, netlist, code, source_ohm):
-    """The TIA on the switches' IF impedance, driven at the IF: small signal, then a tone at each drive."""
+    """The TIA on the switches' IF impedance: its network functions, then a tone at each drive and frequency."""
     lines = preamble("TIA at the IF", header, netlist, code, tia=True)
     lines += tia_on_switches(source_ohm)
     lines += [
         "* u in amperes is the control voltage in volts",
-        f"vcontrol u 0 dc 0 ac 1 sin(0 0 {FIF:g})",
+        f"vcontrol u 0 dc 0 ac 0 sin(0 0 {FIF:g})",
         "ginp 0 mdp u 0 1",
         "ginn mdn 0 u 0 1",
+        "* currents into the Miller nodes and the outputs, for the paths' responses",
+        "imillerp 0 xtia.s1p dc 0 ac 0",
+        "imillern xtia.s1n 0 dc 0 ac 0",
+        "ioutp 0 ifp dc 0 ac 0",
+        "ioutn ifn 0 dc 0 ac 0",
         ".control",
         "option reltol=1e-3",
-        f"ac lin 1 {FIF:g} {FIF:g}",
-        "let small = v(ifp) - v(ifn)",
-        "let small_re = real(small)",
-        "let small_im = imag(small)",
-        "echo tia_small = $&small_re $&small_im",
-        "destroy all",
+        "set wr_singlescale",
+        "set wr_vecnames = false",
     ]
-    for index, drive in enumerate(TIA_DRIVE_A):
-        lines += [
-            f"alter @vcontrol[sin] = [ 0 {drive:g} {FIF:g} ]",
-            f"tran 0.1n {TIA_SETTLE_S + 1 / FIF:g} {TIA_SETTLE_S:g} 0.2n",
-            "linearize v(u) v(ifp) v(ifn)",
-            f"wrdata tia_if_{index}.data v(u) v(ifp)-v(ifn)",
-            "destroy all",
-        ]
+    sweep = f"ac lin {TIA_AC[2]} {TIA_AC[0]:g} {TIA_AC[1]:g}"
+    for source, path, vectors in (
+            ("vcontrol", "tia_ac_input.data", "v(ifp)-v(ifn) v(mdp)-v(mdn) v(xtia.s1p)-v(xtia.s1n)"),
+            ("imillerp imillern", "tia_ac_miller.data", "v(ifp)-v(ifn)"),
+            ("ioutp ioutn", "tia_ac_output.data", "v(ifp)-v(ifn)")):
+        lines += [f"alter @{name}[acmag] = 1" for name in source.split()]
+        lines += [sweep, f"wrdata {path} {vectors}", "destroy all"]
+        lines += [f"alter @{name}[acmag] = 0" for name in source.split()]
+    lines.append("unset wr_singlescale")
+    for freq, drives in TIA_TONES.items():
+        for index, drive in enumerate(drives):
+            lines += [
+                f"alter @vcontrol[sin] = [ 0 {drive:g} {freq:g} ]",
+                f"tran 0.1n {TIA_SETTLE_S + 1 / freq:g} {TIA_SETTLE_S:g} 0.2n",
+                "linearize v(u) v(ifp) v(ifn)",
+                f"wrdata {tia_tone_file(freq, index)} v(u) v(ifp)-v(ifn)",
+                "destroy all",
+            ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def tia_tones(directory, small):
-    """Linear output peak of each IF tone through the TIA, and its fundamental over its linear output."""
-    stop = TIA_SETTLE_S + 1 / FIF
+def tia_tone_file(freq, index):
+    return f"tia_{freq / 1e6:g}mhz_{index}.data"
+
+
+def tia_tones(directory, freq, small):
+    """Linear output peak of each tone at freq through the TIA, and its fundamental over its linear output."""
+    stop = TIA_SETTLE_S + 1 / freq
     amplitudes, gains = [], []
-    for index in range(len(TIA_DRIVE_A)):
-        time, signals = measure.read_wrdata(os.path.join(directory, f"tia_if_{index}.data"), ["u", "out"])
-        drive = measure.tone(time, signals["u"], FIF, TIA_SETTLE_S, stop)
-        output = measure.tone(time, signals["out"], FIF, TIA_SETTLE_S, stop)
+    for index in range(len(TIA_TONES[freq])):
+        time, signals = measure.read_wrdata(os.path.join(directory, tia_tone_file(freq, index)), ["u", "out"])
+        drive = measure.tone(time, signals["u"], freq, TIA_SETTLE_S, stop)
+        output = measure.tone(time, signals["out"], freq, TIA_SETTLE_S, stop)
         linear = drive * small
         amplitudes.append(abs(linear))
         gains.append(output / linear)
     return np.array(amplitudes), np.array(gains)
+
+
+def tia_network(directory):
+    """The TIA's tabled network functions: transimpedance, pair and Miller voltages, and two responses."""
+    freqs = np.linspace(*TIA_AC)
+    columns = {}
+    for path, names in (("tia_ac_input.data", ("transimpedance", "pair", "miller")),
+                        ("tia_ac_miller.data", ("from_miller",)),
+                        ("tia_ac_output.data", ("from_output",))):
+        table = read_table(os.path.join(directory, path), 1 + 2 * len(names))
+        if table.shape[0] != freqs.size or np.max(np.abs(table[:, 0] - freqs)) > 1e-6 * freqs[-1]:
+            raise BenchError(f"{path}: not the sweep of {TIA_AC[2]} points from {TIA_AC[0]:g} to {TIA_AC[1]:g} Hz")
+        for i, name in enumerate(names):
+            columns[name] = table[:, 1 + 2 * i] + 1j * table[:, 2 + 2 * i]
+    return freqs, columns
+
+
+def tia_model(directory):
+    """The TIA's large-signal model, with the tones it was fitted to, from the TIA deck's tables.
+
+    The TIA's distortion comes from two paths. The input pair is driven by the loop's error,
+    which grows as the loop gain falls with frequency (about 0.09 V per volt of output at
+    20 MHz and 0.18 at 50 MHz at tt), and its current reaches the output through the Miller
+    node. The output stage is driven by the Miller node, which follows the output nearly
+    flat. A single set of terms at one frequency can't follow both, so the tones at two
+    frequencies give each path its own.
+    """
+    freqs, columns = tia_network(directory)
+    reference = int(np.argmin(np.abs(freqs - FIF)))
+    transimpedance = columns["transimpedance"]
+
+    def normalised(values):
+        return odimix.tabled(freqs, values / values[reference])
+
+    controls = [normalised(columns["pair"] / transimpedance), normalised(columns["miller"] / transimpedance)]
+    responses = [normalised(columns["from_miller"]), normalised(columns["from_output"])]
+    tones, fits = {}, []
+    for freq in TIA_TONES:
+        index = int(np.argmin(np.abs(freqs - freq)))
+        tones[freq] = tia_tones(directory, freq, transimpedance[index])
+        fits.append(odimix.fit_tia(*tones[freq]))
+    tia = odimix.split_tia(FIF, normalised(transimpedance), controls, responses, list(TIA_TONES), fits)
+    return tia, tones
 
 
 def noise_deck(header, netlist, code, source_ohm):
@@ -582,9 +644,8 @@ def main():
 
     # TIA AT THE IF
     source_ohm = odimix.baseband_source_impedance(mixer, FIF).real
-    log = stab.simulate(tia_if_deck(header, netlist, code, source_ohm), "tia_if.sp", directory)
-    small = complex(*stab.echoed(log, "tia_small"))
-    tia_amplitudes, tia_gains = tia_tones(directory, small)
+    stab.simulate(tia_if_deck(header, netlist, code, source_ohm), "tia_if.sp", directory)
+    tia, tia_tone_table = tia_model(directory)
 
     # MODEL FIGURES
     gain = odimix.conversion_gain_db(mixer, FIF)
@@ -592,10 +653,11 @@ def main():
         mixer=mixer, fif=FIF,
         gate1=odimix.resample_period(gp, 32), gate2=odimix.resample_period(gn, 32),
         fit1=fits[1], fit2=fits[2], gate_grid=gates,
-        tia_fit=odimix.fit_tia(tia_amplitudes, tia_gains),
+        tia=tia,
     )
     icp1db = odimix.compression_point_dbm(large)
-    switches_alone = odimix.LargeSignal(**{**large.__dict__, "tia_fit": large.tia_fit[:1]})
+    switches_alone = odimix.LargeSignal(**{**large.__dict__, "tia": odimix.Tia(
+        tia.reference, tia.transfer, tia.controls, tia.responses, np.zeros_like(tia.terms))})
     tia_alone = odimix.LargeSignal(**{**large.__dict__, "fit1": fits[1][:, :2], "fit2": fits[2][:, :2]})
     drop_switches = gain - odimix.gain_over_power(switches_alone, [icp1db])[0]
     drop_tia = gain - odimix.gain_over_power(tia_alone, [icp1db])[0]
@@ -642,7 +704,10 @@ def main():
              two_tone=np.array([odimix.two_tone(large, p, 1e6) for p in np.arange(-40.0, -9.0, 2.0)]),
              two_tone_powers=np.arange(-40.0, -9.0, 2.0),
              if_curve=np.array(IF_CURVE), nf_curve=np.array(noise_curve),
-             tia_amplitudes=tia_amplitudes, tia_gains=tia_gains, tia_fit=large.tia_fit,
+             tia_tone_freqs=np.array(list(TIA_TONES)),
+             tia_amplitudes=np.array([tia_tone_table[f][0] for f in TIA_TONES]),
+             tia_gains=np.array([tia_tone_table[f][1] for f in TIA_TONES]),
+             tia_terms=tia.terms,
              gain=gain, transistor=transistor, icp1db=icp1db, iip3=iip3, iip3_tones=iip3_tones, leak=leak, nf=nf)
 
     print(f"transistor_gain_db = {transistor:.3f}")
@@ -651,12 +716,16 @@ def main():
     print(f"icp1db_dbm = {icp1db:.2f}")
     print(f"drop_switches_db = {drop_switches:.2f}")
     print(f"drop_tia_db = {drop_tia:.2f}")
-    tia_fitted = 1 + odimix.describing_basis(tia_amplitudes, 2 * len(large.tia_fit) - 1) @ large.tia_fit[1:]
-    for index, (amplitude, tia_gain, fitted) in enumerate(zip(tia_amplitudes, tia_gains, tia_fitted)):
-        print(f"tia_tone{index}_v = {amplitude:.3f}")
-        print(f"tia_tone{index}_db = {20 * np.log10(abs(tia_gain)):.3f}")
-        print(f"tia_tone{index}_deg = {np.degrees(np.angle(tia_gain)):.3f}")
-        print(f"tia_tone{index}_fit_db = {20 * np.log10(abs(fitted)):.3f}")
+    degree = 2 * tia.terms.shape[1] + 1
+    for freq, (amplitudes, tia_gains) in tia_tone_table.items():
+        fitted = 1 + odimix.describing_basis(amplitudes, degree) @ tia.describing_terms(freq)
+        for index, (amplitude, tia_gain, fit) in enumerate(zip(amplitudes, tia_gains, fitted)):
+            tag = f"tia_{freq / 1e6:g}mhz_tone{index}"
+            print(f"{tag}_v = {amplitude:.3f}")
+            print(f"{tag}_db = {20 * np.log10(abs(tia_gain)):.3f}")
+            print(f"{tag}_deg = {np.degrees(np.angle(tia_gain)):.3f}")
+            print(f"{tag}_fit_db = {20 * np.log10(abs(fit)):.3f}")
+            print(f"{tag}_fit_deg = {np.degrees(np.angle(fit)):.3f}")
     print(f"iip3_dbm = {iip3:.2f}")
     print(f"iip3_tones_dbm = {iip3_tones:.2f}")
     print(f"lo_leak_dbm = {leak:.2f}")

@@ -289,24 +289,111 @@ def fit_tia(amplitude, gain, degree=7):
     return np.concatenate([[1.0], higher])
 
 
-def analytic(period):
-    """Analytic signal x + jH{x} of one period of a real waveform."""
-    count = len(period)
-    weight = np.zeros(count)
-    weight[0] = 1
-    weight[1:(count + 1) // 2] = 2
-    if count % 2 == 0:
-        weight[count // 2] = 1
-    return np.fft.ifft(np.fft.fft(period) * weight)
+def tabled(freqs, values):
+    """A network function from a table on rising frequencies, linear between entries.
+
+    Below the table it holds its first entry, and above the table it is zero.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if freqs.ndim != 1 or freqs.shape != values.shape or freqs.size < 2 or np.any(np.diff(freqs) <= 0):
+        raise ModelError("a network table must hold two or more rising frequencies, one value each")
+    if not np.all(np.isfinite(values)):
+        raise ModelError("a network table holds a value that is not finite")
+
+    def function(freq):
+        f = np.abs(np.asarray(freq, dtype=float))
+        inside = np.interp(f, freqs, values.real) + 1j * np.interp(f, freqs, values.imag)
+        return np.where(f <= freqs[-1], inside, 0)
+    return function
 
 
-def tia_output(tia_fit, linear_output):
-    """The TIA's output over one period of its linear output, through its odd terms at the IF.
+def through(waveform, response, step):
+    """One period of a real waveform through a network function given at f >= 0."""
+    spectrum = np.fft.rfft(waveform)
+    freqs = np.fft.rfftfreq(len(waveform), step)
+    return np.fft.irfft(spectrum * response(freqs), len(waveform))
 
-    A complex term turns its products by its own angle at every frequency, as at the IF.
+
+@dataclass
+class Tia:
+    """The IF amplifier at large signal: its linear output, then the odd terms of each nonlinear path.
+
+    transfer is the linear output over its value at the reference frequency. A path is a
+    device group whose current is an odd function of its control voltage (the input pair
+    of the pair's input, the output stage of the Miller node). control gives that voltage
+    per volt of linear output and response the output per unit of the path's current, both
+    over their values at the reference. terms[p, i] is path p's term of order 2i + 3, in
+    volts of output at the reference frequency, and complex, because each path's distortion
+    there is turned by the loop.
+    """
+    reference: float
+    transfer: Callable
+    controls: list
+    responses: list
+    terms: np.ndarray
+
+    def describing_terms(self, freq, degree=None):
+        """Odd terms b3, b5, ... of the fundamental over the linear output for one tone at freq."""
+        orders = 2 * np.arange(self.terms.shape[1]) + 3
+        total = np.zeros(orders.size, dtype=complex)
+        for control, response, terms in zip(self.controls, self.responses, self.terms):
+            c = complex(control(freq))
+            total += terms * abs(c) ** (orders - 1) * c * complex(response(freq))
+        return total
+
+
+def linear_tia(reference=20e6):
+    """A TIA without distortion and with a flat transfer."""
+    flat = tabled([0.0, 1e12], [1.0, 1.0])
+    return Tia(reference, flat, [flat], [flat], np.zeros((1, 1), dtype=complex))
+
+
+def memoryless_tia(terms, reference=20e6):
+    """A TIA whose odd terms act on its linear output alone, the same at every frequency."""
+    flat = tabled([0.0, 1e12], [1.0, 1.0])
+    return Tia(reference, flat, [flat], [flat], np.atleast_2d(np.asarray(terms, dtype=complex)))
+
+
+def split_tia(reference, transfer, controls, responses, freqs, fits):
+    """Odd terms of each path from the describing terms fitted at as many frequencies as paths.
+
+    fits[k] is fit_tia's result at freqs[k]. For one tone at f, path p's term of order n
+    adds t |C(f)|^(n-1) C(f) R(f) to the fitted term of that order, which at each order
+    gives a square system in the paths' terms.
+    """
+    fits = np.asarray(fits, dtype=complex)
+    if len(freqs) != len(controls) or len(controls) != len(responses) or fits.shape[0] != len(freqs):
+        raise ModelError("the TIA needs one fitted frequency for every nonlinear path")
+    if not np.allclose(fits[:, 0], 1):
+        raise ModelError("each fit must begin with the linear term 1")
+    orders = 2 * np.arange(fits.shape[1] - 1) + 3
+    terms = np.zeros((len(controls), orders.size), dtype=complex)
+    for i, n in enumerate(orders):
+        system = np.array([[abs(complex(c(f))) ** (n - 1) * complex(c(f)) * complex(r(f))
+                            for c, r in zip(controls, responses)] for f in freqs])
+        if np.linalg.cond(system) > 1e6:
+            raise ModelError("the TIA's paths can't be told apart at the fitted frequencies")
+        terms[:, i] = np.linalg.solve(system, fits[:, 1 + i])
+    return Tia(reference, transfer, list(controls), list(responses), terms)
+
+
+def tia_output(tia, linear_output, step):
+    """The TIA's output over one period of its linear output, sampled every step.
+
+    Each path's control voltage is taken through its control function, raised to each odd
+    power and taken through its response times its complex term. Because the input pair's
+    control rises with frequency as the loop gain falls, and the output stage's does not,
+    products and tones at other frequencies follow from the terms at the reference.
     """
     x = np.asarray(linear_output, dtype=float)
-    return np.real(sum(c * analytic(x ** (2 * i + 1)) for i, c in enumerate(tia_fit)))
+    output = x.copy()
+    for control, response, terms in zip(tia.controls, tia.responses, tia.terms):
+        u = through(x, control, step)
+        for i, term in enumerate(terms):
+            if term != 0:
+                output += through(u ** (2 * i + 3), lambda f: term * response(f), step)
+    return output
 
 
 @dataclass
@@ -319,7 +406,7 @@ class LargeSignal:
     fit1: np.ndarray
     fit2: np.ndarray
     gate_grid: np.ndarray
-    tia_fit: np.ndarray
+    tia: Tia
     samples_per_lo: int = 32
 
 
@@ -368,8 +455,11 @@ def if_tones(large, time, gate1, gate2, tones, read):
 
     The fits hold the drains at VICM, where the linear model has the drain capacitors and
     the TIA's input, so the commutated current is scaled to meet the linear model's IF
-    output at a small signal. The fits then set only the shape of the compression.
+    output at a small signal. The fits then set only the shape of the compression. Away
+    from large.fif the linear output follows the TIA's own transfer.
     """
+    if abs(large.tia.reference - large.fif) > 1e-6 * large.fif:
+        raise ModelError("the TIA's terms must be taken at the model's IF")
     step = time[1] - time[0]
     index = int(round(large.fif * time.size * step))
     tiny = emf_peak(-80.0)
@@ -382,8 +472,8 @@ def if_tones(large, time, gate1, gate2, tones, read):
 
     # the TIA sees only the baseband: everything below a tenth of the LO
     baseband = np.where(bins < large.mixer.flo / 10, spectrum, 0)
-    linear = np.fft.irfft(baseband * zt * time.size / 2, time.size)
-    output = np.fft.rfft(tia_output(large.tia_fit, linear)) / time.size * 2
+    linear = np.fft.irfft(baseband * zt * large.tia.transfer(bins) * time.size / 2, time.size)
+    output = np.fft.rfft(tia_output(large.tia, linear, step)) / time.size * 2
     return [output[int(round(f * time.size * step))] for f in read]
 
 
@@ -438,7 +528,7 @@ def iip3_tones_dbm(large, if_low, if_high, power_dbm=-30.0):
 
     The products lie at 2 if_low - if_high and 2 if_high - if_low. Each one's IP3 is the
     tone power plus half the ratio, in dB, of its adjacent fundamental over it. Every tone
-    takes the linear network's response at large.fif.
+    takes the switch network's response at large.fif and the TIA's at its own frequency.
     """
     spacing = if_high - if_low
     if spacing <= 0 or 2 * if_low <= if_high:

@@ -77,10 +77,13 @@ whole odimix with the code forced to the one found by the DC sweep.
 - Compression and intermodulation: quasi-static, from polynomial fits of each switch's
   channel current and of the TIA's output at the IF. The drains are held at VICM in the
   switch fits, so the commutated current is scaled to the linear gain at small signal.
-  The TIA enters as odd terms in its linear output, fitted to the fundamental of 20 MHz
-  tones at four drives with the switches' IF impedance at its inputs, because its loop
-  gain at the IF is far below its loop gain at DC. The terms are complex, because that
-  loop turns the distortion out of phase with the signal, and act on the analytic signal.
+  The TIA is driven at the IF rather than at DC, because its loop gain at the IF is far
+  below its loop gain at DC. It enters as two nonlinear paths: the input pair, driven by
+  the loop's error, which rises with frequency as the loop gain falls, and the output
+  stage, driven by the Miller node, which follows the output. Each path is an odd curve
+  between its control and its response, both from AC sweeps of the TIA with the switches'
+  IF impedance at its inputs, and its complex terms come from tones at 20 and 50 MHz at
+  four drives each. The linear output follows the TIA's own transimpedance over the IF.
 - LO leakage: the gate-to-RF charge of each switch over its gate waveform, injected into
   the pumped network and carried to the 50 ohm source through the match.
 - Noise: ngspice has no periodic noise analysis and its devices are silent in transient,

@@ -440,3 +440,36 @@ Each entry says what failed, its cause and its fix.
   on code 15 against the crossing's 23 and the three slow_cold runs were void. The operating
   points of the crossing search after a transient converge at every corner, so s11 went
   back to the search in the transient.
+- The model's IIP3 at the two-tone run's tones stayed 2.17 dB above the transistors' at tt
+  (+5.05 against +2.88 dBm, CI check on a clean clone of 6e8b0ac), because its TIA terms
+  came from 20 MHz tones alone. The TIA on the switches' IF impedance (135.8 ohm), driven
+  with 30 and 40 MHz tones of 0.45 mA each, gave products of -58.5 dBV at 20 MHz and
+  -57.2 dBV at 50 MHz, where the 20 MHz terms give -64.8 and -65.6 dBV. Single tones of
+  0.5 mA at 30, 40 and 50 MHz gave cubic terms 1.8, 3.1 and 4.6 times the one at 20 MHz
+  (scratch block runs of the TIA at tt, 2026-12-24). Two device groups distort with
+  different frequency behaviour. The input pair is driven by the loop's error, which
+  rises from 0.085 to 0.18 V per volt of output between 20 and 50 MHz as the loop gain
+  falls, while the output stage is driven by the Miller node, which stays near 0.3 V per
+  volt. A single path of either kind, carried from 20 MHz by its own AC response, missed
+  those single tones: the pair alone by 2.6 to 3.5 dB over, the output stage alone by 3.9
+  to 9.2 dB under. A cubic tied to the output frequency, read from two tones, can't serve
+  both either, since a 50 MHz tone gave 0.30 per V^2 and the 50 MHz product of the 30 and
+  40 MHz tones 0.18 per V^2. The model now takes the TIA as those two paths, each an odd
+  curve between its control and its response from the TIA deck's AC sweeps, with terms
+  split between them by tones at 20 and at 50 MHz, and lets the linear output follow the
+  TIA's transimpedance over the band. Split at 20 and 30 MHz instead, the same runs
+  predict the 40 and 50 MHz single tones within 0.1 dB. At tt the model now gives
+  iip3_tones of +2.66 dBm, 0.22 dB under the transistors, icp1db of -7.60 dBm as before,
+  iip3 of +5.99 dBm (was +6.11) and gain_error of 0.082 dB as before (`signoff sim` of
+  `model` at tt, 2026-12-24). The TIA deck takes 31 to 37 CPU seconds at tt against 17,
+  and the whole model bench 482 against 443.
+- The two paths still miss the TIA's own two-tone products at 0.45 mA a tone: -56.4 dBV
+  at 20 MHz (2.1 dB over) and -58.5 dBV at 50 MHz (1.3 dB under), so the worse product
+  is 0.8 dB over (the tables of the tt run above against the scratch two-tone runs). The
+  likely cause is the 10 MHz beat of the two tones, whose second-order products reach
+  the pair and the output stage through the common-mode path, where single tones put
+  only DC and their second harmonic. The model carries no even-order path, so this is
+  left as it is.
+- The first cut of the two-frequency TIA deck wrote its tone files with wr_singlescale
+  still set from the AC sweeps, so each file had three columns and the bench refused it
+  (scratch run of the deck at tt). The deck now unsets it before the tones.
