@@ -338,11 +338,10 @@ def tia_network(directory):
 def tia_model(directory):
     """The TIA's large-signal model, with the tones it was fitted to, from the TIA deck's tables.
 
-    The TIA's distortion comes from two paths. The input pair is driven by the loop's error,
-    which grows as the loop gain falls with frequency (about 0.09 V per volt of output at
-    20 MHz and 0.18 at 50 MHz at tt), and its current reaches the output through the Miller
-    node. The output stage is driven by the Miller node, which follows the output nearly
-    flat. A single set of terms at one frequency can't follow both, so the tones at two
+    The TIA distorts in two places. The input pair is driven by the loop's error, which
+    grows as the loop gain falls with frequency, and its current reaches the output through
+    the Miller node. The output stage is driven by the Miller node, which follows the
+    output nearly flat. Terms at one frequency can't follow both, so the tones at two
     frequencies give each path its own.
     """
     freqs, columns = tia_network(directory)

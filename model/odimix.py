@@ -320,12 +320,11 @@ class Tia:
     """The IF amplifier at large signal: its linear output, then the odd terms of each nonlinear path.
 
     transfer is the linear output over its value at the reference frequency. A path is a
-    device group whose current is an odd function of its control voltage (the input pair
-    of the pair's input, the output stage of the Miller node). control gives that voltage
-    per volt of linear output and response the output per unit of the path's current, both
-    over their values at the reference. terms[p, i] is path p's term of order 2i + 3, in
-    volts of output at the reference frequency, and complex, because each path's distortion
-    there is turned by the loop.
+    device group whose current is an odd function of its own control voltage, such as the
+    input pair driven across its inputs. control gives that voltage per volt of linear
+    output and response the output per unit of the group's current, both over their values
+    at the reference. terms[p, i] is path p's term of order 2i + 3 in the linear output at
+    the reference, complex because the loop turns each group's distortion there.
     """
     reference: float
     transfer: Callable
@@ -333,7 +332,7 @@ class Tia:
     responses: list
     terms: np.ndarray
 
-    def describing_terms(self, freq, degree=None):
+    def describing_terms(self, freq):
         """Odd terms b3, b5, ... of the fundamental over the linear output for one tone at freq."""
         orders = 2 * np.arange(self.terms.shape[1]) + 3
         total = np.zeros(orders.size, dtype=complex)
@@ -382,9 +381,9 @@ def tia_output(tia, linear_output, step):
     """The TIA's output over one period of its linear output, sampled every step.
 
     Each path's control voltage is taken through its control function, raised to each odd
-    power and taken through its response times its complex term. Because the input pair's
-    control rises with frequency as the loop gain falls, and the output stage's does not,
-    products and tones at other frequencies follow from the terms at the reference.
+    power and taken through its response times its complex term. The two network
+    functions carry the terms from the reference to other tones and products, where the
+    loop gain differs.
     """
     x = np.asarray(linear_output, dtype=float)
     output = x.copy()
