@@ -461,8 +461,12 @@ Each entry says what failed, its cause and its fix.
   predict the 40 and 50 MHz single tones within 0.1 dB. At tt the model now gives
   iip3_tones of +2.66 dBm, 0.22 dB under the transistors, icp1db of -7.60 dBm as before,
   iip3 of +5.99 dBm (was +6.11) and gain_error of 0.082 dB as before (`signoff sim` of
-  `model` at tt, 2026-12-24). The TIA deck takes 31 to 37 CPU seconds at tt against 17,
-  and the whole model bench 482 against 443.
+  `model` at tt, 2026-12-24). At slow_cold and fast, iip3_tones moved from +2.27 to
+  +0.40 dBm and from +6.77 to +4.40 dBm, while icp1db (-9.09 and -7.14 dBm) and
+  gain_error stayed as they were and iip3 moved by 0.03 dB at most (`signoff sim` of
+  `model` at each corner before and after, 2026-12-24). The TIA deck takes 30 to 36 CPU
+  seconds at tt against 17 to 21 for the deck of 20 MHz tones alone (both decks timed
+  back to back on the shared machine). Its AC sweeps take 3 of those seconds.
 - The two paths still miss the TIA's own two-tone products at 0.45 mA a tone: -56.4 dBV
   at 20 MHz (2.1 dB over) and -58.5 dBV at 50 MHz (1.3 dB under), so the worse product
   is 0.8 dB over (the tables of the tt run above against the scratch two-tone runs). The
