@@ -470,10 +470,12 @@ Each entry says what failed, its cause and its fix.
 - The two paths still miss the TIA's own two-tone products at 0.45 mA a tone: -56.4 dBV
   at 20 MHz (2.1 dB over) and -58.5 dBV at 50 MHz (1.3 dB under), so the worse product
   is 0.8 dB over (the tables of the tt run above against the scratch two-tone runs). The
-  likely cause is the 10 MHz beat of the two tones, whose second-order products reach
-  the pair and the output stage through the common-mode path, where single tones put
-  only DC and their second harmonic. The model carries no even-order path, so this is
-  left as it is.
+  cause is the tones' 10 MHz beat. Each half's second-order terms put it on the outputs'
+  common mode (-29.0 dBV), where the common-mode loop holds it poorly, and it mixes back
+  into the differential products. Tones of the same drive at 34 and 36 MHz leave -40.8
+  dBV of common mode at their 2 MHz beat, and there the paths give the TIA's products
+  at 32 and 38 MHz within 0.8 and 0.2 dB (scratch block runs at tt, 2026-12-24). The
+  model carries no common-mode path, so this is left as it is.
 - The first cut of the two-frequency TIA deck wrote its tone files with wr_singlescale
   still set from the AC sweeps, so each file had three columns and the bench refused it
   (scratch run of the deck at tt). The deck now unsets it before the tones.
