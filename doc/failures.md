@@ -440,3 +440,42 @@ Each entry says what failed, its cause and its fix.
   on code 15 against the crossing's 23 and the three slow_cold runs were void. The operating
   points of the crossing search after a transient converge at every corner, so s11 went
   back to the search in the transient.
+- The model's IIP3 at the two-tone run's tones stayed 2.17 dB above the transistors' at tt
+  (+5.05 against +2.88 dBm, CI check on a clean clone of 6e8b0ac), because its TIA terms
+  came from 20 MHz tones alone. The TIA on the switches' IF impedance (135.8 ohm), driven
+  with 30 and 40 MHz tones of 0.45 mA each, gave products of -58.5 dBV at 20 MHz and
+  -57.2 dBV at 50 MHz, where the 20 MHz terms give -64.8 and -65.6 dBV. Single tones of
+  0.5 mA at 30, 40 and 50 MHz gave cubic terms 1.8, 3.1 and 4.6 times the one at 20 MHz
+  (scratch block runs of the TIA at tt, 2026-12-24). Two device groups distort with
+  different frequency behaviour. The input pair is driven by the loop's error, which
+  rises from 0.085 to 0.18 V per volt of output between 20 and 50 MHz as the loop gain
+  falls, while the output stage is driven by the Miller node, which stays near 0.3 V per
+  volt. A single path of either kind, carried from 20 MHz by its own AC response, missed
+  those single tones: the pair alone by 2.6 to 3.5 dB over, the output stage alone by 3.9
+  to 9.2 dB under. A cubic tied to the output frequency, read from two tones, can't serve
+  both either, since a 50 MHz tone gave 0.30 per V^2 and the 50 MHz product of the 30 and
+  40 MHz tones 0.18 per V^2. The model now takes the TIA as those two paths, each an odd
+  curve between its control and its response from the TIA deck's AC sweeps, with terms
+  split between them by tones at 20 and at 50 MHz, and lets the linear output follow the
+  TIA's transimpedance over the band. Split at 20 and 30 MHz instead, the same runs
+  predict the 40 and 50 MHz single tones within 0.1 dB. At tt the model now gives
+  iip3_tones of +2.66 dBm, 0.22 dB under the transistors, icp1db of -7.60 dBm as before,
+  iip3 of +5.99 dBm (was +6.11) and gain_error of 0.082 dB as before (`signoff sim` of
+  `model` at tt, 2026-12-24). At slow_cold and fast, iip3_tones moved from +2.27 to
+  +0.40 dBm and from +6.77 to +4.40 dBm, while icp1db (-9.09 and -7.14 dBm) and
+  gain_error stayed as they were and iip3 moved by 0.03 dB at most (`signoff sim` of
+  `model` at each corner before and after, 2026-12-24). The TIA deck takes 30 to 36 CPU
+  seconds at tt against 17 to 21 for the deck of 20 MHz tones alone (both decks timed
+  back to back on the shared machine). Its AC sweeps take 3 of those seconds.
+- The two paths still miss the TIA's own two-tone products at 0.45 mA a tone: -56.4 dBV
+  at 20 MHz (2.1 dB over) and -58.5 dBV at 50 MHz (1.3 dB under), so the worse product
+  is 0.8 dB over (the tables of the tt run above against the scratch two-tone runs). The
+  cause is the tones' 10 MHz beat. Each half's second-order terms put it on the outputs'
+  common mode (-29.0 dBV), where the common-mode loop holds it poorly, and it mixes back
+  into the differential products. Tones of the same drive at 34 and 36 MHz leave -40.8
+  dBV of common mode at their 2 MHz beat, and there the paths give the TIA's products
+  at 32 and 38 MHz within 0.8 and 0.2 dB (scratch block runs at tt, 2026-12-24). The
+  model carries no common-mode path, so this is left as it is.
+- The first cut of the two-frequency TIA deck wrote its tone files with wr_singlescale
+  still set from the AC sweeps, so each file had three columns and the bench refused it
+  (scratch run of the deck at tt). The deck now unsets it before the tones.
