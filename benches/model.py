@@ -176,27 +176,21 @@ def capacitance_deck(header, netlist, code):
 
 
 def gate_deck(header, netlist, code):
-    """Switch gates with the LO running, the LO chain on its real load, drains at VICM through 20 ohm."""
-    lines = preamble("gate waveforms", header, netlist, code)
-    lines += lo_sources()
+    """Switch gates with the LO running, in the whole odimix at the code, RF port terminated."""
+    lines = top_deck("gate waveforms", header, netlist, code)
     lines += [
-        "xbuf lop lon dip din vdd 0 lo_buffer",
-        "xcore rf mdp mdn gp gn dip din drvp drvn vbr rd vicm vdd 0 core",
-        "xcaps drvp drvn gp gn vbg mdp mdn 0 core_caps",
-        "cwdip dip 0 20f",
-        "cwdin din 0 20f",
-        "xmatch rfin rf 0 rf_match",
         "rrf rfin 0 50",
-        "* 20 ohm to VICM stands in for each TIA input",
-        "rtiap mdp vicm 20",
-        "rtian mdn vicm 20",
         ".control",
-        "save v(gp) v(gn)",
+        "set xtrtol=7",
+    ]
+    lines += code_bridges(code)
+    lines += [
+        "save v(xdut.gp) v(xdut.gn)",
         "* reltol 1e-3: at fast the model's gain, NF and IIP3 did not move against 1e-4",
         "option reltol=1e-3",
         "tran 2p 24n 0 4p",
-        "linearize v(gp) v(gn)",
-        "wrdata gates.data v(gp) v(gn)",
+        "linearize v(xdut.gp) v(xdut.gn)",
+        "wrdata gates.data v(xdut.gp) v(xdut.gn)",
         ".endc",
         ".end",
         "",
@@ -412,11 +406,10 @@ def top_netlist():
     return text.replace("$ROOT", os.getcwd())
 
 
-def chain_deck(header, netlist, code):
-    """The whole odimix at a forced code: LO and RF from the start, one 50 ns window from 20 ns."""
-    erf = odimix.emf_peak(PRF_DBM)
+def top_deck(title, header, netlist, code):
+    """The whole odimix with its LO, clock held high and reset held, loaded at the IF."""
     lines = [
-        "odimix model: transistor gain at the calibrated code",
+        f"odimix model: {title}",
         f".include {header}",
         f".include {netlist}",
         ".include top.spice",
@@ -426,19 +419,31 @@ def chain_deck(header, netlist, code):
     ]
     lines += lo_sources()
     lines += [
-        "* clock high, reset held: the code bridges are forced to the code by their levels",
         "vclk clk 0 {vdd}",
         "vrst rst_n 0 0",
         "vstart start 0 0",
-        f"vrf src 0 dc 0 sin(0 {erf:.6g} {FLO + FIF:g} 0)",
-        "rrf src rfin 50",
         "rload ifp ifn 10k",
         "cload ifp ifn 2p",
+    ]
+    return lines
+
+
+def code_bridges(code):
+    """The code bridges forced to the code by their output levels, whatever the logic holds."""
+    return [f"altermod code_bridge{bit} out_low={level} out_high={level}" for bit, level in stab.code_levels(code)]
+
+
+def chain_deck(header, netlist, code):
+    """The whole odimix at a forced code: LO and RF from the start, one 50 ns window from 20 ns."""
+    erf = odimix.emf_peak(PRF_DBM)
+    lines = top_deck("transistor gain at the calibrated code", header, netlist, code)
+    lines += [
+        f"vrf src 0 dc 0 sin(0 {erf:.6g} {FLO + FIF:g} 0)",
+        "rrf src rfin 50",
         ".control",
         "set xtrtol=7",
     ]
-    for bit, level in stab.code_levels(code):
-        lines.append(f"altermod code_bridge{bit} out_low={level} out_high={level}")
+    lines += code_bridges(code)
     lines += [
         "save v(src) v(ifp) v(ifn)",
         "* reltol 3e-4, as in the chain bench",
@@ -572,7 +577,12 @@ def noise_psd(directory, index):
 
 # MAIN
 
-def main():
+def main(argv):
+    # "gain": the blocks of the small-signal conversion gain alone, a short run on which
+    # the planted LO fault is judged
+    if argv not in ([], ["gain"]):
+        raise BenchError(f"unknown arguments {argv}")
+    gain_only = argv == ["gain"]
     directory = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -593,9 +603,6 @@ def main():
     stab.simulate(gate_deck(header, netlist, code), "gates.sp", directory)
     stab.simulate(match_deck(header, netlist, code), "match.sp", directory)
     stab.simulate(baseband_deck(header, netlist, code), "baseband.sp", directory)
-    log = stab.simulate(replica_deck(header, netlist, code), "replica.sp", directory)
-    replica_final, target = stab.echoed(log, "replica_final")
-    replica_above, _ = stab.echoed(log, "replica_above")
 
     # SWITCH FITS
     rf_steps = int(round(2 * RF_SWEEP / 0.01)) + 1
@@ -643,6 +650,14 @@ def main():
         transimpedance=lookup(freqs, zt),
         sidebands=SIDEBANDS,
     )
+
+    if gain_only:
+        print(f"gain_db = {odimix.conversion_gain_db(mixer, FIF):.3f}")
+        return
+
+    log = stab.simulate(replica_deck(header, netlist, code), "replica.sp", directory)
+    replica_final, target = stab.echoed(log, "replica_final")
+    replica_above, _ = stab.echoed(log, "replica_above")
 
     # TIA AT THE IF
     source_ohm = odimix.baseband_source_impedance(mixer, FIF).real
@@ -744,7 +759,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BenchError, odimix.ModelError, stab.MeasureError, measure.MeasureError,
             OSError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
