@@ -236,12 +236,16 @@ result is given, it names that run.
      - high
      - The command bench ``model`` simulates each block at the corner, feeds
        ``model/odimix.py``, and measures the transistor gain in the same command from a
-       90 ns run of the whole odimix at the code found by the DC sweep. Planted fault
-       ``lo_inputs_tied``: both LO inputs of the buffer on LOP in the top.
+       90 ns run of the whole odimix at the code found by the DC sweep. The switch gates'
+       waveforms come from a run of the whole top, so a slip in the top's LO wiring moves
+       the model too. Planted fault ``lo_inputs_tied``: both LO inputs of the buffer on
+       LOP in the top.
      - row ``model_gain_error``: 0.057 to 0.105 dB over the four corners (CI run of
-       2026-12-23 on 8e2da64); the fault gave 39.5 dB at tt (scratch ``signoff sim``) and
-       is caught in the faults check. pytest of the equations on an ideal switch, a lossless
-       match and a linear or cubic TIA.
+       2026-12-23 on 8e2da64). The fault is judged on ``model_gain_tt``, the model's gain
+       at tt from its small-signal blocks alone (bench ``model_gain``), which it took from
+       17.27 to -25.8 dB (scratch ``signoff sim`` of 2026-12-24 on a patched copy of
+       96c68e1). pytest of the equations on an ideal switch, a lossless match and a linear
+       or cubic TIA.
    * - D8
      - The calibration logic must be checked on its own, from reset, and hardened.
      - medium
@@ -329,16 +333,17 @@ result is given, it names that run.
        50 MHz lie clear of every second-order line, at -20 dBm a tone in one 100 ns window:
        +2.88 dBm. The first plan (2.44 and 2.45 GHz) put its products on the lines of
        f2-f1 and of the 20 MHz tone's second harmonic, which is why they grew 1.9 and 1.4
-       dB a dB. The model now takes the IF amplifier's odd terms, complex, from tones at
-       20 MHz on the switches' IF impedance instead of from its DC curve, which held the
-       amplifier's full loop gain. Its compression at tt moved from -10.4 to -7.6 dBm
-       against the transistors' -7.8 dBm, and its IIP3 at the two-tone bench's tones is
-       +5.05 dBm, 2.17 dB above the transistors (CI check on a clean clone of 6e8b0ac).
-       Terms from one frequency can't follow the loop gain's further fall at 40 to 50 MHz:
-       the amplifier alone on the bench's tones gave products 6.6 to 9 dB above what the
-       20 MHz terms predict.
+       dB a dB. The model takes the IF amplifier as two odd paths, its input pair and
+       its output stage, each between two network functions from AC sweeps of the
+       amplifier on the switches' IF impedance, with their terms split from tones at 20
+       and 50 MHz. Terms from one frequency could not follow the loop gain's fall over
+       the IF band: fitted at 20 MHz alone they put the model's IIP3 at the two-tone
+       bench's tones 2.17 dB above the transistors (CI check on a clean clone of
+       6e8b0ac). With the two paths the model gives +2.66 dBm against the
+       transistors' +2.76 dBm and an input compression of -7.60 dBm against
+       -7.83 dBm (CI check on a clean clone of 96c68e1).
      - row ``icp1db``; stretch rows ``iip3_two_tone`` and ``iip3_model_tt`` and the goal
-       ``iip3_model_error_db`` (at most 1 dB, pending).
+       ``iip3_model_error_db`` (at most 1 dB).
    * - L1
      - The switches' on-resistance was judged at gate peaks typed into ``signoff/core.toml``
        from an earlier chain run (1.211 V at tt), while the peak under mismatch is lower
@@ -716,3 +721,157 @@ but at slow_cold its operating points before any transient failed in the CI chec
 clean clone of bc4ffa0 (gmin stepping and ngspice's transient fallback), which left the
 search on code 15 against the crossing's 23 and voided the three runs. The deck went
 back to the search in the transient.
+
+Run time, third round
+---------------------
+
+``rusage`` of the s11 deck at tt (code from a DC search, 70 ns with the LO running, direct
+ngspice run of 2026-12-24) counted 75,442 Newton iterations over 16,105 accepted and 6,820
+rejected time points in 235 CPU seconds, 88 % of them in device evaluation. No Newton
+solve reached ngspice's iteration limit (``itl4=30`` changed nothing), so the rejected
+points are truncation-error rejections, and the cost of a step is set by the number of
+transistors. Three changes were kept:
+
+- The bias DAC's trees switch with PMOS alone. Each PMOS has its bulk on its upper node
+  and at least 0.4 VDD of gate drive, and the 1 um and 2 um NMOS beside them carried
+  almost nothing near mid-supply at slow_cold. The circuit has 124 PSP transistors fewer
+  (423 against 547), and the same s11 deck took 196 CPU s against 246 s beside it
+  (seven runs at once), reading -19.6535 against -19.6509 dB.
+- s11 takes its code from the DC search of the crossing, with the logic held in reset,
+  and runs the LO and RF from 0 s, so 140 ns of search with the LO idle is no longer
+  simulated. The search is one include (``code_search.ctl``) that the calibration check
+  uses too, and its operating points now start from the comparator's reset levels, which
+  is what failed at slow_cold in the earlier attempt.
+- The model's switch, capacitance and match decks leave out the bias DAC, whose outputs
+  they do not use. At tt they went from 17, 13, 56 and 10 s to 4, 2, 3 and under 1 s
+  (``signoff sim`` of ``model`` at tt, 2026-12-24, against the CI check of 6e8b0ac).
+
+The drawn core's configuration now runs beside odimix's in ``make signoff``, because
+odimix's faults check leaves most cores idle.
+
+The faults check reran the whole model bench at tt for ``lo_inputs_tied`` (264 s in the CI
+check of d32bd59). The model now takes the switch gates' waveforms from a run of the whole
+top at the code (24 ns, reltol 1e-3) instead of the LO chain, core and match on their own,
+and a bench ``model_gain`` runs only the blocks of the small-signal conversion gain. Its
+row ``model_gain_tt`` (at least 10 dB at tt) replaces ``model_gain_error_tt``, which only
+repeated the specification's ``model_gain_error`` at tt. At tt the model read 17.271 dB
+of gain, +2.66 dBm of IIP3 at the two-tone tones, -7.60 dBm of compression and 15.89 dB
+of noise figure against 17.269 dB, +2.66 dBm, -7.60 dBm and 15.89 dB with the old gate
+deck (scratch ``signoff sim`` of ``model`` at tt on 96c68e1 against the CI check of
+d32bd59). ``model_gain`` took 123 CPU s at tt, and 104 s with the fault planted, against
+279 s for the whole model bench.
+
+Figures before (CI check on a clean clone of 6e8b0ac) and after (CI check on a clean clone
+of b05e0d2, which holds the DAC and s11 changes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - before
+     - after
+   * - s11
+     - tt, 2.40, 2.44 and 2.48 GHz
+     - -16.018, -19.635, -20.681 dB
+     - -16.026, -19.651, -20.667 dB
+   * - s11
+     - fast
+     - -11.782, -14.781, -22.799 dB
+     - -11.793, -14.794, -22.827 dB
+   * - s11
+     - slow_cold
+     - -19.623, -16.755, -17.281 dB
+     - -19.586, -16.732, -17.314 dB
+   * - s11
+     - slow
+     - -18.431, -16.196, -13.927 dB
+     - -18.316, -16.116, -13.814 dB
+   * - chain
+     - tt, fast, slow, slow_cold
+     - 17.186, 17.270, 16.606, 17.603 dB
+     - 17.187, 17.269, 16.605, 17.603 dB
+   * - p1db
+     - tt
+     - -7.830 dBm
+     - -7.833 dBm
+   * - two_tone
+     - tt
+     - +2.875 dBm
+     - +2.756 dBm
+   * - dac_step, 16 LSB step
+     - tt, fast, slow, slow_cold
+     - 1.18, 0.90, 2.03, 5.59 ns
+     - 1.15, 0.88, 1.82, 5.02 ns
+   * - calibration
+     - every corner
+     - error 0 LSB, six cycles
+     - error 0 LSB, six cycles
+
+At slow the reflection moved by 0.08 to 0.11 dB, more than the 0.05 dB that a change of
+step or option may move a figure. The cause is the old deck, whose window opened 30 ns
+after DONE while the circuit still settled from the search. With its window opened 40 ns
+after the LO start instead of 20 ns, the old deck read -18.380 dB at slow and 2.40 GHz,
+half-way to the new deck's figure, while the new deck read -18.316 dB with either window
+(scratch ``signoff sim`` runs of both decks at slow, 2026-12-24). The new deck's figure is
+the settled one, and it was kept. A running comparator clock instead of a held one moved
+the new deck by 0.001 dB at the same point. The mismatch samples are new draws, because
+the kit draws each instance in turn and the circuit has fewer instances, so the leak
+bench's samples are not compared one by one. The two-tone figure moved by 0.12 dB with
+the DAC change alone (its deck did not change, and it runs at reltol 1e-3).
+
+Tried and dropped, on the s11 deck at tt and 2.44 GHz (direct ngspice runs of
+2026-12-24, seven at once, CPU seconds beside a 246 s reference run; before -19.6509 dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - s11
+     - iterations
+     - rejected points
+     - CPU s
+   * - trapezoidal integration
+     - -19.716 dB
+     - 58,783
+     - 5,427
+     - 202
+   * - trapezoidal, xmu 0.4
+     - -19.659 dB
+     - 59,459
+     - 5,501
+     - 203
+   * - trapezoidal, xmu 0.3
+     - -19.531 dB
+     - 61,853
+     - 5,933
+     - 220
+   * - trapezoidal, xmu 0.4, reltol 2e-4
+     - -19.578 dB
+     - 48,759
+     - 4,569
+     - 179
+   * - trapezoidal, xmu 0.4, steps of at most 5 ps
+     - -19.790 dB
+     - 53,368
+     - 1,598
+     - 194
+   * - steps of at most 5 ps
+     - -19.721 dB
+     - 67,705
+     - 3,917
+     - 233
+   * - chgtol 1e-13
+     - -19.306 dB
+     - 55,626
+     - 5,027
+     - 191
+   * - abstol 1e-10, vntol 1e-5, itl4 30 or maxord 3
+     - -19.654 to -19.651 dB
+     - 73,595 to 75,442
+     - 6,787 to 6,835
+     - 246 to 249
+
+Trapezoidal integration with xmu 0.4 came within 0.008 dB, but 0.3 and 0.5 moved the
+figure by 0.12 and 0.07 dB either way, so its agreement at one point was not taken as a
+property of the method. The CI time that these changes leave is in the README.

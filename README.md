@@ -27,11 +27,11 @@ CLK START RST_N ─ sar_cal (d_cosim) ─ code ─┬─ gate string ─ VBG
 
 No figure is signed off yet. `signoff run signoff/odimix.toml` ends SIGNOFF OPEN: what
 fails is listed in `signoff/pending`, namely two LO rows that carry three recorded
-attempts as out of reach, and the goal on the model's IIP3.
+attempts as out of reach.
 The switch pair, the replica and the final LO inverters are drawn (`layout/core.py`), and
 every bench runs on the extracted core; the other blocks are simulated from their
 schematics, as the specification has only the core drawn. Every figure below comes from
-the CI check of 2026-12-24 on a clean clone of 6e8b0ac (`.ci/run`, `signoff run` of both
+the CI check of 2026-12-24 on a clean clone of 96c68e1 (`.ci/run`, `signoff run` of both
 configurations), whose design is the one submitted. Worst is the worst value over the
 corners or mismatch samples that the row names. `doc/datasheet.md` holds the same figures
 with their margins and the curves.
@@ -43,7 +43,7 @@ with their margins and the curves.
 | gain spread over the corners | at most 3 dB | 1.0 dB | 16.6 to 17.6 dB | met |
 | calibration | at most 8 cycles | 6 cycles | every corner | met |
 | cal_code_error, final code against the DC crossing | within 1 LSB | 0 LSB | every corner | met |
-| cal_code_error_mismatch | within 1 LSB | 1 LSB | tt, samples 2, 8 and 9 of ten | met |
+| cal_code_error_mismatch | within 1 LSB | -1 LSB (-1 to +1 over ten) | tt, sample 7 of ten | met |
 | power, LO running | at most 10 mW | 9.78 mW | tt | met |
 | icp1db, input compression, 1 dB steps | at least -10 dBm | -7.8 dBm | tt | met |
 | lo_isolation, 0 dBm LO, no trim, extracted core | at least 30 dB | 46.8 dB | tt, ten samples | met |
@@ -64,12 +64,13 @@ with their margins and the curves.
 | lo_skew_mismatch | at most 2 ps | 5.61 ps | tt, sample 9 of ten | missed, out of reach (three attempts) |
 | lo_idle, lo_idle_mismatch, idle over running LO current | at most 1 | 0.60, 0.46 | fast, tt sample 4 | met |
 | tia_zin, TIA input at 20 MHz (stretch) | at most 4.8 ohm | 42.4 ohm | slow | missed, gates nothing |
-| model_gain_error, model against transistors | at most 1 dB | 0.157 dB | fast | met |
-| iip3_model, from the model (stretch) | at least 5 dBm | 1.77 dBm | slow_cold | missed, gates nothing |
+| model_gain_error, model against transistors | at most 1 dB | 0.158 dB | fast | met |
+| model_gain_tt, the model's gain from its small-signal blocks | at least 10 dB | 17.3 dB | tt | met |
+| iip3_model, from the model (stretch) | at least 5 dBm | 1.76 dBm | slow_cold | missed, gates nothing |
 | nf_ssb_estimate, from the model, an estimate from .noise (stretch) | at most 14 dB | 17.3 dB (14.2 dB at fast) | slow | missed, gates nothing |
-| iip3_two_tone, transistors at tt (stretch) | at least 5 dBm | +2.88 dBm | tt | missed, gates nothing |
-| iip3_model_tt, the model at the two-tone run's tones (stretch) | at least 5 dBm | +5.05 dBm | tt | met |
-| iip3_model_error_db, model against the two-tone run (goal) | at most 1 dB | 2.17 dB | tt | missed, pending |
+| iip3_two_tone, transistors at tt (stretch) | at least 5 dBm | +2.76 dBm | tt | missed, gates nothing |
+| iip3_model_tt, the model at the two-tone run's tones (stretch) | at least 5 dBm | +2.66 dBm | tt | missed, gates nothing |
+| iip3_model_error_db, model against the two-tone run (goal) | at most 1 dB | 0.10 dB | tt | met |
 | sar_bench, failed checks of the logic's testbench | 0 | 0 | | met |
 | sar_cycles, start to done | at most 8 cycles | 6 cycles | every threshold code | met |
 | sar_reset, unknown outputs after reset in Icarus | 0 | 0 | | met |
@@ -77,9 +78,9 @@ with their margins and the curves.
 | flow_setup_slack, flow_hold_slack, slow and fast with 5 % derate | at least 0 ns | 1.32 ns, 0.116 ns | slow, fast | met |
 
 The stretch rows were worked on with three recorded attempts each (`doc/failures.md`). The
-transistors' two-tone IIP3 at tt is +2.88 dBm, on tones at 2.45 and 2.46 GHz whose
+transistors' two-tone IIP3 at tt is +2.76 dBm, on tones at 2.45 and 2.46 GHz whose
 third-order products (20 and 50 MHz IF) lie clear of every second-order line. The model's
-IIP3 is 1.77 to 6.8 dBm over the corners, and its noise figure estimate 14.2 to 17.3 dB,
+IIP3 is 1.76 to 6.76 dBm over the corners, and its noise figure estimate 14.2 to 17.3 dB,
 with the IF amplifier's input pair 70 % of its noise at tt and its degenerated loads
 15 %. The calibration under mismatch ended 2 LSB above the DC crossing in one of ten
 samples with the first comparator, whose 2/0.13 um input pair left a 30 mV offset on that
@@ -98,27 +99,31 @@ is 53.7 by 20.2 um.
 ![The drawn core: M1 and M2 interleaved in one row with the replica in the middle and the final LO inverters above and below](doc/core_layout.png)
 
 The model (`model/odimix.py`) meets the transistors within 0.16 dB of conversion gain at
-every corner. It carries what CI can't run on transistors. It takes the IF amplifier's
-odd terms from tones at 20 MHz rather than from its DC curve, because the amplifier's loop
-gain at the IF is far below its DC value. Its compression point at tt is -7.6 dBm against
-the transistor bench's -7.8 dBm, and its IIP3 at the two-tone run's tones +5.05 dBm
-against the transistors' +2.88 dBm. The 2.2 dB between them is pending: terms taken at
-20 MHz can't follow the loop gain's further fall at 40 to 50 MHz. The calibration logic
+every corner. It carries what CI can't run on transistors. It takes the IF amplifier as two
+nonlinear paths, the input pair and the output stage, each between network functions from
+AC sweeps of the amplifier, with their terms from tones at 20 and 50 MHz, because the
+amplifier's loop gain falls over the IF band. Its compression point at tt is -7.6 dBm
+against the transistor bench's -7.8 dBm, and its IIP3 at the two-tone run's tones +2.66
+dBm against the transistors' +2.76 dBm. Part of that agreement is two errors cancelling:
+against the amplifier's own two-tone products the model reads 2.1 dB high at 20 MHz and
+1.3 dB low at 50 MHz, because the tones' 10 MHz beat reaches the output common mode, for
+which the model has no path (`doc/failures.md`). The calibration logic
 passes its self-checking testbench over every threshold code and both out-of-range cases,
 its reset test in Icarus, and the stock OpenROAD flow at 50 MHz with no routing violation.
 
 The gain stays within 1 dB of its 0 dBm value from -8 to +3 dBm of LO power at tt and
 fast, from -6 dBm at slow and from -2 dBm at slow_cold, where the LO chain stops
 switching fully below -2 dBm: 2.6 dB down at -4 dBm, and no longer a mixer at -6 dBm
-(`doc/lo_range.md`, `make lo-range` on 6047b38, the design
-submitted).
+(`doc/lo_range.md`, `make lo-range` on 6047b38). That run is older than the bias DAC's
+trees on PMOS switches alone, which set the same gate bias, and was not repeated on the
+design submitted.
 
 Four planted faults are caught by the faults checks of the two `signoff run`s:
 `replica_gate_on_gp` (layout, LVS), `comparator_inputs_swapped` (circuit,
 `comparator_errors`), `lo_inputs_tied` (circuit, both LO inputs of the buffer on LOP in the
-top, which only the model's gain agreement sees, because the model simulates the LO chain
-wired correctly on its own; it is judged on `model_gain_error_tt`, the specification's row
-at typical alone, so the faults check reruns one model run) and `sar_start_keeps_done` (logic, `sar_bench`).
+top; the model takes its gate waveforms from a run of the top, and the fault is judged on
+`model_gain_tt`, the model's gain at typical from a short run of its small-signal blocks)
+and `sar_start_keeps_done` (logic, `sar_bench`).
 
 Every operating point that holds the bias DAC's mirror still needs dynamic gmin stepping
 in ngspice, which is listed in `signoff/pending`. `doc/design_review.rst` holds the review findings
@@ -140,13 +145,14 @@ The second passes the tests: the measurement tests with pytest, then the whole s
 `signoff/core.toml` and `signoff/odimix.toml`, and prints `signoff/pending` and the wall
 time of each bench run. The aim is 18 minutes on 8 cores, with no bench run over 8 minutes
 and a chain-length run within 3, and the whole is missed. The CI check named above took
-1735 s (specification check 1207 s, faults check 379 s), against 3279 s for the landing
-before. Its longest run was the model at tt (377 s), and its chain-length runs took 159 to
-251 s. Device evaluation takes 85 % of a
-transient with the LO running, and about half of it goes to the bias DAC's 308 PSP
-transistors, which stand still while the LO runs. `s11` (12 runs) and `leak` (10) keep
-reltol 1e-4, which small reflections and leakage need, and hold about half of the CPU
-time. `doc/design_review.rst` holds the figures before and after each shorter bench.
+1378 s (specification check 1234 s, faults check 119 s, the drawn core's configuration
+beside them), against 1735 s for the landing before. Its longest run was p1db (431 s), and
+its chain-length runs took 268 to 339 s with eight runs sharing the machine (179 CPU s for
+one chain run at tt in a scratch `signoff sim` with three other runs). Device evaluation takes about 88 % of a
+transient with the LO running. The bias DAC's trees now switch with PMOS alone, which left
+423 PSP transistors in the circuit against 547, and the DAC's 184 still stand still while
+the LO runs. `s11` (12 runs) and `leak` (10) keep reltol 1e-4, which small reflections and
+leakage need, and hold about 48 % of the CPU time. `doc/design_review.rst` holds the figures before and after each shorter bench.
 
 `make model` runs the model at tt, `make sar` and `make flow` the logic's benches.
 `make model-samples` runs the model under ten mismatch samples (outside CI), and `make

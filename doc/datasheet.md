@@ -65,8 +65,8 @@ current with its drain at VRD. A second START runs the search again from 10000.
 (`benches/model.py`) feeds it from block simulations at the same corner and sample, then
 measures the transistor gain in the same command. The blocks it simulates are the
 replica's DC crossing, each switch's channel current over gate and RF voltage, each
-switch's RF and gate capacitance over gate voltage, the gate waveforms from the LO chain
-on its real load, the match, the drain capacitors with the TIA, the TIA driven at the IF
+switch's RF and gate capacitance over gate voltage, the gate waveforms from a run of the
+whole odimix at the code, the match, the drain capacitors with the TIA, the TIA driven at the IF
 and its output noise. The transistor figure it is compared with is a 70 ns transient of the
 whole odimix with the code forced to the one found by the DC sweep.
 
@@ -107,7 +107,8 @@ judged on the transistor bench alone.
 ## LO drive and leakage
 
 The gain stays within 1 dB of its value at 0 dBm LO over the LO powers below, from
-`make lo-range` on 6047b38 (`doc/lo_range.md`, which also lists each gain). At slow_cold
+`make lo-range` on 6047b38 (`doc/lo_range.md`, which also lists each gain), a run older
+than the bias DAC's trees on PMOS switches alone and not repeated since. At slow_cold
 the LO chain no longer switches fully below -2 dBm, and the gain is 2.6 dB down at -4 dBm.
 
 | corner | LO power range |
