@@ -124,7 +124,7 @@ def place(where):
 
 def source(run, row, values):
     bench = row["figure"].split(".")[0]
-    if bench == "model":
+    if bench in ("model", "model_gain"):
         return "model"
     if bench == "sar":
         return "logic (Verilator, Icarus)"

@@ -113,10 +113,8 @@ its reset test in Icarus, and the stock OpenROAD flow at 50 MHz with no routing 
 
 The gain stays within 1 dB of its 0 dBm value from -8 to +3 dBm of LO power at tt and
 fast, from -6 dBm at slow and from -2 dBm at slow_cold, where the LO chain stops
-switching fully below -2 dBm: 2.6 dB down at -4 dBm, and no longer a mixer at -6 dBm
-(`doc/lo_range.md`, `make lo-range` on 6047b38). That run is older than the bias DAC's
-trees on PMOS switches alone, which set the same gate bias, and was not repeated on the
-design submitted.
+switching fully below -2 dBm: 3.3 dB down at -4 dBm, and no longer a mixer at -6 dBm
+(`doc/lo_range.md`, `make lo-range` on 3230774, the design submitted).
 
 Four planted faults are caught by the faults checks of the two `signoff run`s:
 `replica_gate_on_gp` (layout, LVS), `comparator_inputs_swapped` (circuit,
