@@ -144,13 +144,16 @@ The second passes the tests: the measurement tests with pytest, then the whole s
 time of each bench run. The aim is 18 minutes on 8 cores, with no bench run over 8 minutes
 and a chain-length run within 3, and the whole is missed. The CI check named above took
 1378 s (specification check 1234 s, faults check 119 s, the drawn core's configuration
-beside them), against 1735 s for the landing before. Its longest run was p1db (431 s), and
+beside them), against 1735 s for the landing before. The same design took 1542 s in a
+second check (clean clone of 8ee5d90, which changed only documents and the datasheet
+script) with the same figures, because this machine's speed drifts by more than 10 %
+from hour to hour. Its longest run was p1db (431 s), and
 its chain-length runs took 268 to 339 s with eight runs sharing the machine (179 CPU s for
 one chain run at tt in a scratch `signoff sim` with three other runs). Device evaluation takes about 88 % of a
 transient with the LO running. The bias DAC's trees now switch with PMOS alone, which left
 423 PSP transistors in the circuit against 547, and the DAC's 184 still stand still while
 the LO runs. `s11` (12 runs) and `leak` (10) keep reltol 1e-4, which small reflections and
-leakage need, and hold about 48 % of the CPU time. `doc/design_review.rst` holds the figures before and after each shorter bench.
+leakage need, and hold about 48 % of the summed run time. `doc/design_review.rst` holds the figures before and after each shorter bench.
 
 `make model` runs the model at tt, `make sar` and `make flow` the logic's benches.
 `make model-samples` runs the model under ten mismatch samples (outside CI), and `make
