@@ -1,17 +1,9 @@
 odimix s11: input reflection at one RF tone, in transient with the LO running at the calibrated code
 .param frf=2.44g prf_dbm=-30 plo_dbm=0 rf_on=1
-.include ../cells/odimix.spice
-
-.param flo=2.42g
-* EMF peak from available power: E = sqrt(8*R*P), with R = 100 ohm across the LO pair
-.param elo={0.5*sqrt(8*100*1e-3*pwr(10, plo_dbm/10))}
-
-* SUPPLY AND REFERENCE
-vdd vdd 0 {vdd}
-iref vdd iref 10u
-
-* DEVICE UNDER TEST
-xdut rfin lop lon ifp ifn clk rst_n start done iref vdd 0 odimix
+* LO AND RF FROM THE START
+.param rf_start=0
+.param lo_start=0
+.include include/top.inc
 
 * LOGIC HELD IN RESET
 * The code bridges are forced to the DC crossing's code by their output levels, so the LO
@@ -20,19 +12,6 @@ xdut rfin lop lon ifp ifn clk rst_n start done iref vdd 0 odimix
 vclk clk 0 {vdd}
 vrst rst_n 0 0
 vstart start 0 0
-
-* LO AND RF FROM THE START
-.param rf_start=0
-
-* LO PORT
-vlop lop_src 0 dc 0 sin(0 {elo} {flo} 0)
-vlon lon_src 0 dc 0 sin(0 {elo} {flo} 0 0 180)
-rlop lop_src lop 50
-rlon lon_src lon 50
-
-* IF LOAD
-rload ifp ifn 10k
-cload ifp ifn 2p
 
 .include include/rf_port.inc
 .include include/comparator_reset.inc
@@ -50,13 +29,7 @@ set xtrtol=7
 
 * CALIBRATED CODE
 .include include/code_search.ctl
-let s11_code = crossing * (crossing ge 0)
-let bit = 0
-while bit < 5
-  let level = supply * (floor(s11_code / 2^bit) - 2 * floor(s11_code / 2^(bit + 1)))
-  altermod code_bridge$&bit out_low=$&level out_high=$&level
-  let bit = bit + 1
-end
+let s11_code = code
 print s11_code checks
 
 * REFLECTION

@@ -740,8 +740,10 @@ transistors. Three changes were kept:
 - s11 takes its code from the DC search of the crossing, with the logic held in reset,
   and runs the LO and RF from 0 s, so 140 ns of search with the LO idle is no longer
   simulated. The search is one include (``code_search.ctl``) that the calibration check
-  uses too, and its operating points now start from the comparator's reset levels, which
-  is what failed at slow_cold in the earlier attempt.
+  uses too, and it leaves the code bridges on the code it found. Its operating points now
+  start from the comparator's reset levels, which is what failed at slow_cold in the
+  earlier attempt. s11 takes the top, its supply, LO port and IF load from the include
+  that the calibrating decks use too (``top.inc``).
 - The model's switch, capacitance and match decks leave out the bias DAC, whose outputs
   they do not use. At tt they went from 17, 13, 56 and 10 s to 4, 2, 3 and under 1 s
   (``signoff sim`` of ``model`` at tt, 2026-12-24, against the CI check of 6e8b0ac).

@@ -5,7 +5,8 @@
 * below the strong ones: five operating points halve the range from the top bit down
 * to the highest weak code, and two more confirm that code weak and the next one
 * strong. It needs supply, and leaves crossing and checks (2 when both confirmations
-* held) in the plot it starts from. The code bridges stay on the last code tried.
+* held) in the plot it starts from, and the code bridges on code, the crossing's code
+* or 0 where the crossing lies below the range.
 set home = $curplot
 let found = 0
 let order = 4
@@ -24,12 +25,8 @@ while step < 7
     let trial = found + 1
   end
   if trial < 32
-    let bit = 0
-    while bit < 5
-      let level = supply * (floor(trial / 2^bit) - 2 * floor(trial / 2^(bit + 1)))
-      altermod code_bridge$&bit out_low=$&level out_high=$&level
-      let bit = bit + 1
-    end
+    let code = trial
+    .include force_code.ctl
     op
     if v(xdut.rd) gt v(xdut.vrd)
       set replica_weak = 1
@@ -70,3 +67,5 @@ if found eq 0
     let checks = checks + 1
   end
 end
+let code = crossing * (crossing ge 0)
+.include force_code.ctl

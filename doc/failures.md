@@ -479,3 +479,8 @@ Each entry says what failed, its cause and its fix.
 - The first cut of the two-frequency TIA deck wrote its tone files with wr_singlescale
   still set from the AC sweeps, so each file had three columns and the bench refused it
   (scratch run of the deck at tt). The deck now unsets it before the tones.
+- The first s11 deck with its code from the DC search saved only the RF port's nodes, so
+  the search's operating points had no RD or VRD to compare. ngspice reported each
+  missing vector and read every trial as strong, the search settled on code 0 with both
+  checks counted, and the runs failed only on ngspice's error lines (scratch `signoff
+  sim` of s11 at tt, slow_cold and fast, 2026-12-24). The deck now saves RD and VRD.
