@@ -31,8 +31,9 @@ attempts as out of reach.
 The switch pair, the replica and the final LO inverters are drawn (`layout/core.py`), and
 every bench runs on the extracted core; the other blocks are simulated from their
 schematics, as the specification has only the core drawn. Every figure below comes from
-the CI check of 2026-12-24 on a clean clone of 96c68e1 (`.ci/run`, `signoff run` of both
-configurations), whose design is the one submitted. Worst is the worst value over the
+the CI check of 2026-12-24 on a clean clone of e6f260c (`.ci/run`, `signoff run` of both
+configurations), whose design is the one submitted. Its figures equal those of the check
+of 96c68e1 that the datasheet names. Worst is the worst value over the
 corners or mismatch samples that the row names. `doc/datasheet.md` holds the same figures
 with their margins and the curves.
 
@@ -142,18 +143,18 @@ The second passes the tests: the measurement tests with pytest, then the whole s
 `make test` is what CI runs (`.ci/run`): it builds the drawn core's GDS, runs
 `signoff/core.toml` and `signoff/odimix.toml`, and prints `signoff/pending` and the wall
 time of each bench run. The aim is 18 minutes on 8 cores, with no bench run over 8 minutes
-and a chain-length run within 3, and the whole is missed. The CI check named above took
-1378 s (specification check 1234 s, faults check 119 s, the drawn core's configuration
-beside them), against 1735 s for the landing before. The same design took 1542 s in a
-second check (clean clone of 8ee5d90, which changed only documents and the datasheet
-script) with the same figures, because this machine's speed drifts by more than 10 %
-from hour to hour. Its longest run was p1db (431 s), and
-its chain-length runs took 268 to 339 s with eight runs sharing the machine (179 CPU s for
+and a chain-length run within 3, and the whole is missed. The CI check named above, on a
+clean clone of e6f260c, took 1531 s (specification check 1340 s, faults check 166 s, the
+drawn core's configuration beside them), against 1735 s for the landing before. Checks of
+the same design with the same figures took 1378 s (96c68e1) and 1542 s (8ee5d90), because
+this machine's speed drifts by more than 10 % from hour to hour. In the check of e6f260c
+the longest run was p1db (443 s), and the chain-length runs took 242 to 332 s with eight
+runs sharing the machine (179 CPU s for
 one chain run at tt in a scratch `signoff sim` with three other runs). Device evaluation takes about 88 % of a
 transient with the LO running. The bias DAC's trees now switch with PMOS alone, which left
 423 PSP transistors in the circuit against 547, and the DAC's 184 still stand still while
 the LO runs. `s11` (12 runs) and `leak` (10) keep reltol 1e-4, which small reflections and
-leakage need, and hold about 48 % of the summed run time. `doc/design_review.rst` holds the figures before and after each shorter bench.
+leakage need, and hold 47 % of the summed run time in that check. `doc/design_review.rst` holds the figures before and after each shorter bench.
 
 `make model` runs the model at tt, `make sar` and `make flow` the logic's benches.
 `make model-samples` runs the model under ten mismatch samples (outside CI), and `make
