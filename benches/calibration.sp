@@ -7,7 +7,8 @@ odimix calibration: search from START with the LO idle, then the DC crossing of 
 .csparam tclk={tclk}
 
 .save v(clk) v(start) v(done) v(vdd)
-+ v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xdut.rd) v(xdut.vicm) v(xdut.vrd)
++ v(xdut.fine0) v(xdut.fine1) v(xdut.fine2) v(xdut.fine3) v(xdut.fine4) v(xdut.fine5) v(xdut.fine6) v(xdut.fine7)
++ v(xdut.coarse0) v(xdut.coarse1) v(xdut.coarse2) v(xdut.coarse3) v(xdut.rd) v(xdut.vicm) v(xdut.vrd)
 + v(xdut.vbr)
 
 .include include/comparator_reset.inc

@@ -12,7 +12,8 @@ odimix chain: calibration from START with the LO idle, then LO and RF, gain over
 .csparam lo_dbm={plo_dbm}
 .csparam rf_dbm={prf_dbm}
 .save v(src) v(ifp) v(ifn) v(clk) v(start) v(done) i(vdd) v(vdd)
-+ v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xdut.rd) v(xdut.vicm) v(xdut.vrd)
++ v(xdut.fine0) v(xdut.fine1) v(xdut.fine2) v(xdut.fine3) v(xdut.fine4) v(xdut.fine5) v(xdut.fine6) v(xdut.fine7)
++ v(xdut.coarse0) v(xdut.coarse1) v(xdut.coarse2) v(xdut.coarse3) v(xdut.rd) v(xdut.vicm) v(xdut.vrd)
 + v(xdut.gp) v(xdut.gn) v(xdut.xtia.tail) v(xdut.xtia.s1n) v(xdut.xtia.s1p)
 + @n.xdut.xtia.xm1.nsg13_lv_pmos[vdss] @n.xdut.xtia.xm10.nsg13_lv_pmos[vdss] @n.xdut.xtia.xm11.nsg13_lv_pmos[vdss]
 

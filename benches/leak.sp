@@ -12,7 +12,8 @@ odimix leak: LO power at the RF port into 50 ohm, no RF, over 20 LO periods
 .csparam lo_dbm={plo_dbm}
 .csparam tclk={tclk}
 .save v(rfin) v(clk) v(start) v(done) v(vdd)
-+ v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(xdut.rd) v(xdut.vicm) v(xdut.vrd)
++ v(xdut.fine0) v(xdut.fine1) v(xdut.fine2) v(xdut.fine3) v(xdut.fine4) v(xdut.fine5) v(xdut.fine6) v(xdut.fine7)
++ v(xdut.coarse0) v(xdut.coarse1) v(xdut.coarse2) v(xdut.coarse3) v(xdut.rd) v(xdut.vicm) v(xdut.vrd)
 
 .include include/comparator_reset.inc
 

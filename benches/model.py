@@ -63,8 +63,8 @@ def preamble(title, header, netlist, code, tia=False, dac=True):
     # would set most of the deck's time.
     if dac:
         lines.append("iref 0 iref 10u")
-        lines += [f"vcode{bit} code{bit} 0 {level}" for bit, level in stab.code_levels(code)]
-        lines.append(f"xdac iref code4 code3 code2 code1 code0 vbr vbg rd {'ibt' if tia else 'vdd'} vdd 0 bias_dac")
+        lines += [f"v{line} {line} 0 {level}" for line, level in stab.code_levels(code)]
+        lines.append(stab.dac_instance("rd", "ibt" if tia else "vdd"))
     return lines
 
 
@@ -183,7 +183,7 @@ def gate_deck(header, netlist, code):
         ".control",
         "set xtrtol=7",
     ]
-    lines += code_bridges(code)
+    lines += select_bridges(code)
     lines += [
         "save v(xdut.gp) v(xdut.gn)",
         "* reltol 1e-3: at fast the model's gain, NF and IIP3 did not move against 1e-4",
@@ -381,7 +381,7 @@ def noise_deck(header, netlist, code, source_ohm):
 def replica_deck(header, netlist, code):
     """The replica's current with its drain held at VRD, at the final code and one above, and its target."""
     lines = preamble("replica current", header, netlist, code)
-    lines[-1] = "xdac iref code4 code3 code2 code1 code0 vbr vbg rdtarget vdd vdd 0 bias_dac"
+    lines[-1] = stab.dac_instance("rdtarget", "vdd")
     lines += [
         "* VRD through a unity buffer, so neither current moves the string",
         "evrd vrdlevel 0 vrd 0 1",
@@ -391,7 +391,7 @@ def replica_deck(header, netlist, code):
         ".control",
     ]
     for tag, trial in (("final", code), ("above", min(code + 1, 31))):
-        lines += [f"alter @vcode{bit}[dc] = {level}" for bit, level in stab.code_levels(trial)]
+        lines += [f"alter @v{line}[dc] = {level}" for line, level in stab.code_levels(trial)]
         lines += ["op", "let replica = -i(vforce)", "let target = i(vtarget)",
                   f"echo replica_{tag} = $&replica $&target"]
     lines += [".endc", ".end", ""]
@@ -428,9 +428,11 @@ def top_deck(title, header, netlist, code):
     return lines
 
 
-def code_bridges(code):
-    """The code bridges forced to the code by their output levels, whatever the logic holds."""
-    return [f"altermod code_bridge{bit} out_low={level} out_high={level}" for bit, level in stab.code_levels(code)]
+def select_bridges(code):
+    """The select line bridges forced to the code by their output levels, whatever the logic holds.
+    One parameter an altermod, because ngspice 45 applies only the first of several."""
+    return [f"altermod {line.rstrip('0123456789')}_bridge{line[-1]} {side}={level}"
+            for line, level in stab.code_levels(code) for side in ("out_low", "out_high")]
 
 
 def chain_deck(header, netlist, code):
@@ -443,7 +445,7 @@ def chain_deck(header, netlist, code):
         ".control",
         "set xtrtol=7",
     ]
-    lines += code_bridges(code)
+    lines += select_bridges(code)
     lines += [
         "save v(src) v(ifp) v(ifn)",
         "* reltol 3e-4, as in the chain bench",

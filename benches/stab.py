@@ -112,8 +112,18 @@ def supply():
     return float(os.environ["SIGNOFF_VDD"])
 
 
+# The DAC's select lines in its port order: the tap within a group, then the group
+SELECT_LINES = [f"fine{line}" for line in range(7, -1, -1)] + [f"coarse{line}" for line in range(3, -1, -1)]
+
+
 def code_levels(code):
-    return [(bit, ((code >> bit) & 1) * supply()) for bit in (4, 3, 2, 1, 0)]
+    """Each select line's level at the code: one FINE and one COARSE line high."""
+    selected = {f"fine{code % 8}", f"coarse{code // 8}"}
+    return [(line, supply() if line in selected else 0.0) for line in SELECT_LINES]
+
+
+def dac_instance(rd, ibt):
+    return f"xdac iref {' '.join(SELECT_LINES)} vbr vbg {rd} {ibt} vdd 0 bias_dac"
 
 
 def code_deck(header, netlist):
@@ -125,15 +135,15 @@ def code_deck(header, netlist):
         "xvref vicm vrd vocm vdd 0 vref",
         "iref 0 iref 10u",
     ]
-    lines += [f"vcode{bit} code{bit} 0 0" for bit in (4, 3, 2, 1, 0)]
+    lines += [f"v{line} {line} 0 0" for line in SELECT_LINES]
     lines += [
-        "xdac iref code4 code3 code2 code1 code0 vbr vbg rd vdd vdd 0 bias_dac",
+        dac_instance("rd", "vdd"),
         "* switch drains and RF node at VICM, gates on VBG, LO idle",
         "xcore vicm vicm vicm vbg vbg 0 0 drvp drvn vbr rd vicm vdd 0 core",
         ".control",
     ]
     for code in range(32):
-        lines += [f"alter @vcode{bit}[dc] = {level}" for bit, level in code_levels(code)]
+        lines += [f"alter @v{line}[dc] = {level}" for line, level in code_levels(code)]
         lines += ["op", "let vrd_level = v(vrd)", "let rd_level = v(rd)",
                   f"echo replica_margin_{code} = $&vrd_level $&rd_level"]
     lines += [".endc", ".end", ""]
@@ -153,8 +163,8 @@ def state_deck(state, code, header, netlist, cell):
         "xvref vicm vrd vocm vdd 0 vref",
         "iref 0 iref 10u",
     ]
-    lines += [f"vcode{bit} code{bit} 0 {level}" for bit, level in code_levels(code)]
-    lines.append("xdac iref code4 code3 code2 code1 code0 vbr vbg rd ibt vdd 0 bias_dac")
+    lines += [f"v{line} {line} 0 {level}" for line, level in code_levels(code)]
+    lines.append(dac_instance("rd", "ibt"))
     if state == "peak":
         lines += [
             "* The LO peak is a DC snapshot: one switch fully on, the other at the trough and off.",

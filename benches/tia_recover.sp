@@ -12,8 +12,9 @@ xvref vicm vrd vocm vdd 0 vref
 iref 0 iref 10u
 
 * MIXER, SWITCHES OFF AT CODE 0
-vcode code 0 0
-xdac iref code code code code code vbr vbg rd ibt vdd 0 bias_dac
+vselect select 0 {vdd}
+vidle idle 0 0
+xdac iref idle idle idle idle idle idle idle select idle idle idle select vbr vbg rd ibt vdd 0 bias_dac
 vlo dip 0 0
 xcore rf mdp mdn gp gn dip dip drvp drvn vbr rd vicm vdd 0 core
 xcaps drvp drvn gp gn vbg mdp mdn 0 core_caps

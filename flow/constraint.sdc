@@ -24,10 +24,10 @@ set_input_delay {*}$outside -min 0.2 [get_ports {start rst_n}]
 set_input_delay {*}$outside -max 15.0 [get_ports cmp]
 set_input_delay {*}$outside -min 10.0 [get_ports cmp]
 
-# The DAC trees settle in 8 ns and must be done by the falling edge, so the code is due
-# 2 ns after the rising edge.
-set_output_delay {*}$outside -max 18.0 [get_ports {code[*]}]
-set_output_delay {*}$outside -min 0.0 [get_ports {code[*]}]
+# The DAC settles in 8 ns and must be done by the falling edge, so the code and its
+# select lines are due 2 ns after the rising edge.
+set_output_delay {*}$outside -max 18.0 [get_ports {code[*] fine[*] coarse[*]}]
+set_output_delay {*}$outside -min 0.0 [get_ports {code[*] fine[*] coarse[*]}]
 
 # DONE is read by the logic outside on the next rising edge.
 set_output_delay {*}$outside -max 4.0 [get_ports done]

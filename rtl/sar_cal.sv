@@ -5,7 +5,9 @@ module sar_cal (
     input  logic       start,
     input  logic       cmp,
     output logic       done,
-    output logic [4:0] code
+    output logic [4:0] code,
+    output logic [7:0] fine,    // one-hot code[2:0], tap within a group of eight
+    output logic [3:0] coarse   // one-hot code[4:3], group of eight taps
 );
 
     logic [4:0] trial;  // one-hot bit under test, zero when idle
@@ -26,5 +28,9 @@ module sar_cal (
             done  <= trial[0];
         end
     end
+
+    // DAC SELECT LINES
+    assign fine   = 8'b1 << code[2:0];
+    assign coarse = 4'b1 << code[4:3];
 
 endmodule

@@ -155,3 +155,20 @@ def test_calibrated_code_out_of_range_fails():
         stab.calibrated_code(margin_log(0))
     with pytest.raises(stab.MeasureError):
         stab.calibrated_code(margin_log(32))
+
+
+# SELECT LINES
+
+@pytest.mark.parametrize("code, fine, coarse", [(0, 0, 0), (13, 5, 1), (8, 0, 1), (7, 7, 0), (31, 7, 3)])
+def test_code_levels_select_one_tap(monkeypatch, code, fine, coarse):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    levels = dict(stab.code_levels(code))
+    assert [line for line, level in levels.items() if level > 0] == [f"fine{fine}", f"coarse{coarse}"]
+    assert levels[f"fine{fine}"] == 1.08 and levels[f"coarse{coarse}"] == 1.08
+    assert list(levels) == stab.SELECT_LINES
+
+
+def test_dac_instance_follows_the_port_order():
+    words = stab.dac_instance("rd", "ibt").split()
+    assert words[2:14] == [f"fine{line}" for line in range(7, -1, -1)] + [f"coarse{line}" for line in range(3, -1, -1)]
+    assert words[14:] == ["vbr", "vbg", "rd", "ibt", "vdd", "0", "bias_dac"]

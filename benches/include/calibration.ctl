@@ -1,5 +1,5 @@
 * Calibration figures, read from the transient; needs tclk as a .csparam and the
-* CODE, DONE, RD, VRD and VICM nodes saved.
+* select line, DONE, RD, VRD and VICM nodes saved.
 let half = v(vdd)[0] / 2
 
 * CYCLES FROM START TO DONE
@@ -10,13 +10,20 @@ let cal_cycles = floor((t_done - first_edge) / tclk) - floor((t_start - first_ed
 print cal_cycles
 
 * FINAL CODE
+* From the select lines: the high FINE line is the tap within its group, the high COARSE
+* line the group.
 let t_code = t_done + 2n
-meas tran code4 find v(xdut.code4) at=$&t_code
-meas tran code3 find v(xdut.code3) at=$&t_code
-meas tran code2 find v(xdut.code2) at=$&t_code
-meas tran code1 find v(xdut.code1) at=$&t_code
-meas tran code0 find v(xdut.code0) at=$&t_code
-let cal_code = 16*(code4 gt half) + 8*(code3 gt half) + 4*(code2 gt half) + 2*(code1 gt half) + (code0 gt half)
+let cal_code = 0
+let line = 0
+while line < 8
+  meas tran fine$&line find v(xdut.fine$&line) at=$&t_code
+  let cal_code = cal_code + line * (fine$&line gt half)
+  if line < 4
+    meas tran coarse$&line find v(xdut.coarse$&line) at=$&t_code
+    let cal_code = cal_code + 8 * line * (coarse$&line gt half)
+  end
+  let line = line + 1
+end
 print cal_code
 
 * REPLICA AT THE LAST DECISION

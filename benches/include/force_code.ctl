@@ -1,7 +1,18 @@
-* The code bridges held at code by their output levels, whatever the logic drives
-let bit = 0
-while bit < 5
-  let level = supply * (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1)))
-  altermod code_bridge$&bit out_low=$&level out_high=$&level
-  let bit = bit + 1
+* The select line bridges held at code by their output levels, whatever the logic drives.
+* One parameter an altermod: ngspice 45 applies only the first of several.
+let fine_index = code - 8 * floor(code / 8)
+let coarse_index = floor(code / 8)
+let line = 0
+while line < 8
+  let level = supply * (line eq fine_index)
+  altermod fine_bridge$&line out_low=$&level
+  altermod fine_bridge$&line out_high=$&level
+  let line = line + 1
+end
+let line = 0
+while line < 4
+  let level = supply * (line eq coarse_index)
+  altermod coarse_bridge$&line out_low=$&level
+  altermod coarse_bridge$&line out_high=$&level
+  let line = line + 1
 end

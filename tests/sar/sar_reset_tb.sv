@@ -12,6 +12,8 @@ module sar_reset_tb;
     logic [CASES-1:0]      cmp;
     logic [CASES-1:0]      done;
     logic [CASES-1:0][4:0] code;
+    logic [CASES-1:0][7:0] fine;
+    logic [CASES-1:0][3:0] coarse;
     int                    unknown = 0;
 
     always #HALF_PERIOD clk = ~clk;
@@ -24,28 +26,31 @@ module sar_reset_tb;
 
     for (genvar index = 0; index < CASES; index++) begin : cases
         sar_cal calibration (
-            .clk   (case_clk[index]),
-            .rst_n (rst_n[index]),
-            .start (start[index]),
-            .cmp   (cmp[index]),
-            .done  (done[index]),
-            .code  (code[index])
+            .clk    (case_clk[index]),
+            .rst_n  (rst_n[index]),
+            .start  (start[index]),
+            .cmp    (cmp[index]),
+            .done   (done[index]),
+            .code   (code[index]),
+            .fine   (fine[index]),
+            .coarse (coarse[index])
         );
     end
 
     // UNKNOWN OUTPUT BITS
     task automatic count_unknown(input string point);
-        logic [5:0] outputs;
+        logic [17:0] outputs;
         int         bits;
 
         for (int index = 0; index < CASES; index++) begin
-            outputs = {done[index], code[index]};
+            outputs = {done[index], code[index], coarse[index], fine[index]};
             bits = 0;
-            for (int position = 0; position < 6; position++)
+            for (int position = 0; position < 18; position++)
                 if (outputs[position] !== 1'b0 && outputs[position] !== 1'b1)
                     bits++;
             if (bits > 0)
-                $display("UNKNOWN case %0d %s: done %b code %b", index, point, done[index], code[index]);
+                $display("UNKNOWN case %0d %s: done %b code %b coarse %b fine %b", index, point,
+                         done[index], code[index], coarse[index], fine[index]);
             unknown += bits;
         end
     endtask

@@ -13,6 +13,8 @@ module sar_tb;
     logic       cmp;
     logic       done;
     logic [4:0] code;
+    logic [7:0] fine;
+    logic [3:0] coarse;
 
     int   threshold = -1;      // highest weak code, -1 when every code is strong
     logic drift = 1'b0;        // inverts the comparator while the code must hold
@@ -20,12 +22,14 @@ module sar_tb;
     int   worst_cycles = 0;
 
     sar_cal calibration (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .start (start),
-        .cmp   (cmp),
-        .done  (done),
-        .code  (code)
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .start  (start),
+        .cmp    (cmp),
+        .done   (done),
+        .code   (code),
+        .fine   (fine),
+        .coarse (coarse)
     );
 
     initial begin
@@ -44,6 +48,17 @@ module sar_tb;
             $display("FAIL threshold %0d: %s (code %0d, done %b)", threshold, what, code, done);
         end
     endtask
+
+    // DAC SELECT LINES
+    // Exactly the tap of the code, checked half a cycle after each code change.
+    always @(negedge clk)
+        for (int line = 0; line < 8; line++)
+            if (line < 4)
+                check(fine[line] == (int'(code) % 8 == line) && coarse[line] == (int'(code) / 8 == line),
+                      $sformatf("select lines %b %b for code %0d", coarse, fine, code));
+            else
+                check(fine[line] == (int'(code) % 8 == line),
+                      $sformatf("select lines %b %b for code %0d", coarse, fine, code));
 
     function automatic logic [4:0] expected_code(input int weak_top);
         if (weak_top < 0)
