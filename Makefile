@@ -1,4 +1,9 @@
 BUILD       := build
+
+# The machine's kit and flow, where the environment names none
+export PDK_ROOT  ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
+
 VERILATOR   ?= verilator
 CXX         ?= g++
 NGSPICE_SRC ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts/src)

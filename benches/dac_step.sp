@@ -12,8 +12,8 @@ vdac vdd_dac 0 {vdd}
 * 0 to 30 ns code 0, to 60 ns code 31, to 180 ns code 8, to 300 ns code 24, to 420 ns
 * code 8, to 480 ns code 15, to 540 ns code 16, then code 15. The 15 and 16 steps change
 * both the group and the tap, the worst case of a 1 LSB step. Each select line comes
-* from a kit buffer, as from the logic.
-vsrc_fine0 src_fine0 0 pwl(0 {vdd} 30n {vdd} 30.1n 0 60n 0 60.1n {vdd} 420n {vdd} 420.1n 0 480n 0 480.1n {vdd} 540n {vdd} 540.1n 0)
+* from a kit buffer, as from the logic, and line 0 of each set is active low.
+vsrc_fine0 src_fine0 0 pwl(0 0 30n 0 30.1n {vdd} 60n {vdd} 60.1n 0 420n 0 420.1n {vdd} 480n {vdd} 480.1n 0 540n 0 540.1n {vdd})
 vsrc_fine1 src_fine1 0 pwl(0 0)
 vsrc_fine2 src_fine2 0 pwl(0 0)
 vsrc_fine3 src_fine3 0 pwl(0 0)
@@ -21,7 +21,7 @@ vsrc_fine4 src_fine4 0 pwl(0 0)
 vsrc_fine5 src_fine5 0 pwl(0 0)
 vsrc_fine6 src_fine6 0 pwl(0 0)
 vsrc_fine7 src_fine7 0 pwl(0 0 30n 0 30.1n {vdd} 60n {vdd} 60.1n 0 420n 0 420.1n {vdd} 480n {vdd} 480.1n 0 540n 0 540.1n {vdd})
-vsrc_coarse0 src_coarse0 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
+vsrc_coarse0 src_coarse0 0 pwl(0 0 30n 0 30.1n {vdd})
 vsrc_coarse1 src_coarse1 0 pwl(0 0 60n 0 60.1n {vdd} 180n {vdd} 180.1n 0 300n 0 300.1n {vdd} 480n {vdd} 480.1n 0 540n 0 540.1n {vdd})
 vsrc_coarse2 src_coarse2 0 pwl(0 0 480n 0 480.1n {vdd} 540n {vdd} 540.1n 0)
 vsrc_coarse3 src_coarse3 0 pwl(0 0 30n 0 30.1n {vdd} 60n {vdd} 60.1n 0 180n 0 180.1n {vdd} 300n {vdd} 300.1n 0)
@@ -83,12 +83,12 @@ xmibt ibt_dac ibt_dac ibt_top vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p 
 * levels at code 0. From zero the line drivers and, at slow_cold, the mirrors needed gmin
 * stepping.
 .nodeset v(iref)={0.5*vdd} v(xdac.pgate)={0.7*vdd} v(rd)={vdd} v(rd_dac)={vdd}
-.nodeset v(fine0)={vdd} v(xdac.fine0_bar)=0 v(fine1)=0 v(xdac.fine1_bar)={vdd}
-+ v(fine2)=0 v(xdac.fine2_bar)={vdd} v(fine3)=0 v(xdac.fine3_bar)={vdd} v(fine4)=0
-+ v(xdac.fine4_bar)={vdd} v(fine5)=0 v(xdac.fine5_bar)={vdd} v(fine6)=0
-+ v(xdac.fine6_bar)={vdd} v(fine7)=0 v(xdac.fine7_bar)={vdd} v(coarse0)={vdd}
-+ v(xdac.coarse0_bar)=0 v(coarse1)=0 v(xdac.coarse1_bar)={vdd} v(coarse2)=0
-+ v(xdac.coarse2_bar)={vdd} v(coarse3)=0 v(xdac.coarse3_bar)={vdd}
+.nodeset v(fine0)=0 v(xdac.fine0_gate)=0 v(fine1)=0 v(xdac.fine1_gate)={vdd} v(fine2)=0
++ v(xdac.fine2_gate)={vdd} v(fine3)=0 v(xdac.fine3_gate)={vdd} v(fine4)=0
++ v(xdac.fine4_gate)={vdd} v(fine5)=0 v(xdac.fine5_gate)={vdd} v(fine6)=0
++ v(xdac.fine6_gate)={vdd} v(fine7)=0 v(xdac.fine7_gate)={vdd} v(coarse0)=0
++ v(xdac.coarse0_gate)=0 v(coarse1)=0 v(xdac.coarse1_gate)={vdd} v(coarse2)=0
++ v(xdac.coarse2_gate)={vdd} v(coarse3)=0 v(xdac.coarse3_gate)={vdd}
 
 .control
 save v(vdd) v(vbr) v(vbg) v(coarse2) v(coarse3) i(vdac) i(vrd) i(vibt)

@@ -117,9 +117,10 @@ SELECT_LINES = [f"fine{line}" for line in range(7, -1, -1)] + [f"coarse{line}" f
 
 
 def code_levels(code):
-    """Each select line's level at the code: one FINE and one COARSE line high."""
+    """Each select line's level at the code: one FINE and one COARSE line selected, line 0
+    of each set active low."""
     selected = {f"fine{code % 8}", f"coarse{code // 8}"}
-    return [(line, supply() if line in selected else 0.0) for line in SELECT_LINES]
+    return [(line, supply() if (line in selected) != line.endswith("0") else 0.0) for line in SELECT_LINES]
 
 
 def dac_instance(rd, ibt):

@@ -12,9 +12,10 @@ xvref vicm vrd vocm vdd 0 vref
 iref 0 iref 10u
 
 * MIXER, SWITCHES OFF AT CODE 0
-vselect select 0 {vdd}
-vidle idle 0 0
-xdac iref idle idle idle idle idle idle idle select idle idle idle select vbr vbg rd ibt vdd 0 bias_dac
+* Every select line low selects code 0, whose lines 0 are active low.
+vselect select 0 0
+xdac iref select select select select select select select select select select select select
++ vbr vbg rd ibt vdd 0 bias_dac
 vlo dip 0 0
 xcore rf mdp mdn gp gn dip dip drvp drvn vbr rd vicm vdd 0 core
 xcaps drvp drvn gp gn vbg mdp mdn 0 core_caps

@@ -21,20 +21,21 @@ xmbt1 IBT IREF VSS VSS sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 * The logic decodes the code into one-hot lines, a tap within each group of eight (FINE)
 * and the group (COARSE), so every tap reaches its output through two switches. A tree
 * of five levels took 124 switches and 25 drivers, all evaluated at every time step
-* while the LO runs. The lines are active high and the switches PMOS, so each line
-* passes one inverter.
-xifine0 fine0_bar FINE0 VDD VSS sg13g2_inv_8  ; four PMOS of 8u and four of 32u a line
-xifine1 fine1_bar FINE1 VDD VSS sg13g2_inv_8
-xifine2 fine2_bar FINE2 VDD VSS sg13g2_inv_8
-xifine3 fine3_bar FINE3 VDD VSS sg13g2_inv_8
-xifine4 fine4_bar FINE4 VDD VSS sg13g2_inv_8
-xifine5 fine5_bar FINE5 VDD VSS sg13g2_inv_8
-xifine6 fine6_bar FINE6 VDD VSS sg13g2_inv_8
-xifine7 fine7_bar FINE7 VDD VSS sg13g2_inv_8
-xicoarse0 coarse0_bar COARSE0 VDD VSS sg13g2_inv_4  ; PMOS of 16u and 64u a line
-xicoarse1 coarse1_bar COARSE1 VDD VSS sg13g2_inv_4
-xicoarse2 coarse2_bar COARSE2 VDD VSS sg13g2_inv_4
-xicoarse3 coarse3_bar COARSE3 VDD VSS sg13g2_inv_4
+* while the LO runs. The switches are PMOS and the lines active high but for line 0 of
+* each set, which is active low so that the logic's all-zero state selects code 0 and no
+* output floats. Line 0 therefore passes a buffer, the others an inverter.
+xbfine0 fine0_gate FINE0 VDD VSS sg13g2_buf_8  ; four PMOS of 8u and four of 32u a line
+xifine1 fine1_gate FINE1 VDD VSS sg13g2_inv_8
+xifine2 fine2_gate FINE2 VDD VSS sg13g2_inv_8
+xifine3 fine3_gate FINE3 VDD VSS sg13g2_inv_8
+xifine4 fine4_gate FINE4 VDD VSS sg13g2_inv_8
+xifine5 fine5_gate FINE5 VDD VSS sg13g2_inv_8
+xifine6 fine6_gate FINE6 VDD VSS sg13g2_inv_8
+xifine7 fine7_gate FINE7 VDD VSS sg13g2_inv_8
+xbcoarse0 coarse0_gate COARSE0 VDD VSS sg13g2_buf_4  ; PMOS of 16u and 64u a line
+xicoarse1 coarse1_gate COARSE1 VDD VSS sg13g2_inv_4
+xicoarse2 coarse2_gate COARSE2 VDD VSS sg13g2_inv_4
+xicoarse3 coarse3_gate COARSE3 VDD VSS sg13g2_inv_4
 
 * REPLICA STRING
 * 80 units of about 100 ohm (8 kohm, 180 uW at 1.2 V): 32 below tap 0, 31 between the taps
@@ -80,46 +81,46 @@ xrrephigh rep_tap31 VDD VSS rppd w=4u l=26.43u b=0  ; 17 units
 * PMOS switches alone, each with its bulk on its output side so that no body effect adds
 * to its threshold. The taps lie at 0.4 to 0.79 VDD, so every switch has at least 0.4 VDD
 * of gate drive. cwrep* is a group node's n-wells and wire.
-xprepf0 rep_group0 fine0_bar rep_tap0 rep_group0 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; 8u: the replica gate is the only load
-xprepf1 rep_group0 fine1_bar rep_tap1 rep_group0 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xprepf2 rep_group0 fine2_bar rep_tap2 rep_group0 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xprepf3 rep_group0 fine3_bar rep_tap3 rep_group0 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xprepf4 rep_group0 fine4_bar rep_tap4 rep_group0 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xprepf5 rep_group0 fine5_bar rep_tap5 rep_group0 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xprepf6 rep_group0 fine6_bar rep_tap6 rep_group0 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xprepf7 rep_group0 fine7_bar rep_tap7 rep_group0 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf0 rep_group0 fine0_gate rep_tap0 rep_group0 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; 8u: the replica gate is the only load
+xprepf1 rep_group0 fine1_gate rep_tap1 rep_group0 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf2 rep_group0 fine2_gate rep_tap2 rep_group0 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf3 rep_group0 fine3_gate rep_tap3 rep_group0 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf4 rep_group0 fine4_gate rep_tap4 rep_group0 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf5 rep_group0 fine5_gate rep_tap5 rep_group0 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf6 rep_group0 fine6_gate rep_tap6 rep_group0 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf7 rep_group0 fine7_gate rep_tap7 rep_group0 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 cwrep0 rep_group0 VSS 4f
-xprepf8 rep_group1 fine0_bar rep_tap8 rep_group1 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xprepf9 rep_group1 fine1_bar rep_tap9 rep_group1 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xprepf10 rep_group1 fine2_bar rep_tap10 rep_group1 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xprepf11 rep_group1 fine3_bar rep_tap11 rep_group1 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xprepf12 rep_group1 fine4_bar rep_tap12 rep_group1 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xprepf13 rep_group1 fine5_bar rep_tap13 rep_group1 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xprepf14 rep_group1 fine6_bar rep_tap14 rep_group1 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xprepf15 rep_group1 fine7_bar rep_tap15 rep_group1 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf8 rep_group1 fine0_gate rep_tap8 rep_group1 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf9 rep_group1 fine1_gate rep_tap9 rep_group1 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf10 rep_group1 fine2_gate rep_tap10 rep_group1 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf11 rep_group1 fine3_gate rep_tap11 rep_group1 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf12 rep_group1 fine4_gate rep_tap12 rep_group1 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf13 rep_group1 fine5_gate rep_tap13 rep_group1 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf14 rep_group1 fine6_gate rep_tap14 rep_group1 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf15 rep_group1 fine7_gate rep_tap15 rep_group1 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 cwrep1 rep_group1 VSS 4f
-xprepf16 rep_group2 fine0_bar rep_tap16 rep_group2 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xprepf17 rep_group2 fine1_bar rep_tap17 rep_group2 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xprepf18 rep_group2 fine2_bar rep_tap18 rep_group2 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xprepf19 rep_group2 fine3_bar rep_tap19 rep_group2 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xprepf20 rep_group2 fine4_bar rep_tap20 rep_group2 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xprepf21 rep_group2 fine5_bar rep_tap21 rep_group2 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xprepf22 rep_group2 fine6_bar rep_tap22 rep_group2 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xprepf23 rep_group2 fine7_bar rep_tap23 rep_group2 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf16 rep_group2 fine0_gate rep_tap16 rep_group2 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf17 rep_group2 fine1_gate rep_tap17 rep_group2 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf18 rep_group2 fine2_gate rep_tap18 rep_group2 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf19 rep_group2 fine3_gate rep_tap19 rep_group2 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf20 rep_group2 fine4_gate rep_tap20 rep_group2 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf21 rep_group2 fine5_gate rep_tap21 rep_group2 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf22 rep_group2 fine6_gate rep_tap22 rep_group2 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf23 rep_group2 fine7_gate rep_tap23 rep_group2 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 cwrep2 rep_group2 VSS 4f
-xprepf24 rep_group3 fine0_bar rep_tap24 rep_group3 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xprepf25 rep_group3 fine1_bar rep_tap25 rep_group3 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xprepf26 rep_group3 fine2_bar rep_tap26 rep_group3 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xprepf27 rep_group3 fine3_bar rep_tap27 rep_group3 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xprepf28 rep_group3 fine4_bar rep_tap28 rep_group3 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xprepf29 rep_group3 fine5_bar rep_tap29 rep_group3 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xprepf30 rep_group3 fine6_bar rep_tap30 rep_group3 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xprepf31 rep_group3 fine7_bar rep_tap31 rep_group3 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf24 rep_group3 fine0_gate rep_tap24 rep_group3 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf25 rep_group3 fine1_gate rep_tap25 rep_group3 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf26 rep_group3 fine2_gate rep_tap26 rep_group3 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf27 rep_group3 fine3_gate rep_tap27 rep_group3 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf28 rep_group3 fine4_gate rep_tap28 rep_group3 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf29 rep_group3 fine5_gate rep_tap29 rep_group3 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf30 rep_group3 fine6_gate rep_tap30 rep_group3 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xprepf31 rep_group3 fine7_gate rep_tap31 rep_group3 sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 cwrep3 rep_group3 VSS 4f
-xprepc0 VBR coarse0_bar rep_group0 VBR sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u  ; 16u: eight fine drains on each group node
-xprepc1 VBR coarse1_bar rep_group1 VBR sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xprepc2 VBR coarse2_bar rep_group2 VBR sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xprepc3 VBR coarse3_bar rep_group3 VBR sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xprepc0 VBR coarse0_gate rep_group0 VBR sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u  ; 16u: eight fine drains on each group node
+xprepc1 VBR coarse1_gate rep_group1 VBR sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xprepc2 VBR coarse2_gate rep_group2 VBR sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xprepc3 VBR coarse3_gate rep_group3 VBR sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 cwrep VBR VSS 4f
 
 * GATE STRING
@@ -161,46 +162,46 @@ xrgatehigh gate_tap31 VDD VSS rppd w=2u l=26.43u b=0  ; 17 units
 * GATE SELECT
 * PMOS switches alone, bulk on the output side, wider than the replica's against the 3 pF
 * gate network. cwgate* is a group node's n-wells and wire.
-xpgatef0 gate_group0 fine0_bar gate_tap0 gate_group0 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u  ; 32u: about 200 ohm beside the string's 4 kohm
-xpgatef1 gate_group0 fine1_bar gate_tap1 gate_group0 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xpgatef2 gate_group0 fine2_bar gate_tap2 gate_group0 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xpgatef3 gate_group0 fine3_bar gate_tap3 gate_group0 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xpgatef4 gate_group0 fine4_bar gate_tap4 gate_group0 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xpgatef5 gate_group0 fine5_bar gate_tap5 gate_group0 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xpgatef6 gate_group0 fine6_bar gate_tap6 gate_group0 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xpgatef7 gate_group0 fine7_bar gate_tap7 gate_group0 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef0 gate_group0 fine0_gate gate_tap0 gate_group0 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u  ; 32u: about 200 ohm beside the string's 4 kohm
+xpgatef1 gate_group0 fine1_gate gate_tap1 gate_group0 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef2 gate_group0 fine2_gate gate_tap2 gate_group0 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef3 gate_group0 fine3_gate gate_tap3 gate_group0 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef4 gate_group0 fine4_gate gate_tap4 gate_group0 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef5 gate_group0 fine5_gate gate_tap5 gate_group0 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef6 gate_group0 fine6_gate gate_tap6 gate_group0 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef7 gate_group0 fine7_gate gate_tap7 gate_group0 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 cwgate0 gate_group0 VSS 6f
-xpgatef8 gate_group1 fine0_bar gate_tap8 gate_group1 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xpgatef9 gate_group1 fine1_bar gate_tap9 gate_group1 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xpgatef10 gate_group1 fine2_bar gate_tap10 gate_group1 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xpgatef11 gate_group1 fine3_bar gate_tap11 gate_group1 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xpgatef12 gate_group1 fine4_bar gate_tap12 gate_group1 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xpgatef13 gate_group1 fine5_bar gate_tap13 gate_group1 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xpgatef14 gate_group1 fine6_bar gate_tap14 gate_group1 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xpgatef15 gate_group1 fine7_bar gate_tap15 gate_group1 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef8 gate_group1 fine0_gate gate_tap8 gate_group1 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef9 gate_group1 fine1_gate gate_tap9 gate_group1 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef10 gate_group1 fine2_gate gate_tap10 gate_group1 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef11 gate_group1 fine3_gate gate_tap11 gate_group1 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef12 gate_group1 fine4_gate gate_tap12 gate_group1 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef13 gate_group1 fine5_gate gate_tap13 gate_group1 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef14 gate_group1 fine6_gate gate_tap14 gate_group1 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef15 gate_group1 fine7_gate gate_tap15 gate_group1 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 cwgate1 gate_group1 VSS 6f
-xpgatef16 gate_group2 fine0_bar gate_tap16 gate_group2 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xpgatef17 gate_group2 fine1_bar gate_tap17 gate_group2 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xpgatef18 gate_group2 fine2_bar gate_tap18 gate_group2 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xpgatef19 gate_group2 fine3_bar gate_tap19 gate_group2 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xpgatef20 gate_group2 fine4_bar gate_tap20 gate_group2 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xpgatef21 gate_group2 fine5_bar gate_tap21 gate_group2 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xpgatef22 gate_group2 fine6_bar gate_tap22 gate_group2 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xpgatef23 gate_group2 fine7_bar gate_tap23 gate_group2 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef16 gate_group2 fine0_gate gate_tap16 gate_group2 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef17 gate_group2 fine1_gate gate_tap17 gate_group2 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef18 gate_group2 fine2_gate gate_tap18 gate_group2 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef19 gate_group2 fine3_gate gate_tap19 gate_group2 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef20 gate_group2 fine4_gate gate_tap20 gate_group2 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef21 gate_group2 fine5_gate gate_tap21 gate_group2 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef22 gate_group2 fine6_gate gate_tap22 gate_group2 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef23 gate_group2 fine7_gate gate_tap23 gate_group2 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 cwgate2 gate_group2 VSS 6f
-xpgatef24 gate_group3 fine0_bar gate_tap24 gate_group3 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xpgatef25 gate_group3 fine1_bar gate_tap25 gate_group3 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xpgatef26 gate_group3 fine2_bar gate_tap26 gate_group3 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xpgatef27 gate_group3 fine3_bar gate_tap27 gate_group3 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xpgatef28 gate_group3 fine4_bar gate_tap28 gate_group3 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xpgatef29 gate_group3 fine5_bar gate_tap29 gate_group3 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xpgatef30 gate_group3 fine6_bar gate_tap30 gate_group3 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-xpgatef31 gate_group3 fine7_bar gate_tap31 gate_group3 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef24 gate_group3 fine0_gate gate_tap24 gate_group3 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef25 gate_group3 fine1_gate gate_tap25 gate_group3 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef26 gate_group3 fine2_gate gate_tap26 gate_group3 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef27 gate_group3 fine3_gate gate_tap27 gate_group3 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef28 gate_group3 fine4_gate gate_tap28 gate_group3 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef29 gate_group3 fine5_gate gate_tap29 gate_group3 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef30 gate_group3 fine6_gate gate_tap30 gate_group3 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xpgatef31 gate_group3 fine7_gate gate_tap31 gate_group3 sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 cwgate3 gate_group3 VSS 6f
-xpgatec0 VBG coarse0_bar gate_group0 VBG sg13_lv_pmos w=64u l=0.13u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u  ; 64u: about 100 ohm
-xpgatec1 VBG coarse1_bar gate_group1 VBG sg13_lv_pmos w=64u l=0.13u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u
-xpgatec2 VBG coarse2_bar gate_group2 VBG sg13_lv_pmos w=64u l=0.13u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u
-xpgatec3 VBG coarse3_bar gate_group3 VBG sg13_lv_pmos w=64u l=0.13u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u
+xpgatec0 VBG coarse0_gate gate_group0 VBG sg13_lv_pmos w=64u l=0.13u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u  ; 64u: about 100 ohm
+xpgatec1 VBG coarse1_gate gate_group1 VBG sg13_lv_pmos w=64u l=0.13u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u
+xpgatec2 VBG coarse2_gate gate_group2 VBG sg13_lv_pmos w=64u l=0.13u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u
+xpgatec3 VBG coarse3_gate gate_group3 VBG sg13_lv_pmos w=64u l=0.13u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u
 cwgate VBG VSS 6f
 
 .ends bias_dac

@@ -6,8 +6,8 @@ module sar_cal (
     input  logic       cmp,
     output logic       done,
     output logic [4:0] code,
-    output logic [7:0] fine,    // one-hot code[2:0], tap within a group of eight
-    output logic [3:0] coarse   // one-hot code[4:3], group of eight taps
+    output logic [7:0] fine,    // tap within a group of eight, one-hot from code[2:0]
+    output logic [3:0] coarse   // group of eight taps, one-hot from code[4:3]
 );
 
     logic [4:0] trial;  // one-hot bit under test, zero when idle
@@ -30,7 +30,9 @@ module sar_cal (
     end
 
     // DAC SELECT LINES
-    assign fine   = 8'b1 << code[2:0];
-    assign coarse = 4'b1 << code[4:3];
+    // Line 0 of each set is active low, so outputs that are all zero, before reset or in
+    // a simulator's operating point, select code 0 and no DAC output floats.
+    assign fine   = (8'b1 << code[2:0]) ^ 8'b1;
+    assign coarse = (4'b1 << code[4:3]) ^ 4'b1;
 
 endmodule

@@ -163,9 +163,17 @@ def test_calibrated_code_out_of_range_fails():
 def test_code_levels_select_one_tap(monkeypatch, code, fine, coarse):
     monkeypatch.setenv("SIGNOFF_VDD", "1.08")
     levels = dict(stab.code_levels(code))
-    assert [line for line, level in levels.items() if level > 0] == [f"fine{fine}", f"coarse{coarse}"]
-    assert levels[f"fine{fine}"] == 1.08 and levels[f"coarse{coarse}"] == 1.08
     assert list(levels) == stab.SELECT_LINES
+    # Line 0 of each set is active low.
+    for kind, chosen, count in (("fine", fine, 8), ("coarse", coarse, 4)):
+        for line in range(count):
+            selected = line == chosen
+            assert levels[f"{kind}{line}"] == (1.08 if selected != (line == 0) else 0.0), (kind, line)
+
+
+def test_code_zero_leaves_every_line_low(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert all(level == 0.0 for _, level in stab.code_levels(0))
 
 
 def test_dac_instance_follows_the_port_order():

@@ -50,11 +50,13 @@ module sar_tb;
     endtask
 
     // DAC SELECT LINES
-    // Exactly the tap of the code, checked half a cycle after each code change.
+    // Exactly the tap of the code, line 0 of each set active low, checked half a cycle
+    // after each code change.
     always @(negedge clk)
         for (int line = 0; line < 8; line++)
             if (line < 4)
-                check(fine[line] == (int'(code) % 8 == line) && coarse[line] == (int'(code) / 8 == line),
+                check(fine[line] == ((int'(code) % 8 == line) != (line == 0))
+                      && coarse[line] == ((int'(code) / 8 == line) != (line == 0)),
                       $sformatf("select lines %b %b for code %0d", coarse, fine, code));
             else
                 check(fine[line] == (int'(code) % 8 == line),

@@ -484,3 +484,32 @@ Each entry says what failed, its cause and its fix.
   missing vector and read every trial as strong, the search settled on code 0 with both
   checks counted, and the runs failed only on ngspice's error lines (scratch `signoff
   sim` of s11 at tt, slow_cold and fast, 2026-12-24). The deck now saves RD and VRD.
+- The bias DAC's trees set about half of every transient with the LO running. An s11 deck
+  at tt at the forced code, 10 ns of LO, took 23 CPU s with the committed DAC, 21 s with
+  the strings' 47 untapped units a string folded into two resistors, and 12 s with the
+  trees and their drivers left out as well (direct ngspice runs of 2026-12-24, each timed
+  as the difference of a 15 ns and a 5 ns run). The trees' 124 switches and 25 drivers
+  stood still while the LO ran. The logic now decodes the code into eight FINE lines (the
+  tap within a group of eight) and four COARSE lines (the group), and each string reaches
+  its output through two PMOS switches, 36 a string with 12 kit inverters as line
+  drivers. The top's five code buffers went with them. The strings keep their 80 units,
+  but the 32 below tap 0 and the 17 above tap 31 are one rppd each, 50 and 26.43 um long
+  for the resistance of 32 and 17 units with their heads. The circuit has 325 PSP
+  transistors against 423.
+- Figures before and after at tt (scratch `signoff sim` of each bench on 2a017fc and on
+  the new DAC, 2026-12-24): chain gain 17.187 and 17.185 dB, power 9.777 and 9.776 mW,
+  final code 13 and 13, s11 at 2.40, 2.44 and 2.48 GHz -16.026, -19.651, -20.667 and
+  -16.019, -19.638, -20.679 dB, the model's gain 17.271 dB and its transistor gain 17.187
+  dB both times, icp1db -7.83 and -7.75 dBm (p1db runs at reltol 3e-3, and its reference
+  step moved from 17.166 to 17.122 dB), two-tone IIP3 +2.76 and +2.86 dBm, start-up
+  159.1 ns both times. The replica node now settles in 1.55 ns after a 16 LSB step
+  (`dac_step`). CPU seconds of one run before and after: chain 184 and 114, s11 236 and
+  137, p1db 315 and 191, two_tone 227 and 126, model 321 and 172, startup 86 and 48.
+- With the new select lines the first s11 and model runs read s11 up to 1.4 dB away and
+  the model's transistor gain 0.13 dB low. The decks force the code by the bridges'
+  output levels, and ngspice 45's `altermod` applies only the first of several
+  parameters, so `out_high=0` never reached a line that the held logic drove high. In
+  the transient the logic's reset code (FINE0 and COARSE0) stayed on beside the forced
+  code, and VBG drifted 50 mV from the code's tap. The five code bits had hidden it,
+  because every bit forced low was already low from the logic. Each altermod now sets one
+  parameter, and the forced decks read the figures above.
