@@ -166,6 +166,10 @@ def state_deck(state, code, header, netlist, cell):
     ]
     lines += [f"v{line} {line} 0 {level}" for line, level in code_levels(code)]
     lines.append(dac_instance("rd", "ibt"))
+    # Newton starts the line drivers at their outputs: from zero, at slow_cold, no stepping
+    # found the operating point.
+    gates = [(line, (supply() - level) if not line.endswith("0") else level) for line, level in code_levels(code)]
+    lines.append(".nodeset " + " ".join(f"v(xdac.{line}_gate)={level}" for line, level in gates))
     if state == "peak":
         lines += [
             "* The LO peak is a DC snapshot: one switch fully on, the other at the trough and off.",

@@ -18,7 +18,7 @@ RFIN ─[rf_match]─ RF ─┬─ M1 ─ MDP ─┬─ Cd ─ VSS            �
                          gates     └──────────────── INN ─┤     ├─ IFN
 LOP ─[lo_buffer]─ final inv ─ Cc ─ GP ─ Rg ─ VBG          └─────┘
 LON ─[lo_buffer]─ final inv ─ Cc ─ GN ─ Rg ─ VBG       VICM VRD VOCM ← [vref]
-CLK START RST_N ─ sar_cal (d_cosim) ─ code ─┬─ gate string ─ VBG
+CLK START RST_N ─ sar_cal (d_cosim) ─ select ┬─ gate string ─ VBG
       ▲ cmp                                 └─ replica string ─ VBR ─ M3 (replica)
       └────── [comparator] ◄── replica drain RD against VRD
 ```
@@ -151,9 +151,12 @@ this machine's speed drifts by more than 10 % from hour to hour. In the check of
 the longest run was p1db (443 s), and the chain-length runs took 242 to 332 s with eight
 runs sharing the machine (179 CPU s for
 one chain run at tt in a scratch `signoff sim` with three other runs). Device evaluation takes about 88 % of a
-transient with the LO running. The bias DAC's trees now switch with PMOS alone, which left
-423 PSP transistors in the circuit against 547, and the DAC's 184 still stand still while
-the LO runs. `s11` (12 runs) and `leak` (10) keep reltol 1e-4, which small reflections and
+transient with the LO running. The logic now decodes the code into one-hot select lines,
+and each DAC string reaches its output through two switches, which left 325 PSP
+transistors in the circuit against 423 (`doc/failures.md`). The CI check on a clean clone
+of the commit before the stab bench's operating-point start took 909 s and 6678 CPU s, as
+`.ci/run` now prints, with every figure as before but the stab bench at slow_cold, whose
+operating point failed; that bench was mended and run alone at slow_cold after it. `s11` (12 runs) and `leak` (10) keep reltol 1e-4, which small reflections and
 leakage need, and hold 47 % of the summed run time in that check. `doc/design_review.rst` holds the figures before and after each shorter bench.
 
 `make model` runs the model at tt, `make sar` and `make flow` the logic's benches.

@@ -513,3 +513,12 @@ Each entry says what failed, its cause and its fix.
   code, and VBG drifted 50 mV from the code's tap. The five code bits had hidden it,
   because every bit forced low was already low from the logic. Each altermod now sets one
   parameter, and the forced decks read the figures above.
+- With one-hot select lines the operating point at slow_cold found no solution where the
+  lines start from zero. In the chain the logic's outputs are all zero in the operating
+  point, which selected no tap, so VBR and VBG floated, every stepping failed and the run
+  did not finish in 30 minutes (CI check on a clean clone of 8890361, 1893 s). Line 0 of
+  each set is now active low, so the all-zero state selects code 0. The stab bench's
+  decks with the lines on sources still failed at slow_cold (CI check on a clean clone of
+  the next commit, 909 s and 6678 CPU s, every other row as before), and now start Newton
+  from the line drivers' outputs, which met every stab row at slow_cold (scratch `signoff
+  sim`).
