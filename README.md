@@ -153,10 +153,9 @@ runs sharing the machine (179 CPU s for
 one chain run at tt in a scratch `signoff sim` with three other runs). Device evaluation takes about 88 % of a
 transient with the LO running. The logic now decodes the code into one-hot select lines,
 and each DAC string reaches its output through two switches, which left 325 PSP
-transistors in the circuit against 423 (`doc/failures.md`). The CI check on a clean clone
-of the commit before the stab bench's operating-point start took 909 s and 6678 CPU s, as
-`.ci/run` now prints, with every figure as before but the stab bench at slow_cold, whose
-operating point failed; that bench was mended and run alone at slow_cold after it. `s11` (12 runs) and `leak` (10) keep reltol 1e-4, which small reflections and
+transistors in the circuit against 423 (`doc/failures.md`). `.ci/run` on a clean clone of
+6f1c0b0 took 869 s and 6427 CPU s, as it now prints: the core SIGNOFF PASS, and odimix
+SIGNOFF OPEN with only its two out-of-reach LO rows failing. `s11` (12 runs) and `leak` (10) keep reltol 1e-4, which small reflections and
 leakage need, and hold 47 % of the summed run time in that check. `doc/design_review.rst` holds the figures before and after each shorter bench.
 
 `make model` runs the model at tt, `make sar` and `make flow` the logic's benches.
