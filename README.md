@@ -154,7 +154,7 @@ one chain run at tt in a scratch `signoff sim` with three other runs). Device ev
 transient with the LO running. The logic now decodes the code into one-hot select lines,
 and each DAC string reaches its output through two switches, which left 325 PSP
 transistors in the circuit against 423 (`doc/failures.md`). `.ci/run` on a clean clone of
-6f1c0b0 took 869 s and 6427 CPU s, as it now prints: the core SIGNOFF PASS, and odimix
+e6e90fa took 869 s and 6427 CPU s, as it now prints: the core SIGNOFF PASS, and odimix
 SIGNOFF OPEN with only its two out-of-reach LO rows failing. `s11` (12 runs) and `leak` (10) keep reltol 1e-4, which small reflections and
 leakage need, and hold 47 % of the summed run time in that check. `doc/design_review.rst` holds the figures before and after each shorter bench.
 
