@@ -10,8 +10,8 @@ let cal_cycles = floor((t_done - first_edge) / tclk) - floor((t_start - first_ed
 print cal_cycles
 
 * FINAL CODE
-* From the select lines: the high FINE line is the tap within its group, the high COARSE
-* line the group.
+* From the select lines: lines 1 to 7 of FINE and 1 to 3 of COARSE are active high and
+* give the tap and the group. Line 0 of each set is active low and adds nothing either way.
 let t_code = t_done + 2n
 let cal_code = 0
 let line = 0
