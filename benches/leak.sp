@@ -3,9 +3,9 @@ odimix leak: LO power at the RF port into 50 ohm, no RF, over 20 LO periods
 .include include/drive.inc
 .include include/rf_port.inc
 * The calibration clock keeps running, so the window lies between two of its edges: it
-* opens 0.8 ns after the rising edge at 170 ns, 30 ns after the LO starts, and closes
-* 0.9 ns before the falling one.
-.param win_start=170.8n win_stop={170.8n+20/flo}
+* opens 0.8 ns after the falling edge at 160 ns, 20.8 ns after the LO starts, once the gates
+* have settled, and closes 0.9 ns before the rising one.
+.param win_start=160.8n win_stop={160.8n+20/flo}
 .csparam flo={flo}
 .csparam win_start={win_start}
 .csparam win_stop={win_stop}
@@ -20,7 +20,7 @@ odimix leak: LO power at the RF port into 50 ohm, no RF, over 20 LO periods
 .control
 set xtrtol=7
 * reltol stays at 1e-4 here: at 1e-3 the isolation of one sample moved by 0.3 dB.
-tran 10p 180n 0 40p
+tran 10p 169.5n 0 40p
 .include include/calibration.ctl
 linearize v(rfin)
 wrdata leak.data v(rfin)

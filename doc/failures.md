@@ -522,3 +522,11 @@ Each entry says what failed, its cause and its fix.
   the next commit, 909 s and 6678 CPU s, every other row as before), and now start Newton
   from the line drivers' outputs, which met every stab row at slow_cold (scratch `signoff
   sim`).
+- The leak bench's window sat 30 ns after the LO start, between the clock edges at 170
+  and 180 ns, and its 40 ns of LO running took about three quarters of each run. It now
+  opens 0.8 ns after the falling edge at 160 ns, 20.8 ns after the LO starts (the gates
+  settle within 17 ns), and the run stops at 169.5 ns. Two tt samples before and after
+  (scratch `signoff sim` of `leak --samples 2` on 1ce359b and with this change): isolation
+  49.865 and 61.206 dB against 49.857 and 60.902 dB, second harmonic -44.649 and -44.072
+  dBm against -44.648 and -44.056 dBm, code error 0 both times. CPU seconds of the two
+  runs 339 and 213.
