@@ -83,12 +83,8 @@ transistors' two-tone IIP3 at tt is +2.76 dBm, on tones at 2.45 and 2.46 GHz who
 third-order products (20 and 50 MHz IF) lie clear of every second-order line. The model's
 IIP3 is 1.76 to 6.76 dBm over the corners, and its noise figure estimate 14.2 to 17.3 dB,
 with the IF amplifier's input pair 70 % of its noise at tt and its degenerated loads
-15 %. The calibration under mismatch ended 2 LSB above the DC crossing in one of ten
-samples with the first comparator, whose 2/0.13 um input pair left a 30 mV offset on that
-draw, because the kit draws a 2 nm length error for every instance. Its input pair is now
-8/0.3 um and its latch 4/0.3 and 4/0.5 um, which brings every sample within 1 LSB, and the
-two decks that search the crossing in DC start Newton from the comparator's reset levels. The LO chains take about 4 mW at tt against the 3 mW aim, their
-edges and their skew under mismatch are out of reach after three attempts each
+15 %. The LO chains take about 4 mW at tt against the 3 mW aim, and
+their edges and their skew under mismatch are out of reach after three attempts each
 (`doc/attempts/`).
 
 `signoff run signoff/core.toml`, the drawn core alone, ends SIGNOFF PASS: DRC clean, LVS
@@ -141,22 +137,9 @@ The second passes the tests: the measurement tests with pytest, then the whole s
     bash scripts/setup.sh && make test
 
 `make test` is what CI runs (`.ci/run`): it builds the drawn core's GDS, runs
-`signoff/core.toml` and `signoff/odimix.toml`, and prints `signoff/pending` and the wall
-time of each bench run. The aim is 18 minutes on 8 cores, with no bench run over 8 minutes
-and a chain-length run within 3, and the whole is missed. The CI check named above, on a
-clean clone of e6f260c, took 1531 s (specification check 1340 s, faults check 166 s, the
-drawn core's configuration beside them), against 1735 s for the landing before. Checks of
-the same design with the same figures took 1378 s (96c68e1) and 1542 s (8ee5d90), because
-this machine's speed drifts by more than 10 % from hour to hour. In the check of e6f260c
-the longest run was p1db (443 s), and the chain-length runs took 242 to 332 s with eight
-runs sharing the machine (179 CPU s for
-one chain run at tt in a scratch `signoff sim` with three other runs). Device evaluation takes about 88 % of a
-transient with the LO running. The logic now decodes the code into one-hot select lines,
-and each DAC string reaches its output through two switches, which left 325 PSP
-transistors in the circuit against 423 (`doc/failures.md`). `.ci/run` on a clean clone of
-e6e90fa took 869 s and 6427 CPU s, as it now prints: the core SIGNOFF PASS, and odimix
-SIGNOFF OPEN with only its two out-of-reach LO rows failing. `s11` (12 runs) and `leak` (10) keep reltol 1e-4, which small reflections and
-leakage need, and hold 47 % of the summed run time in that check. `doc/design_review.rst` holds the figures before and after each shorter bench.
+`signoff/core.toml` and `signoff/odimix.toml`, and prints `signoff/pending`, the wall time
+of each bench run and the CPU seconds of its runs. The CPU time of earlier CI runs, and of
+each bench before and after it was shortened, is in `doc/failures.md`.
 
 `make model` runs the model at tt, `make sar` and `make flow` the logic's benches.
 `make model-samples` runs the model under ten mismatch samples (outside CI), and `make

@@ -522,3 +522,292 @@ Each entry says what failed, its cause and its fix.
   the next commit, 909 s and 6678 CPU s, every other row as before), and now start Newton
   from the line drivers' outputs, which met every stab row at slow_cold (scratch `signoff
   sim`).
+
+## Run time
+
+The benches were shortened in three rounds, each with its figures before and after.
+
+### First round
+
+Every figure in this section comes from scratch `signoff sim` runs of 2026-12-23 on the
+extracted core, one ngspice process a run, timed in CPU seconds (the user time of the
+whole `signoff sim`, so a command bench includes its Python). "Before" ran the decks of
+commit f06d025 and "after" the decks as committed, unless the row says otherwise. The
+machine was shared with other work, so wall times were not used.
+
+| bench | change | corner | before | after | CPU s before | CPU s after |
+|---|---|---|---|---|---|---|
+| s11 | window 20 ns after the LO starts | tt, 2.44 GHz | -21.525 dB | -21.543 dB | 292 | 245 |
+| s11 |  | fast, 2.40 GHz | -12.358 dB | -12.371 dB | 373 | 290 |
+| leak | window from 170.8 ns, run to 180 ns | tt, samples 1 and 2 | 55.056, 40.407 dB | 55.090, 40.415 dB | 287 a sample | 221 a sample |
+| model | transistor run of 70 ns, window from 20 ns | tt | 16.992 dB, error 0.078 dB | 16.992 dB, error 0.078 dB | 405 | 395 |
+| model |  | fast | 17.151 dB, error 0.105 dB | 17.147 dB, error 0.110 dB | 500 | 457 |
+| startup | trtol 7, 500 ns | tt | 125.4 ns | 125.4 ns | 367 | 98 |
+| startup |  | slow | 184.2 ns | 184.2 ns | 351 | 88 |
+| p1db | reference and seven 1 dB steps, reltol 3e-3 | tt | -8.8 dBm (CI run of 8e2da64) | -7.73 dBm | 1129 (CI run) | 432 |
+| two_tone | new bench, two powers at reltol 1e-3 | tt |  | IIP3 +2.6 dBm |  | 444 |
+
+The s11, leak and model figures moved by at most 0.034 dB, and startup's not at all. The
+chain as committed (the window moved, reltol 1e-4) was not run. Its window change is the
+one that s11 and the model carry, which moved no figure beyond 0.02 dB, and its CPU time
+is taken from s11's ratio. With the planted fault `lo_inputs_tied` the model bench at tt
+gave a transistor gain of -23.5 dB and a gain error of 40.6 dB (388 CPU s), so the fault
+still fails `model_gain_error`.
+
+Three attempts at reltol 1e-3 were dropped, because they moved figures beyond the
+tolerance:
+
+| bench | corner | reltol 1e-4 | reltol 1e-3 | CPU s |
+|---|---|---|---|---|
+| chain gain, power | tt | 16.993 dB, 9.471 mW | 16.976 dB, 9.501 mW | 290 to 124 |
+| chain gain, power | slow | 16.508 dB, 7.684 mW | 16.482 dB, 7.693 mW | 211 to 87 |
+| chain gain, power | fast | 17.151 dB, 11.51 mW | 17.064 dB, 11.53 mW | 386 to 167 |
+| model, transistor gain | tt | 16.992 dB | 16.974 dB | 405 to 227 |
+| model, transistor gain | fast | 17.151 dB | 17.074 dB | 500 to 315 |
+| s11 | tt, 2.44 GHz | -21.543 dB | -20.986 dB | 245 to 129 |
+| leak isolation, samples 1 and 2 | tt | 55.090, 40.415 dB | 55.367, 40.358 dB | 221 to 130 a sample |
+
+`p1db` and `two_tone` run at tt alone and keep their looser tolerances. `p1db` has no
+"before" in 1 dB steps at reltol 1e-4, which would take about 25 minutes. Against ten 1 dB
+steps at reltol 1e-3 (830 CPU s) the compression point moved from -7.77 to -7.73 dBm. Its
+reference step read 16.93 dB against the chain's 16.99 dB at reltol 1e-4, so the steps sit
+0.05 to 0.07 dB low together, and only their differences are used. The point is 1 dB above
+the CI run's -8.8 dBm because the old steps interpolated over 5 dB.
+
+Budget of the specification check in CPU seconds. The other corners are scaled by the
+ratio measured at tt and at the worst corner.
+
+| bench | runs | CPU s before (CI run) | CPU s after |
+|---|---|---|---|
+| s11 | 12 | 3252 | 2620 |
+| leak | 10 | 2633 | 2030 |
+| model | 4 | 1480 | 1390 |
+| chain | 4 | 1057 | 890 |
+| two_tone | 1 |  | 444 |
+| p1db | 1 | 1129 | 432 |
+| startup | 4 | 1309 | 340 |
+| the other benches (stab, comparator, dac_step, tia_recover, lo_buffer, calibration, mismatch_reach, sar, flow) |  | at most 1800 | at most 1800 |
+| total |  | at most 12,660 | at most 9,950 |
+
+The other benches were not timed here. Their bound is what the CI run's specification
+check (1583 s on 8 cores) leaves after the six benches it named. Over 8 cores the total
+gives about 21 minutes for the specification check, with no run over 8 minutes (`p1db`
+7.2, `s11` at fast 4.8). A chain-length run takes about 4 minutes at tt against the aim
+of 3. The faults check reruns the model at four corners for `lo_inputs_tied` and takes
+about the longest model run, 8 to 11 minutes, so `.ci/run` comes to about 32 minutes
+against the aim of 18. `s11` and `leak` hold 47 % of the budget.
+
+### Second round
+
+The figures in this section come from scratch `signoff sim` runs and direct ngspice runs
+of the same decks on 2026-12-23, on the extracted core, one ngspice process a run. CPU
+seconds are user time on a shared machine (four to eleven processes on eight cores), so
+they compare a change only with the run beside it. The time of a whole transient with the
+LO running went 85 % to device evaluation (`rusage` of the s11 deck at tt: 279 of 329 s,
+91,225 iterations over 20,479 accepted points). A PSP transistor took 4.1 us an
+evaluation against 0.65 us for an rppd resistor (200 of each in a scratch deck), and the
+bias DAC, which stands still while the LO runs, holds 308 of the circuit's 547 PSP
+transistors, so it takes about half of every LO-running step.
+
+| bench | change | corner | before | after | CPU s before | CPU s after |
+|---|---|---|---|---|---|---|
+| calibration, leak | DC search of the crossing by halving from the top bit, then the code and the next one confirmed (7 operating points, not 32) | tt | crossing 13, error 0 | crossing 13, error 0 | 149 | 93 |
+| s11 | KLU solver | tt, 2.44 GHz | -19.629 dB | -19.628 dB | 343 | 312 |
+| chain | reltol 3e-4 | fast | 17.286 dB, 11.852 mW, 0.2287 V | 17.267 dB, 11.852 mW, 0.2288 V | 323 | 230 |
+| model | gate waveforms at reltol 1e-3 | fast | 17.423 dB, error 0.156 dB, NF 14.25 dB | 17.423 dB, error 0.156 dB, NF 14.24 dB | 72 (gate deck) | 50 (gate deck) |
+| lo_buffer | steps of at most 2 ps, power over 20 periods | tt | 32.89 ps, 0.76 ps, 49.112 %, 4.0323 mW | 33.04 ps, 0.76 ps, 49.109 %, 4.0322 mW | 89 | 38 |
+| lo_buffer |  | tt, ten samples | skew 1.96 to 5.61 ps (CI check of 92c78de) | skew 1.95 to 5.61 ps |  | 380 (ten runs) |
+| tia_recover | largest step 1 ns | tt | 121.23 ns | 121.27 ns | 134 | 8 |
+| startup | largest step 1 ns | tt | 159.2 ns | 159.2 ns | 131 | 101 |
+| p1db | reference and five 1 dB steps from -10 dBm | tt | -7.80 dBm (CI check of 92c78de) | -7.807 dBm | about 700 (CI check) | 358 |
+| two_tone | tones at 2.45 and 2.46 GHz, one power, one window | tt | -2.09 dBm (CI check of 92c78de) | +2.95 dBm | about 540 | 273 |
+
+Before these, ngspice took its largest step from the print step in `tia_recover` (20 ps
+over 400 ns), `startup` (100 ps) and `lo_buffer` (1 ps). The two-tone bench's change is
+a new measurement, not a faster one: its old products at 10 and 40 MHz shared their lines
+with second-order products, which is why they grew 1.9 and 1.4 dB a dB.
+
+Tried and dropped, because a figure moved by more than the tolerance:
+
+| bench | change | corner | before | after |
+|---|---|---|---|---|
+| chain | reltol 1e-3 | fast | 17.286 dB | 17.206 dB |
+| s11 | reltol 1e-3, and 2e-4, with -20 dBm of RF | tt, 2.44 GHz | -19.712 dB | -19.144 dB, -19.610 dB |
+| leak | reltol 3e-4 | tt, sample 1 | 61.29 dB, -44.07 dBm second harmonic | 61.11 dB, -43.74 dBm |
+| leak | window from 160.8 ns, run to 170 ns | tt, sample 1 | 61.29 dB | 60.97 dB |
+| s11 | code from a DC search, logic held in reset, LO and RF from 0 s | tt, 2.44 GHz; fast, 2.40 GHz | -19.628 dB; -11.787 dB | -19.651 dB; -11.791 dB |
+
+The s11 run at -20 dBm and reltol 1e-4 read -19.712 dB against -19.629 dB at -30 dBm, so
+raising the RF does not make the reflection less sensitive to the tolerance. The s11 deck
+with its code from a DC search (16 % less CPU time at tt) held its figures at tt and fast,
+but at slow_cold its operating points before any transient failed in the CI check on a
+clean clone of bc4ffa0 (gmin stepping and ngspice's transient fallback), which left the
+search on code 15 against the crossing's 23 and voided the three runs. The deck went
+back to the search in the transient.
+
+### Third round
+
+`rusage` of the s11 deck at tt (code from a DC search, 70 ns with the LO running, direct
+ngspice run of 2026-12-24) counted 75,442 Newton iterations over 16,105 accepted and 6,820
+rejected time points in 235 CPU seconds, 88 % of them in device evaluation. No Newton
+solve reached ngspice's iteration limit (`itl4=30` changed nothing), so the rejected
+points are truncation-error rejections, and the cost of a step is set by the number of
+transistors. Three changes were kept:
+
+- The bias DAC's trees switch with PMOS alone. Each PMOS has its bulk on its upper node
+  and at least 0.4 VDD of gate drive, and the 1 um and 2 um NMOS beside them carried
+  almost nothing near mid-supply at slow_cold. The circuit has 124 PSP transistors fewer
+  (423 against 547), and the same s11 deck took 196 CPU s against 246 s beside it
+  (seven runs at once), reading -19.6535 against -19.6509 dB.
+- s11 takes its code from the DC search of the crossing, with the logic held in reset,
+  and runs the LO and RF from 0 s, so 140 ns of search with the LO idle is no longer
+  simulated. The search is one include (`code_search.ctl`) that the calibration check
+  uses too, and it leaves the code bridges on the code it found. Its operating points now
+  start from the comparator's reset levels, which is what failed at slow_cold in the
+  earlier attempt. s11 takes the top, its supply, LO port and IF load from the include
+  that the calibrating decks use too (`top.inc`).
+- The model's switch, capacitance and match decks leave out the bias DAC, whose outputs
+  they do not use. At tt they went from 17, 13, 56 and 10 s to 4, 2, 3 and under 1 s
+  (`signoff sim` of `model` at tt, 2026-12-24, against the CI check of 6e8b0ac).
+
+The drawn core's configuration now runs beside odimix's in `make signoff`, because
+odimix's faults check leaves most cores idle.
+
+The faults check reran the whole model bench at tt for `lo_inputs_tied` (264 s in the CI
+check of d32bd59). The model now takes the switch gates' waveforms from a run of the whole
+top at the code (24 ns, reltol 1e-3) instead of the LO chain, core and match on their own,
+and a bench `model_gain` runs only the blocks of the small-signal conversion gain. Its
+row `model_gain_tt` (at least 10 dB at tt) replaces `model_gain_error_tt`, which only
+repeated the specification's `model_gain_error` at tt. At tt the model read 17.271 dB
+of gain, +2.66 dBm of IIP3 at the two-tone tones, -7.60 dBm of compression and 15.89 dB
+of noise figure against 17.269 dB, +2.66 dBm, -7.60 dBm and 15.89 dB with the old gate
+deck (scratch `signoff sim` of `model` at tt on 96c68e1 against the CI check of
+d32bd59). `model_gain` took 123 CPU s at tt, and 104 s with the fault planted, against
+279 s for the whole model bench.
+
+Figures before (CI check on a clean clone of 6e8b0ac) and after (CI check on a clean clone
+of b05e0d2, which holds the DAC and s11 changes):
+
+| bench | corner | before | after |
+|---|---|---|---|
+| s11 | tt, 2.40, 2.44 and 2.48 GHz | -16.018, -19.635, -20.681 dB | -16.026, -19.651, -20.667 dB |
+| s11 | fast | -11.782, -14.781, -22.799 dB | -11.793, -14.794, -22.827 dB |
+| s11 | slow_cold | -19.623, -16.755, -17.281 dB | -19.586, -16.732, -17.314 dB |
+| s11 | slow | -18.431, -16.196, -13.927 dB | -18.316, -16.116, -13.814 dB |
+| chain | tt, fast, slow, slow_cold | 17.186, 17.270, 16.606, 17.603 dB | 17.187, 17.269, 16.605, 17.603 dB |
+| p1db | tt | -7.830 dBm | -7.833 dBm |
+| two_tone | tt | +2.875 dBm | +2.756 dBm |
+| dac_step, 16 LSB step | tt, fast, slow, slow_cold | 1.18, 0.90, 2.03, 5.59 ns | 1.15, 0.88, 1.82, 5.02 ns |
+| calibration | every corner | error 0 LSB, six cycles | error 0 LSB, six cycles |
+
+At slow the reflection moved by 0.08 to 0.11 dB, more than the 0.05 dB that a change of
+step or option may move a figure. The cause is the old deck, whose window opened 30 ns
+after DONE while the circuit still settled from the search. With its window opened 40 ns
+after the LO start instead of 20 ns, the old deck read -18.380 dB at slow and 2.40 GHz,
+half-way to the new deck's figure, while the new deck read -18.316 dB with either window
+(scratch `signoff sim` runs of both decks at slow, 2026-12-24). The new deck's figure is
+the settled one, and it was kept. A running comparator clock instead of a held one moved
+the new deck by 0.001 dB at the same point. The mismatch samples are new draws, because
+the kit draws each instance in turn and the circuit has fewer instances, so the leak
+bench's samples are not compared one by one. The two-tone figure moved by 0.12 dB with
+the DAC change alone (its deck did not change, and it runs at reltol 1e-3).
+
+Tried and dropped, on the s11 deck at tt and 2.44 GHz (direct ngspice runs of
+2026-12-24, seven at once, CPU seconds beside a 246 s reference run; before -19.6509 dB):
+
+| change | s11 | iterations | rejected points | CPU s |
+|---|---|---|---|---|
+| trapezoidal integration | -19.716 dB | 58,783 | 5,427 | 202 |
+| trapezoidal, xmu 0.4 | -19.659 dB | 59,459 | 5,501 | 203 |
+| trapezoidal, xmu 0.3 | -19.531 dB | 61,853 | 5,933 | 220 |
+| trapezoidal, xmu 0.4, reltol 2e-4 | -19.578 dB | 48,759 | 4,569 | 179 |
+| trapezoidal, xmu 0.4, steps of at most 5 ps | -19.790 dB | 53,368 | 1,598 | 194 |
+| steps of at most 5 ps | -19.721 dB | 67,705 | 3,917 | 233 |
+| chgtol 1e-13 | -19.306 dB | 55,626 | 5,027 | 191 |
+| abstol 1e-10, vntol 1e-5, itl4 30 or maxord 3 | -19.654 to -19.651 dB | 73,595 to 75,442 | 6,787 to 6,835 | 246 to 249 |
+
+Trapezoidal integration with xmu 0.4 came within 0.008 dB, but 0.3 and 0.5 moved the
+figure by 0.12 and 0.07 dB either way, so its agreement at one point was not taken as a
+property of the method. The CI time that these changes left is under CI time below.
+
+## CI time
+
+CI first aimed at 30 minutes and then at 18 on 8 cores, and its budget is now about
+6,500 CPU seconds for the two configurations of the single mixer, which `.ci/run` prints.
+The checks on the way, each on a clean clone:
+
+- 8e2da64: 2385 s (specification check 1583 s, faults check 768 s). A budget from
+  scratch runs then gave about 21 minutes for the specification check and 32 for
+  `.ci/run`, and a chain-length run about 4 minutes against the aim of 3.
+- 92c78de, sharing the machine with `make lo-range` and `make model-samples`: 3893 s
+  (specification check 2821 s, faults check 903 s). The ten mismatch samples of
+  `lo_buffer` and the two-tone run were new, and `calibration` (4 runs, 903 s) and
+  `tia_recover` (645 s) had not been in the budget.
+- 6e8b0ac, after the second round below (a halved DC search, bounded largest steps, the
+  chain at reltol 3e-4, five steps in `p1db`, one window in `two_tone`, and the planted LO
+  fault at tt alone): 1735 s (specification check 1207 s, faults check 379 s), with
+  chain-length runs of 159 to 251 s.
+- e6f260c, the design of the README's results: 1531 s (specification check 1340 s,
+  faults check 166 s, the drawn core's configuration beside them). Checks of the same
+  design with the same figures took 1378 s (96c68e1) and 1542 s (8ee5d90), because this
+  machine's speed drifts by more than 10 % from hour to hour. The longest run was `p1db`
+  (443 s), and the chain-length runs took 242 to 332 s with eight runs sharing the
+  machine (179 CPU s for one chain run at tt in a scratch `signoff sim` with three other
+  runs). `s11` (12 runs) and `leak` (10) keep reltol 1e-4, which small reflections and
+  leakage need, and held 47 % of the summed run time.
+- e6e90fa, after the one-hot select lines (325 PSP transistors against 423): 869 s and
+  6427 CPU s, the core SIGNOFF PASS, and odimix SIGNOFF OPEN with only its two
+  out-of-reach LO rows failing.
+
+## Figures of the design review findings
+
+The design review's table names, for each finding, the row or run that covers it. The
+figures that those runs gave when each finding was closed are kept here, with their runs.
+
+- R7: the model put the level-shift sinks at 1.1 to 1.5 % of the output noise at 20 MHz
+  over the four corners, against 92 to 95 % for the rest of the IF amplifier (CI run of
+  2026-12-23 on 8e2da64). By device group at 20 MHz the input pair gave 57.9 % at tt
+  (57.3 % at fast), the first-stage loads 32.6 % (31.4 %), Rf 1.4 % (1.6 %), the sinks
+  1.2 % (1.5 %) and the common-mode parts under 0.1 % (scratch `signoff sim` of `model`,
+  2026-12-23).
+- C3: a wider input pair and output stage took the input impedance at 20 MHz from 30 to
+  55 ohm to 20 to 38 ohm, and `chain` gave 15 to 17 dB of gain at the four corners.
+  Going further cost phase margin at fast.
+- D1: in the signoff run of 2026-12-23, 03:10 UTC, on the extracted core, the chain
+  window's least pair margin was 0.088 V at slow and 0.11 to 0.14 V elsewhere, below the
+  operating point's (`stab`), because the inputs swing with the LO. The tail kept 0.11 V
+  at slow_cold. The gate peaks reached 1.17 to 1.28 V, over the supply at tt, slow and
+  slow_cold, while VGS stays near 1 V because the sources sit at VICM. The replica's VDS
+  at the last decision was 20 mV at fast and 52 to 64 mV elsewhere.
+- D2: `mismatch_reach` found 663 devices and none unreached (the same signoff run).
+- D4: each finger's drain faces the other switch's drain, which made the MDP and MDN
+  couplings to RF equal. The on-resistance was 6.8 to 10.9 ohm against 20 ohm with the
+  gate peaks of the CI run of 5aeef9b (`signoff sim` of `core_ron`, 2026-12-23, 04:40
+  UTC).
+- D7: `model_gain_error` was 0.057 to 0.105 dB over the four corners (CI run of
+  2026-12-23 on 8e2da64). The planted fault `lo_inputs_tied` took `model_gain_tt` from
+  17.27 to -25.8 dB (scratch `signoff sim` of 2026-12-24 on a patched copy of 96c68e1).
+- D8: `sar_bench` 0 failures, `sar_cycles` 6, `sar_reset` 0 unknown bits,
+  `flow_violations` 0, `flow_setup_slack` 1.32 ns and `flow_hold_slack` 0.116 ns (CI run
+  of 2026-12-23 on 8e2da64).
+- X1, fast transistors at 85 C and 1.08 V (`make crossings` of 2026-12-23, 03:25 UTC, on
+  the extracted core): gain 15.8 dB, calibration in 6 cycles on the crossing, tia_pm
+  65.7 degrees, duty 50.9 %, skew 0.87 ps, lo_edge 34.5 ps, and the input pair's margin
+  0.057 V. The rework for E1 gave 0.131 V there.
+- X2, slow transistors with the fast (bcs) poly resistors and MIM capacitors at 1.2 V and
+  25 C (the same `make crossings`): gain 16.2 dB, S11 -22.4 dB at 2.44 GHz, comparator
+  1.11 ns, DAC steps within 3.4 ns, duty 51.2 %, skew 1.05 ps and lo_edge 38.2 ps. Its
+  stab run first ended on a log line that an ngspice note had split. `stab.py` now keeps
+  ngspice's notes in a file of their own, and the rerun (`signoff sim` of
+  `crossings/crossings.toml` at that crossing) gave 59.8 degrees (tia), 0.21 V of tail
+  and 0.15 V of pair margin.
+- X3, fast transistors with the slow (wcs) passives at 1.2 V and 25 C (the same `make
+  crossings`): gain 17.7 dB, S11 -17.2 dB, tia_pm 68.6 degrees, pair margin 0.109 V, duty
+  49.3 %, skew 0.65 ps and lo_edge 27.7 ps.
+- E3: the second LO harmonic at RFIN was -40.1 to -44.3 dBm over the CI run's samples,
+  5 dB inside the -35 dBm of the row that followed.
+- E5: with the model's amplifier as two paths it gave +2.66 dBm of IIP3 at the two-tone
+  tones against the transistors' +2.76 dBm, and an input compression of -7.60 dBm
+  against -7.83 dBm (CI check on a clean clone of 96c68e1).
+- L1: the gate peak typed into the drawn core's configuration was 1.211 V at tt, from an
+  earlier chain run, while the peak under mismatch is 1.192 V at tt.
