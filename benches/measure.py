@@ -232,6 +232,7 @@ def two_tone(where):
         product = abs(tone(time, output, abs(f_product - f_lo), start, stop))
         if fundamental == 0 or product == 0:
             raise MeasureError(f"no line at {abs(f_tone - f_lo):g} or {abs(f_product - f_lo):g} Hz")
+        figures[f"im3_{side}_dbv"] = 20 * math.log10(product)
         figures[f"im3_{side}_dbc"] = 20 * math.log10(product / fundamental)
         figures[f"iip3_{side}_dbm"] = input_dbm - figures[f"im3_{side}_dbc"] / 2
     figures["iip3_dbm"] = min(figures["iip3_low_dbm"], figures["iip3_high_dbm"])

@@ -13,10 +13,10 @@ odimix two_tone: two RF tones 10 MHz apart with the LO running, for the transist
 .csparam rf_dbm={prf_dbm}
 
 * RF PORT
-* Two tones of equal available power behind 50 ohm, from rf_start. -20 dBm a tone lies in
-* the third-order region at tt: the products grow 3.2 dB a dB from there to -17 dBm, and
-* faster above it. Below -20 dBm the floor that reltol 1e-3 leaves on the output lines
-* (-70 to -80 dBV peak) holds their growth to 2.5 dB a dB or less.
+* Two tones of equal available power behind 50 ohm, from rf_start. reltol 1e-3 leaves an
+* error of -74 to -85 dBV peak on the product lines (against runs at 1e-4), so at -20 dBm
+* a tone the products stand about 20 dB over it, and a second run at -17 dBm must give the
+* same intercept. At -23 dBm the error moved a product by 2 dB.
 .param erf={sqrt(8*50*1e-3*pwr(10, prf_dbm/10))}
 brf src 0 v = (time > {rf_start}) * {erf} * (sin(6.283185307 * {frf1} * (time - {rf_start}))
 + + sin(6.283185307 * {frf2} * (time - {rf_start})))

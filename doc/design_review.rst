@@ -137,9 +137,9 @@ the run that made each, are in Design failures.
    degenerated","stretch row ``nf_ssb_estimate``"
    E5,"``icp1db`` was interpolated between 5 dB steps, and the model's IIP3 had no
    transistor check",medium,"``p1db`` in 1 dB steps; a two-tone bench at tt whose products
-   lie clear of every second-order line; the model's amplifier as two odd paths","row
-   ``icp1db``; stretch rows ``iip3_two_tone`` and ``iip3_model_tt``; goal
-   ``iip3_model_error_db``"
+   lie clear of every second-order line, run at two tone powers; the model's amplifier as
+   two odd paths","row ``icp1db``; stretch rows ``iip3_two_tone``, ``iip3_two_tone_m17``
+   and ``iip3_model_tt``; goals ``iip3_power_error_db`` and ``iip3_model_error_db``"
    L1,"The switches' on-resistance was judged at gate peaks typed in from an earlier chain
    run, higher than the peak under mismatch",low,"``core_ron`` drives its own LO chain at
    the replica's crossing and judges each switch at the lower gate peak","rows

@@ -83,7 +83,9 @@ transistors' two-tone IIP3 at tt is +2.76 dBm, on tones at 2.45 and 2.46 GHz who
 third-order products (20 and 50 MHz IF) lie clear of every second-order line. The model's
 IIP3 is 1.76 to 6.76 dBm over the corners, and its noise figure estimate 14.2 to 17.3 dB,
 with the IF amplifier's input pair 70 % of its noise at tt and its degenerated loads
-15 %. The LO chains take about 4 mW at tt against the 3 mW aim, and
+15 %. A second two-tone run at -17 dBm a tone must give the intercept of the -20 dBm run
+within 0.3 dB (goal `iip3_power_error_db`), which shows the products clear of the error
+that the deck's tolerance leaves on their lines. The LO chains take about 4 mW at tt against the 3 mW aim, and
 their edges and their skew under mismatch are out of reach after three attempts each
 (`doc/attempts/`).
 

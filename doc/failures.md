@@ -522,6 +522,42 @@ Each entry says what failed, its cause and its fix.
   the next commit, 909 s and 6678 CPU s, every other row as before), and now start Newton
   from the line drivers' outputs, which met every stab row at slow_cold (scratch `signoff
   sim`).
+- The two-tone bench read its third-order products near -61 dBV peak at -20 dBm a tone,
+  while reltol 1e-3 leaves errors of -70 to -80 dBV on the output lines, so its intercept,
+  and the 0.10 dB by which the model agreed with it, were uncertain by about 1 dB. The
+  bench was run at three tone powers and at both tolerances (scratch `signoff sim` of
+  `two_tone` at tt, 2026-12-24, on the worktree of this change, whose deck differs from
+  the committed one only in its comments). Products are in dBV peak of the differential
+  output, and each IIP3 in dBm is that of its side.
+
+  | tone power | reltol | product at 20 MHz | product at 50 MHz | IIP3 at 20 MHz | IIP3 at 50 MHz |
+  |---|---|---|---|---|---|
+  | -23 dBm | 1e-3 | -67.85 | -67.81 | +2.46 | +1.94 |
+  | -20 dBm | 1e-3 | -60.90 | -60.55 | +3.47 | +2.78 |
+  | -17 dBm | 1e-3 | -51.45 | -51.39 | +3.21 | +2.65 |
+  | -23 dBm | 1e-4 | -69.91 | -68.22 | +3.53 | +2.18 |
+  | -20 dBm | 1e-4 | -60.78 | -60.39 | +3.45 | +2.75 |
+  | -17 dBm | 1e-4 | -50.87 | -51.07 | +2.96 | +2.53 |
+
+  The error is not a fixed floor. With the RF off the two product lines read -86.6 and
+  -95.5 dBV, the LO start's own settling (-93.1 and -94.2 dBV with the window 20 ns
+  later). The difference between the two tolerances on the product lines, once the 1
+  degree turn common to every IF line is taken out, is -81 to -85 dBV at -23 dBm, -81 to
+  -82 dBV at -20 dBm and -74 to -77 dBV at -17 dBm, so it grows with the signal. At -20
+  dBm the products stand about 20 dB over it, read within 0.16 dB of the run at 1e-4, and
+  give the intercept within 0.04 dB. At -23 dBm the 20 MHz product moved by 2.05 dB
+  between the two tolerances. At 1e-4 the products grow 3.3 and 3.1 dB a dB from -20 to
+  -17 dBm, where the fifth order begins. The bench now runs twice at tt, at -20 dBm (row
+  `iip3_two_tone`) and at -17 dBm (row `iip3_two_tone_m17`), and the goal
+  `iip3_power_error_db` holds the two intercepts within 0.3 dB, a growth of 3 +- 0.2 dB a
+  dB. An error that moved the -20 dBm product by 1.5 dB would part them by about 0.5 dB.
+  At 1e-3 they are +2.78 and +2.65 dBm, 0.13 dB apart (+2.75 and +2.53 dBm at 1e-4). A
+  pair at -23 and -20 dBm would judge the error rather than the products (0.85 dB apart at
+  1e-3). reltol 1e-4 was not taken, because it doubles the run (257 to 285 CPU s against
+  139 s for a run at 1e-3 beside them) and the 50 MHz product still grew only 2.6 dB a dB
+  from -23 to -20 dBm. The second run costs what the first does, 126 CPU s in the DAC
+  entry above and 139 s here on a quiet machine (186 to 197 s each with the machine loaded, `signoff sim` of `two_tone` at
+  tt, which now runs both rows), so CI grows by about 130 CPU s.
 
 ## Run time
 
