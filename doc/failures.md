@@ -556,8 +556,9 @@ Each entry says what failed, its cause and its fix.
   1e-3). reltol 1e-4 was not taken, because it doubles the run (257 to 285 CPU s against
   139 s for a run at 1e-3 beside them) and the 50 MHz product still grew only 2.6 dB a dB
   from -23 to -20 dBm. The second run costs what the first does, 126 CPU s in the DAC
-  entry above and 139 s here on a quiet machine (186 to 197 s each with the machine loaded, `signoff sim` of `two_tone` at
-  tt, which now runs both rows), so CI grows by about 130 CPU s.
+  entry above and 139 s here on a quiet machine (186 to 197 s each with the machine
+  loaded, `signoff sim` of `two_tone` at tt, which now runs both rows), so CI grows by
+  about 130 CPU s.
 
 ## Run time
 
