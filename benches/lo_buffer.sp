@@ -12,6 +12,7 @@ LO buffer on its real load: the core's final inverters and switches through core
 .param elo={0.5*sqrt(8*100*1e-3*pwr(10, plo_dbm/10))}
 
 .csparam supply={vdd}
+.csparam plo_dbm={plo_dbm}
 .csparam flo={flo}
 .csparam lo_start={lo_start}
 
@@ -95,22 +96,37 @@ meas tran gn_high max v(gn) from=$&run_start to=$&run_stop
 let gate_low_v = min(gp_low, gn_low)
 let gate_high_v = max(gp_high, gn_high)
 
-* DUTY, SKEW AND EDGES OVER EIGHT PERIODS
-* Skew is each P edge against the opposite N edge, folded into one period.
+* DUTY, SKEW, EDGES AND SWING OVER EIGHT PERIODS
+* Skew is each P edge against the opposite N edge, folded into one period. Each crossing
+* is preset to -1 because a failed meas keeps its old value: a period with a missing edge
+* counts in missed_edges and makes duty_pct 0 and skew_ps and drv_edge_ps 1000.
 let worst_duty = 50
 let worst_skew = 0
 let worst_edge = 0
+let worst_swing = 1
+let missed_edges = 0
 let low_level = 0.1*supply
 let high_level = 0.9*supply
 let start = run_start
 let k = 0
 dowhile k < 8
+  let rp = -1
+  let fp = -1
+  let rp2 = -1
+  let rn = -1
+  let fn = -1
+  let rn2 = -1
   meas tran rp when v(drvp)=$&half rise=1 from=$&start
   meas tran fp when v(drvp)=$&half fall=1 from=$&rp
   meas tran rp2 when v(drvp)=$&half rise=1 from=$&fp
   meas tran rn when v(drvn)=$&half rise=1 from=$&start
   meas tran fn when v(drvn)=$&half fall=1 from=$&rn
   meas tran rn2 when v(drvn)=$&half rise=1 from=$&fn
+  if rp < 0 or fp < 0 or rp2 < 0 or rn < 0 or fn < 0 or rn2 < 0
+    let missed_edges = missed_edges + 1
+    let rp2 = rp + period
+    let rn2 = rn + period
+  end
   let dp = 100*(fp - rp)/(rp2 - rp)
   let dn = 100*(fn - rn)/(rn2 - rn)
   if abs(dp - 50) > abs(worst_duty - 50)
@@ -136,16 +152,31 @@ dowhile k < 8
   meas tran f10 when v(drvn)=$&low_level fall=1 from=$&f90
   let worst_edge = max(worst_edge, max(r90 - r10, f10 - f90)*1e12)
 
+  let stop = start + period
+  meas tran top_p max v(drvp) from=$&start to=$&stop
+  meas tran bottom_p min v(drvp) from=$&start to=$&stop
+  meas tran top_n max v(drvn) from=$&start to=$&stop
+  meas tran bottom_n min v(drvn) from=$&start to=$&stop
+  let worst_swing = min(worst_swing, min(top_p - bottom_p, top_n - bottom_n)/supply)
+
   let start = start + period
   let k = k + 1
 end
 let duty_pct = worst_duty
 let skew_ps = worst_skew
 let drv_edge_ps = worst_edge
+let swing_ratio = worst_swing
+if missed_edges > 0
+  let duty_pct = 0
+  let skew_ps = 1000
+  let drv_edge_ps = 1000
+end
 
 echo "duty_pct = $&duty_pct"
 echo "skew_ps = $&skew_ps"
 echo "drv_edge_ps = $&drv_edge_ps"
+echo "swing_ratio = $&swing_ratio"
+echo "missed_edges = $&missed_edges"
 echo "lo_power_mw = $&lo_power_mw"
 echo "lo_idle_power_mw = $&lo_idle_power_mw"
 echo "lo_idle_ratio = $&lo_idle_ratio"
