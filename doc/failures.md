@@ -522,3 +522,52 @@ Each entry says what failed, its cause and its fix.
   the next commit, 909 s and 6678 CPU s, every other row as before), and now start Newton
   from the line drivers' outputs, which met every stab row at slow_cold (scratch `signoff
   sim`).
+- The LO chain of e6e90fa stopped switching at -6 dBm at slow_cold. In a hand run of the
+  `lo_buffer` deck at slow_cold and -6 dBm (extracted core of cddbc6c, 2026-12-24) the
+  swings were 0.39 V peak to peak at the stage 1 gate, 0.51 V at p1, 0.40 V at p2, 0.38 V
+  at DIP and 0.02 V at DRVP, and p2 sat 62 mV above p1 on average. At slow_cold each
+  inverter gives a gain of about one at 2.42 GHz, while at DC it amplifies the idle offset
+  and the stages' trip differences, which then swamp the signal. Removing the idle offset
+  devices did not help (DRVP 0.08 V), nor did a 200 fF input coupling alone (0.05 V).
+- A differential pair ahead of stage 1 (NMOS pair on a mirrored tail, rppd loads, AC
+  coupled into stage 1) was tried for the gain. At slow_cold its tail sat at 91 mV, in the
+  triode region, and its outputs swung 0.25 V peak to peak, less than the LO gave stage 1
+  directly, and at tt the duty fell to 45.1 % (hand runs of the deck). It was not kept.
+- Stage 1 at twice the width of stage 2 (fan-out 0.5), a 200 fF input coupling and a fourth
+  stage made the chain switch at -6 dBm at slow_cold (52.5 % duty), and the edges got
+  faster (31.1 ps at tt, 46.5 ps at slow), but the chains took 4.66 mW. Both were needed:
+  with stage 1 at its old size, or with three stages, the chain did not switch cleanly.
+- With four stages in the chain each side inverts five times with the final inverter, and
+  the rise and fall delays no longer cancel. The duty error common to both sides then moved
+  with the corner, and the PMOS width of the DIP driver that balanced tt (40 um, 0.57 ps)
+  left 5.3 ps at slow, while 36 um balanced slow and left 5.2 ps at fast (hand runs of the
+  deck on the extracted core). A fifth stage makes the count even. In the five-stage chain
+  the widths of the DIP driver and of stage 4 moved the common duty error by the same ratio
+  at slow and at fast (2.5 to 1), so they could not balance both corners. The P/N ratio of
+  stage 1 moves it in a ratio of 1.5 to 1, and stage 1 at 7.5/16.5 um with a 13.5/34 um DIP
+  driver balanced them (skew 0.88 ps at tt, 1.64 ps at slow, 1.66 ps at slow_cold and fast).
+- With the 6 % idle offset the four-stage chain's N side ran at 47.3 % duty at slow_cold and
+  -6 dBm. At 3 % it ran at 48.6 % (hand runs of the deck). The offset is 3 % since, and in
+  ten samples at tt the idle ratio stayed at 0.15 to 0.29.
+- The LO chains' power, 4.66 to 4.78 mW with four or five stages at the first sizes, was cut
+  to 4.497 mW at tt by smaller stages 2 to 4 and a smaller DIP driver. Of it the final
+  inverters take 1.67 mW and the DIP driver 1.30 mW, in charging DIP and DRVP, and stage 1
+  0.41 mW, nearly all its self-bias current. Each further cut of the DIP driver cost edge at
+  slow (49.7 ps for 4.49 mW with a 12.5/30 um driver).
+- The `lo_buffer` bench printed a 50 % duty and no skew when the chain did not switch,
+  because every `meas` failed and the figures kept their starting values. Each crossing is
+  now preset to -1, a period with a missing edge is counted in `missed_edges`, and such a
+  run prints a duty of 0 and a skew and edge of 1000 ps.
+- The first `lo_pair` deck defined its read window before the transient, and ngspice does
+  not carry vectors from the DC plot into the transient plot, so every `meas` failed. The
+  window is now defined after the transient.
+- Figures before and after the rework (`signoff sim` of `lo_buffer` at every corner and with
+  ten samples at tt, on 272754a, against the CI figures of e6e90fa): duty 49.09 to 51.81 %
+  and 49.50 to 50.63 %, skew 0.76 to 1.86 ps and 0.88 to 1.66 ps, duty under mismatch 48.49
+  to 50.93 % and 49.30 to 50.62 %, skew under mismatch 1.95 to 5.61 ps and 1.28 to 4.16 ps,
+  final edge at tt 33.0 and 33.1 ps, at slow 49.5 and 49.6 ps, at slow_cold 45.8 and 45.7
+  ps, at fast 22.7 and 22.7 ps, chains' power at tt 4.03 and 4.497 mW, idle ratio at most
+  0.60 and 0.34. At -6 dBm the chain did not switch at slow_cold before, and now gives a
+  duty of 49.38 to 51.27 % and the full swing at every corner. The I/Q delay of two buffers
+  on one LO (`signoff sim` of `lo_pair --samples 10` on 272754a) is 1.25 to 7.89 ps
+  against 5 ps, four samples outside.
