@@ -571,3 +571,10 @@ Each entry says what failed, its cause and its fix.
   duty of 49.38 to 51.27 % and the full swing at every corner. The I/Q delay of two buffers
   on one LO (`signoff sim` of `lo_pair --samples 10` on 272754a) is 1.25 to 7.89 ps
   against 5 ps, four samples outside.
+- With the reworked chain the whole chain at tt took 10.22 mW against the 10 mW row, and
+  its gain was 16.77 dB (`signoff sim` of `chain` at tt on 272754a), against 17.19 dB in the
+  last `make lo-range` (on 3230774). The LO chains' 0.47 mW more is the chains' share of
+  the power row that the IF amplifier's rework is to free. Why the gain at tt fell by
+  0.4 dB was not worked out. At slow_cold the gain was 17.42 dB at 0 dBm and 17.25 dB at
+  -6 dBm, where the chain of e6e90fa gave -14.83 dB (`signoff sim` of `chain` at
+  slow_cold, the second with `--at plo_dbm=-6`, on 272754a).

@@ -24,6 +24,10 @@ On the committed five-stage chain, nominal figures at slow and fast:
 | 1/2.5 um between the stage 4 outputs | 5.75 ps | 1.17 ps | 3.52 mW |
 | 2/5 um between DIP and DIN | 3.76 ps | 0.64 ps | 3.60 mW |
 
+At -6 dBm at slow_cold the four-stage chain gave 51.4 % and 47.3 % duty without coupling
+and 52.6 % and 46.3 % with the stage 1 outputs coupled, which hold a little hysteresis
+against the small swing there.
+
 These runs were made before the stage 1 and DIP driver trims of the committed chain. Not
 kept: the coupling moves a skew that comes from a duty error common to both sides, and the
 mismatch part only by a fifth, for 0.1 to 0.16 mW that the 4.5 mW row does not hold.
