@@ -12,8 +12,8 @@ seeds of `signoff sim`, 2026-12-24.
 | LO chains' supply at tt | 4.50 mW | 5.31 mW |
 
 At -6 dBm at slow_cold the same deck found no operating point with this cell (singular
-matrix in stage 2), so it gave no figure there, against 51.3 % and 49.7 % duty for the
-committed chain.
+matrix in stage 2), so it gave no figure there, against a worst duty of 51.3 % for
+the committed chain.
 
 Not kept. The longer stages moved the rise and fall balance, so every sample ran below
 50 % on both sides, and the duty error common to both sides added to the skew. A trim of

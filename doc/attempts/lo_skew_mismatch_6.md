@@ -12,7 +12,7 @@ other corners (`signoff sim` of `lo_buffer` on 272754a).
 | skew over ten samples | 1.28 to 4.16 ps | 1.15 to 4.56 ps |
 | duty over ten samples | 49.30 to 50.62 % | 48.84 to 51.08 % |
 | LO chains' supply at tt | 4.50 mW | 4.61 mW |
-| duty at -6 dBm at slow_cold, nominal | 51.3 and 49.7 % | 52.1 and 50.4 % |
+| worst duty at -6 dBm at slow_cold, nominal | 51.3 % | 52.1 % |
 
 Not kept: the worst sample did not improve, the duty at -6 dBm at slow_cold left the 52 % row, and the extra junction ends cost 0.11 mW over
 the 4.5 mW row. Against the cell of e6e90fa (1.95 to 5.61 ps) the committed chain lowers
