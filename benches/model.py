@@ -244,15 +244,21 @@ def baseband_deck(header, netlist, code):
     return "\n".join(lines)
 
 
-def tia_on_switches(source_ohm, noiseless=False):
+def tia_on_switches(source_ohm, noiseless=False, sensed=False):
     """The TIA with the switches' IF impedance and the drain capacitors at its inputs, and the IF load."""
     flag = " noisy=0" if noiseless else ""
-    return [
+    inputs = ["mdp", "mdn"]
+    lines = [
         "xcaps 0 0 vbg vbg vbg mdp mdn 0 core_caps",
         "cwmdp mdp 0 40f",
         "cwmdn mdn 0 40f",
         f"rsource mdp mdn {source_ohm:.6g}{flag}",
-        "xtia mdp mdn ifp ifn vicm vocm ibt vdd 0 tia",
+    ]
+    if sensed:
+        inputs = ["tip", "tin"]
+        lines += ["vsensep mdp tip 0", "vsensen mdn tin 0"]
+    return lines + [
+        f"xtia {' '.join(inputs)} ifp ifn vicm vocm ibt vdd 0 tia",
         f"rload ifp ifn 10k{flag}",
         "cload ifp ifn 2p",
     ]
@@ -261,7 +267,7 @@ def tia_on_switches(source_ohm, noiseless=False):
 def tia_if_deck(header, netlist, code, source_ohm):
     """The TIA on the switches' IF impedance: its network functions, then a tone at each drive and frequency."""
     lines = preamble("TIA at the IF", header, netlist, code, tia=True)
-    lines += tia_on_switches(source_ohm)
+    lines += tia_on_switches(source_ohm, sensed=True)
     lines += [
         "* u in amperes is the control voltage in volts",
         f"vcontrol u 0 dc 0 ac 0 sin(0 0 {FIF:g})",
@@ -285,7 +291,15 @@ def tia_if_deck(header, netlist, code, source_ohm):
         lines += [f"alter @{name}[acmag] = 1" for name in source.split()]
         lines += [sweep, f"wrdata {path} {vectors}", "destroy all"]
         lines += [f"alter @{name}[acmag] = 0" for name in source.split()]
-    lines.append("unset wr_singlescale")
+    lines += [
+        "* the share of the IF current that enters the amplifier",
+        "alter @vcontrol[acmag] = 1",
+        f"ac lin 1 {FIF:g} {FIF:g}",
+        f"wrdata {INPUT_SHARE_FILE} i(vsensep)",
+        "destroy all",
+        "alter @vcontrol[acmag] = 0",
+        "unset wr_singlescale",
+    ]
     for freq, drives in TIA_TONES.items():
         for index, drive in enumerate(drives):
             lines += [
@@ -297,6 +311,17 @@ def tia_if_deck(header, netlist, code, source_ohm):
             ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+INPUT_SHARE_FILE = "tia_input_share.data"
+
+
+def input_loss_db(directory):
+    """IF current lost into the TIA's input on the switches' source at FIF, in dB."""
+    table = read_table(os.path.join(directory, INPUT_SHARE_FILE), 3)
+    if table.shape[0] != 1:
+        raise BenchError(f"{INPUT_SHARE_FILE}: {table.shape[0]} points")
+    return 20 * np.log10(abs(table[0, 1] + 1j * table[0, 2]))
 
 
 def tia_tone_file(freq, index):
@@ -754,6 +779,7 @@ def main(argv):
     for group, share in group_shares.items():
         print(f"noise_{group}_share = {share:.3f}")
     print(f"if_source_ohm = {source_ohm:.2f}")
+    print(f"tia_in_loss_db = {input_loss_db(directory):.2f}")
     print(f"replica_final_ua = {1e6 * replica_final:.3f}")
     print(f"replica_above_ua = {1e6 * replica_above:.3f}")
     print(f"replica_target_ua = {1e6 * target:.3f}")

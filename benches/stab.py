@@ -11,6 +11,12 @@ LOOPS = ("tia", "cmfb", "shift")
 ZIN_HZ = 20e6
 SWEEP = "dec 40 1k 30g"
 
+# Output stage devices a side
+OUTPUT_DEVICES = (("out_p", "xm20", "n"), ("out_n", "xm21", "n"),
+                  ("source_p", "xm2", "p"), ("source_n", "xm3", "p"),
+                  ("shift_p", "xm7", "p"), ("shift_n", "xm8", "p"),
+                  ("pull_p", "xm22", "n"), ("pull_n", "xm23", "n"))
+
 
 class MeasureError(Exception):
     pass
@@ -219,6 +225,8 @@ def state_deck(state, code, header, netlist, cell):
         "echo pair = $&tail $&drain_n $&drain_p",
         "echo vdsat = $&tail_vdsat $&pair_vdsat_n $&pair_vdsat_p",
     ]
+    lines += [f"let {name} = @n.xtia.{device}.nsg13_lv_{kind}mos[ids]" for name, device, kind in OUTPUT_DEVICES]
+    lines.append("echo output_currents = " + " ".join(f"$&{name}" for name, _, _ in OUTPUT_DEVICES))
 
     def run(sources, lets, tag):
         block = [f"alter @{source}[acmag] = 1" for source in sources]
@@ -346,6 +354,11 @@ def main():
             print(f"tia_power_mw = {-1000 * current * vdd:.3f}")
             print(f"tail_headroom_v = {vdd - tail - tail_vdsat:.3f}")
             print(f"pair_headroom_v = {tail - max(drain_n, drain_p) - max(pair_vdsat):.3f}")
+            currents = dict(zip((name for name, _, _ in OUTPUT_DEVICES),
+                                (abs(value) for value in echoed(log, "output_currents"))))
+            for name in ("out", "source", "shift", "pull"):
+                print(f"tia_{name}_ma = {1000 * min(currents[name + '_p'], currents[name + '_n']):.3f}")
+            print(f"tia_out_share = {min(currents['out_' + side] / currents['source_' + side] for side in 'pn'):.3f}")
 
     print(f"op_stepped = {steps}")
     for loop in LOOPS:

@@ -4,9 +4,9 @@
 
 * BIAS
 xm0 IBT IBT VDD VDD sg13_lv_pmos w=8u l=0.26u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u  ; holds IBT, 2.5 uA/um for every PMOS source so the tail's VDSsat stays low
-xm1 TAIL IBT VDD VDD sg13_lv_pmos w=200u l=0.26u ng=100 ad=34p as=34.68p pd=234u ps=238.7u  ; input pair tail, 500 uA
-xm2 OUTP IBT VDD VDD sg13_lv_pmos w=720u l=0.26u ng=72 ad=122.4p as=125.8p pd=744.5u ps=765.2u  ; output source, 1.8 mA
-xm3 OUTN IBT VDD VDD sg13_lv_pmos w=720u l=0.26u ng=72 ad=122.4p as=125.8p pd=744.5u ps=765.2u
+xm1 TAIL IBT VDD VDD sg13_lv_pmos w=300u l=0.26u ng=150 ad=51p as=51.68p pd=351u ps=355.7u  ; input pair tail, 750 uA, because the pair's gm sets the noise
+xm7 OUTP IBT VDD VDD sg13_lv_pmos w=200u l=0.26u ng=20 ad=34p as=37.4p pd=206.8u ps=227.5u  ; level-shift source, 0.5 mA, Rf's current at tt
+xm8 OUTN IBT VDD VDD sg13_lv_pmos w=200u l=0.26u ng=20 ad=34p as=37.4p pd=206.8u ps=227.5u
 xm4 CTAIL IBT VDD VDD sg13_lv_pmos w=16u l=0.26u ng=8 ad=2.72p as=3.4p pd=18.72u ps=23.4u  ; CMFB amplifier tail, 40 uA
 xm6 BTAIL IBT VDD VDD sg13_lv_pmos w=8u l=0.26u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u  ; shift replica amplifier, 20 uA
 
@@ -14,48 +14,60 @@ xm6 BTAIL IBT VDD VDD sg13_lv_pmos w=8u l=0.26u ng=4 ad=1.36p as=2.04p pd=9.36u 
 * The pair's wells sit on VDD. The body effect lifts the tail node, which gives
 * the pair its margin at fast and hot while the wider PMOS sources keep the tail's.
 * The pair has 4 um fingers, because with 5 um fingers the operating point of the
-* TIA with the switches' source impedance at tt needed gmin stepping.
-xm10 S1N INP TAIL VDD sg13_lv_pmos w=200u l=0.18u ng=50 ad=34p as=35.36p pd=217u ps=225.7u  ; PMOS because the inputs sit at 0.21 VDD, l=0.18u for flicker noise
-xm11 S1P INN TAIL VDD sg13_lv_pmos w=200u l=0.18u ng=50 ad=34p as=35.36p pd=217u ps=225.7u
-xm12 S1P CM1 LSP VSS sg13_lv_nmos w=80u l=0.13u ng=16 ad=13.6p as=15.3p pd=85.44u ps=96.12u  ; 250 uA plus half the injection, degenerated so the loads add little noise
-xm13 S1N CM1 LSN VSS sg13_lv_nmos w=80u l=0.13u ng=16 ad=13.6p as=15.3p pd=85.44u ps=96.12u
-xr10 S1P CM1 VSS rppd w=1u l=15u b=0  ; loads are diodes for the common mode only, 3.9 kohm
-xr11 S1N CM1 VSS rppd w=1u l=15u b=0
+* TIA with the switches' source impedance at tt needed gmin stepping. Every device and
+* resistor of this stage is 1.5 times the first cut's, so its levels are the first cut's.
+xm10 S1N INP TAIL VDD sg13_lv_pmos w=300u l=0.18u ng=75 ad=51.68p as=51.68p pd=329.8u ps=329.8u  ; PMOS because the inputs sit at 0.21 VDD, l=0.18u for flicker noise
+xm11 S1P INN TAIL VDD sg13_lv_pmos w=300u l=0.18u ng=75 ad=51.68p as=51.68p pd=329.8u ps=329.8u
+xm12 S1P CM1 LSP VSS sg13_lv_nmos w=120u l=0.13u ng=24 ad=20.4p as=22.1p pd=128.2u ps=138.8u  ; 375 uA plus half the injection, degenerated so the loads add little noise
+xm13 S1N CM1 LSN VSS sg13_lv_nmos w=120u l=0.13u ng=24 ad=20.4p as=22.1p pd=128.2u ps=138.8u
+xr10 S1P CM1 VSS rppd w=1.5u l=15u b=0  ; loads are diodes for the common mode only, 2.6 kohm
+xr11 S1N CM1 VSS rppd w=1.5u l=15u b=0
 
 * LOAD DEGENERATION
 * The current injected into CM1 flows through the CM resistors and lifts the loads'
 * gates above S1. That offset is a little more than the drop across the
 * degeneration plus the loads' body effect, so S1 stays as low as it was with
 * plain loads. Both sides are rppd units and PMOS copies of IBT, so they track.
-xr120 LSP VSS VSS rppd w=1u l=15u b=0  ; 650 ohm, six CM resistor units
-xr121 LSP VSS VSS rppd w=1u l=15u b=0
-xr122 LSP VSS VSS rppd w=1u l=15u b=0
-xr123 LSP VSS VSS rppd w=1u l=15u b=0
-xr124 LSP VSS VSS rppd w=1u l=15u b=0
-xr125 LSP VSS VSS rppd w=1u l=15u b=0
-xr130 LSN VSS VSS rppd w=1u l=15u b=0
-xr131 LSN VSS VSS rppd w=1u l=15u b=0
-xr132 LSN VSS VSS rppd w=1u l=15u b=0
-xr133 LSN VSS VSS rppd w=1u l=15u b=0
-xr134 LSN VSS VSS rppd w=1u l=15u b=0
-xr135 LSN VSS VSS rppd w=1u l=15u b=0
-xm5 CM1 IBT VDD VDD sg13_lv_pmos w=56u l=0.26u ng=28 ad=9.52p as=10.2p pd=65.52u ps=70.2u  ; 140 uA into CM1, 0.27 V across the CM resistors
+xr120 LSP VSS VSS rppd w=1.5u l=15u b=0  ; 430 ohm, six CM resistor units
+xr121 LSP VSS VSS rppd w=1.5u l=15u b=0
+xr122 LSP VSS VSS rppd w=1.5u l=15u b=0
+xr123 LSP VSS VSS rppd w=1.5u l=15u b=0
+xr124 LSP VSS VSS rppd w=1.5u l=15u b=0
+xr125 LSP VSS VSS rppd w=1.5u l=15u b=0
+xr130 LSN VSS VSS rppd w=1.5u l=15u b=0
+xr131 LSN VSS VSS rppd w=1.5u l=15u b=0
+xr132 LSN VSS VSS rppd w=1.5u l=15u b=0
+xr133 LSN VSS VSS rppd w=1.5u l=15u b=0
+xr134 LSN VSS VSS rppd w=1.5u l=15u b=0
+xr135 LSN VSS VSS rppd w=1.5u l=15u b=0
+xm5 CM1 IBT VDD VDD sg13_lv_pmos w=84u l=0.26u ng=42 ad=14.28p as=14.96p pd=98.28u ps=102.96u  ; 210 uA into CM1, 0.27 V across the CM resistors
 
 * OUTPUT STAGE
-xm20 OUTP S1P VSS VSS sg13_lv_nmos w=360u l=0.13u ng=72 ad=61.2p as=62.9p pd=384.5u ps=395.2u  ; 4.5 input loads, 0.5 to 1.2 mA over the corners, the rest of xm2's current to xm22 and xm23
+* The common-mode loop sets the PMOS sources' gate PG. A replica of the output devices
+* on the first stage's outputs gives PG half its current, so the sources follow the
+* output devices' own current, and the loop sets the other half.
+xm2 OUTP PG VDD VDD sg13_lv_pmos w=720u l=0.26u ng=72 ad=122.4p as=125.8p pd=744.5u ps=765.2u  ; output source, 18 replica diodes
+xm3 OUTN PG VDD VDD sg13_lv_pmos w=720u l=0.26u ng=72 ad=122.4p as=125.8p pd=744.5u ps=765.2u
+xm20 OUTP S1P VSS VSS sg13_lv_nmos w=360u l=0.13u ng=72 ad=61.2p as=62.9p pd=384.5u ps=395.2u  ; three input loads
 xm21 OUTN S1N VSS VSS sg13_lv_nmos w=360u l=0.13u ng=72 ad=61.2p as=62.9p pd=384.5u ps=395.2u
-xm22 OUTP CMO VSS VSS sg13_lv_nmos w=72u l=0.13u ng=4 ad=12.24p as=18.36p pd=73.36u ps=110.04u  ; common-mode pull-down, recovers from high outputs
-xm23 OUTN CMO VSS VSS sg13_lv_nmos w=72u l=0.13u ng=4 ad=12.24p as=18.36p pd=73.36u ps=110.04u
+xm22 OUTP SNS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; recovery pull-down, a few uA with the outputs at VOCM
+xm23 OUTN SNS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* OUTPUT CURRENT REPLICA
+xm24 PG S1P VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; one output device finger, half the sources' current
+xm25 PG S1N VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xm26 PG PG VDD VDD sg13_lv_pmos w=40u l=0.26u ng=4 ad=6.8p as=10.2p pd=41.36u ps=62.04u  ; 1/18 of an output source
+xm44 PG CMO VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; the common-mode loop's share of PG, sized so CMO sits near CD
 
 * COMPENSATION
 * With the switches off the feedback factor falls from 1 to Cf/(Cf+Cd) between about
 * 66 and 420 MHz, so the loop crosses inside that lag. The nulling resistor is well
 * above 1/gm2 to put a left-half-plane zero there, which keeps the margin in all three
 * mixer states.
-xr20 S1P ZP VSS rppd w=1u l=4.0u b=0  ; 1.1 kohm nulling resistor, puts the zero in the left half plane
-xc20 ZP OUTP cap_cmim w=32.7u l=32.7u  ; 1.6 pF Miller capacitor, 60 degrees at fast with the pair and the PMOS sources doubled
-xr21 S1N ZN VSS rppd w=1u l=4.0u b=0
-xc21 ZN OUTN cap_cmim w=32.7u l=32.7u
+xr20 S1P ZP VSS rppd w=1.5u l=4.0u b=0  ; 730 ohm nulling resistor, puts the zero in the left half plane
+xc20 ZP OUTP cap_cmim w=40u l=40u  ; 2.4 pF Miller capacitor, scaled with the first stage
+xr21 S1N ZN VSS rppd w=1.5u l=4.0u b=0
+xc21 ZN OUTN cap_cmim w=40u l=40u
 
 * FEEDBACK
 xr30 OUTP INP VSS rppd w=2u l=6u b=0  ; Rf is two 810 ohm units in parallel, the unit of the replica and the sinks
@@ -70,8 +82,8 @@ xr40 OUTP SNS VSS rppd w=1u l=38u b=0  ; 9.8 kohm, light against the 10 kohm loa
 xr41 OUTN SNS VSS rppd w=1u l=38u b=0
 xc40 OUTP SNS cap_cmim w=8u l=8u  ; 0.1 pF, cancels the pole at SNS
 xc41 OUTN SNS cap_cmim w=8u l=8u
-xm40 CD SNS CTAIL CTAIL sg13_lv_pmos w=10u l=1u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
-xm41 CMO VOCM CTAIL CTAIL sg13_lv_pmos w=10u l=1u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
+xm40 CD VOCM CTAIL CTAIL sg13_lv_pmos w=10u l=1u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
+xm41 CMO SNS CTAIL CTAIL sg13_lv_pmos w=10u l=1u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u  ; CMO falls as the outputs rise
 xm42 CD CD VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm43 CMO CD VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xc42 CMO VSS cap_cmim w=51u l=51u  ; 3.9 pF, dominant pole of the common-mode loop
