@@ -86,7 +86,7 @@ xm40 CD VOCM CTAIL CTAIL sg13_lv_pmos w=10u l=1u ng=2 ad=1.7p as=3.4p pd=10.68u 
 xm41 CMO SNS CTAIL CTAIL sg13_lv_pmos w=10u l=1u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u  ; CMO falls as the outputs rise
 xm42 CD CD VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm43 CMO CD VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xc42 CMO VSS cap_cmim w=51u l=51u  ; 3.9 pF, dominant pole of the common-mode loop
+xc42 CMO VSS cap_cmim w=38.3u l=38.3u  ; 2.2 pF, dominant pole of the common-mode loop
 
 * LEVEL-SHIFT REPLICA
 * The replica strings start at the outputs rather than at VOCM, so the sinks
