@@ -522,3 +522,73 @@ Each entry says what failed, its cause and its fix.
   the next commit, 909 s and 6678 CPU s, every other row as before), and now start Newton
   from the line drivers' outputs, which met every stab row at slow_cold (scratch `signoff
   sim`).
+- The IF amplifier's output devices carried 0.30 to 0.64 of their PMOS source's current
+  (slow_cold and the fast, 85 C, 1.08 V crossing), because the common-mode loop acted on
+  NMOS pull-downs that took 0.16 to 0.80 mA a side. The loop now sets the gate of the PMOS
+  output sources. A diode of 1/18 of a source holds that gate, fed half by a replica of
+  the output devices on the first stage's outputs and half by the loop, so the sources
+  follow the output devices' own current. The level-shift current in Rf (0.43 to 0.64 mA
+  a side over the corners) has PMOS sources of its own, 0.5 mA at tt, and the pull-downs
+  remain as 2/2 um devices on the sense node for recovery only (3 to 19 uA idle). The
+  output device now carries 0.90 to 1.13 of its output source's current at the corners
+  and 0.99 at the crossing. Against all the PMOS current into an output, the level-shift
+  sources included, it carries 0.55 to 0.70.
+- With the first stage doubled and the Miller capacitor doubled, the differential loop
+  crossed at 249 MHz instead of 164 MHz with the switches off at slow_cold, and tia_pm fell
+  to 57.45 degrees. Above the nulling zero the loop gain follows gm1 times the nulling
+  resistor, not gm1/Cc. The nulling resistor now scales inversely with the first stage, and
+  the same deck gave 68.72 degrees.
+- The doubled first stage left the amplifier at 5.19 mW at tt against 5.28 mW, because at
+  tt the old pull-downs took only 0.46 mA a side. The first stage is now 1.5 times the old
+  one (tail 750 uA). The model's noise figure at tt was 13.46 dB with the doubled stage and
+  is 14.42 dB with this one.
+- With the replica at 0.8 of the sources' current and the level-shift sources at 0.5 mA,
+  the replica alone fed the diode at tt, the loop's device carried nothing and stab found
+  the common-mode loop gain under one at 1 kHz. The replica now gives half.
+- With the loop's device at 4/0.5 um, CMO sat at 0.19 to 0.29 V at the fast, 85 C, 1.08 V
+  crossing. Dynamic gmin stepping failed in the stab decks there and source stepping
+  finished, which the bench rightly counts as a failure. Whether it failed depended on the
+  replica's width (it did at 5 um and did not at 4 and 6.5 um in hand-run copies of the
+  deck). At 2/1 um CMO sits at 0.40 to 0.44 V beside CD, and dynamic gmin stepping
+  converges at every corner and the crossing.
+- With 3.9 pF on CMO the common-mode loop crossed at 2 to 6 MHz and the output common mode
+  settled 342 and 347 ns after the supply ramp at slow and slow_cold, too late for the
+  startup bench's 500 ns run. 1.5 pF gave 162 to 172 ns but 54.1 degrees at fast. 2.2 pF
+  gives 213 to 224 ns and 69 degrees.
+- A 1.8 pF Miller capacitor instead of 2.4 pF lowered the input impedance at 20 MHz from
+  21.4 to 17.9 ohm at fast and from 32.5 to 26.7 ohm at slow_cold, but left tia_pm at
+  56.1 degrees (fast) and shift_pm at 58.7 degrees (slow_cold). It was not kept.
+- The stab states hold no time-averaged switch resistance: with the LO idle the switches
+  sit at 585 to 636 ohm a side. The input loss is therefore taken in the model's deck of
+  the amplifier on the switches' time-averaged IF impedance (135 to 151 ohm differential),
+  as the share of a differential current at 20 MHz that enters the amplifier. It was
+  -2.52 dB at tt before the rework, where a resistive sum of 70 ohm and |Zin| gives -3.6 dB.
+- With the rework the p1db bench finds the gain only 0.90 dB down at its last fine step,
+  -6.08 dBm, at tt, so it reports no compression point and the icp1db row has no figure.
+  A hand-run copy of the same run's deck with the fine steps from -8 dBm gave -5.85 dBm
+  (the model gives -6.05 dBm). The bench's steps must move up to measure it.
+- Figures before and after the rework. Before: the CI check of e6e90fa that the README
+  records, and scratch `signoff sim` of stab and model on cddbc6c for the tia_out_share,
+  power at tt, input impedance and the model's figures at tt. After: scratch
+  `signoff sim` on the worktree of this change at tt, slow, fast and slow_cold, and at the
+  fast, 85 C, 1.08 V crossing for stab.
+
+| figure | before | after |
+|---|---|---|
+| output device over its PMOS source (tia_out_share), stab | 0.303 (slow_cold) to 0.642 (crossing) | 0.898 (fast) to 1.13 (slow_cold), 0.989 at the crossing |
+| IF amplifier power at tt, stab | 5.283 mW | 4.679 mW |
+| chain power at tt | 9.776 mW | 9.189 mW |
+| chain gain | 16.60 (slow) to 17.6 dB | 16.90 (slow) to 17.97 dB (slow_cold) |
+| model_gain_error | 0.154 dB | 0.072 to 0.160 dB (fast) |
+| nf_ssb_estimate, model | 14.2 (fast) to 17.3 dB (slow), 15.89 dB at tt | 12.84 (fast) to 15.78 dB (slow), 14.42 dB at tt |
+| iip3_model | 1.76 (slow_cold) to 6.76 dBm, 5.98 dBm at tt | 3.44 (slow_cold) to 7.55 dBm (fast), 6.03 dBm at tt |
+| icp1db at tt | -7.82 dBm | above -6.08 dBm (bench), -5.85 dBm (hand-run copy) |
+| two-tone IIP3 at tt, transistors and model | +2.76 and +2.66 dBm | +2.92 and +2.43 dBm |
+| input loss at 20 MHz (tia_in_loss_db), model | -2.52 dB at tt | -1.74 (fast) to -2.89 dB (slow), -2.34 dB at tt |
+| input impedance at 20 MHz, stab | 22.6 (fast) to 42.4 ohm (slow) | 21.6 (fast) to 39.4 ohm (slow) |
+| tia_pm, cmfb_pm, shift_pm | 60.86, 61.19, 71.72 deg | 62.89 (fast), 69.0 (fast), 59.34 deg (slow_cold) |
+| tail, pair (stab), pair (chain), pair at the crossing | 0.144, 0.132, 0.117, 0.131 V | 0.144, 0.132, 0.117, 0.131 V |
+| startup | 257 ns (slow_cold) | 224 ns (slow) |
+| tia_recover | 110 to 139 ns | 71 to 158 ns (slow_cold) |
+| s11 at fast, 2.40 GHz | -11.85 dB | -11.80 dB |
+| lo_isolation, lo_leak_h2, tt, two samples | 46.8 dB, -40.4 dBm over ten | 52.4 dB, -44.1 dBm |
