@@ -131,7 +131,7 @@ xm58 SG BD BS2 VSS sg13_lv_nmos w=1.6u l=0.26u ng=1 ad=0.544p as=0.544p pd=3.88u
 xr90 BS1 VSS VSS rppd w=1u l=38u b=0
 xr91 BS2 VSS VSS rppd w=1u l=38u b=0
 xm59 BOT SG DB VSS sg13_lv_nmos w=5u l=0.26u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; 1/16 of a sink
-xc59 SG VSS cap_cmim w=20u l=20u  ; dominant pole of the replica loop
+xc59 SG VSS cap_cmim w=16u l=16u  ; dominant pole of the replica loop, small so its crossing stays above the common-mode loop's
 xr92 DB d1 VSS rppd w=2u l=6u b=0
 xr93 d1 d2 VSS rppd w=2u l=6u b=0
 xr94 d2 d3 VSS rppd w=2u l=6u b=0
