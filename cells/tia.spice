@@ -46,7 +46,7 @@ xm5 CM1 IBT VDD VDD sg13_lv_pmos w=84u l=0.26u ng=42 ad=14.28p as=14.96p pd=98.2
 * The common-mode loop sets the PMOS sources' gate PG. A replica of the output devices
 * on the first stage's outputs gives PG half its current, so the sources follow the
 * output devices' own current, and the loop sets the other half.
-xm2 OUTP PG VDD VDD sg13_lv_pmos w=720u l=0.26u ng=72 ad=122.4p as=125.8p pd=744.5u ps=765.2u  ; output source, 18 replica diodes
+xm2 OUTP PG VDD VDD sg13_lv_pmos w=720u l=0.26u ng=72 ad=122.4p as=125.8p pd=744.5u ps=765.2u  ; output source, 18 times the diode xm26
 xm3 OUTN PG VDD VDD sg13_lv_pmos w=720u l=0.26u ng=72 ad=122.4p as=125.8p pd=744.5u ps=765.2u
 xm20 OUTP S1P VSS VSS sg13_lv_nmos w=360u l=0.13u ng=72 ad=61.2p as=62.9p pd=384.5u ps=395.2u  ; three input loads
 xm21 OUTN S1N VSS VSS sg13_lv_nmos w=360u l=0.13u ng=72 ad=61.2p as=62.9p pd=384.5u ps=395.2u

@@ -555,6 +555,12 @@ Each entry says what failed, its cause and its fix.
   settled 342 and 347 ns after the supply ramp at slow and slow_cold, too late for the
   startup bench's 500 ns run. 1.5 pF gave 162 to 172 ns but 54.1 degrees at fast. 2.2 pF
   gives 213 to 224 ns and 69 degrees.
+- With the common-mode loop on the PMOS sources the level-shift servo kept 59.3 degrees at
+  slow_cold against 71.7 before, because its crossing (21 MHz) came close to the
+  common-mode loop's (5 to 11 MHz). A larger capacitor on SG (26 um square) brought the
+  crossings closer still and gave 52.1 degrees. A smaller one (16 um square instead of
+  20) moves the servo's crossing to 26 MHz at slow_cold and 35 MHz at fast and gives
+  64.5 degrees (stab at fast and slow_cold).
 - A 1.8 pF Miller capacitor instead of 2.4 pF lowered the input impedance at 20 MHz from
   21.4 to 17.9 ohm at fast and from 32.5 to 26.7 ohm at slow_cold, but left tia_pm at
   56.1 degrees (fast) and shift_pm at 58.7 degrees (slow_cold). It was not kept.
@@ -563,13 +569,13 @@ Each entry says what failed, its cause and its fix.
   the amplifier on the switches' time-averaged IF impedance (135 to 151 ohm differential),
   as the share of a differential current at 20 MHz that enters the amplifier. It was
   -2.52 dB at tt before the rework, where a resistive sum of 70 ohm and |Zin| gives -3.6 dB.
-- With the rework the p1db bench finds the gain only 0.90 dB down at its last fine step,
+- With the rework the p1db bench finds the gain only 0.84 dB down at its last fine step,
   -6.08 dBm, at tt, so it reports no compression point and the icp1db row has no figure.
-  A hand-run copy of the same run's deck with the fine steps from -8 dBm gave -5.85 dBm
-  (the model gives -6.05 dBm). The bench's steps must move up to measure it.
+  A hand-run copy of the same run's deck with the fine steps from -8 dBm gave -5.69 dBm
+  (the model gives -5.98 dBm). The bench's steps must move up to measure it.
 - Figures before and after the rework. Before: the CI check of e6e90fa that the README
-  records, and scratch `signoff sim` of stab and model on cddbc6c for the tia_out_share,
-  power at tt, input impedance and the model's figures at tt. After: scratch
+  records, and scratch `signoff sim` of stab, model and tia_recover on cddbc6c for the tia_out_share,
+  power at tt, input impedance, recovery and the model's figures at tt. After: scratch
   `signoff sim` on the worktree of this change at tt, slow, fast and slow_cold, and at the
   fast, 85 C, 1.08 V crossing for stab.
 
@@ -581,14 +587,14 @@ Each entry says what failed, its cause and its fix.
 | chain gain | 16.60 (slow) to 17.6 dB | 16.90 (slow) to 17.97 dB (slow_cold) |
 | model_gain_error | 0.154 dB | 0.072 to 0.160 dB (fast) |
 | nf_ssb_estimate, model | 14.2 (fast) to 17.3 dB (slow), 15.89 dB at tt | 12.84 (fast) to 15.78 dB (slow), 14.42 dB at tt |
-| iip3_model | 1.76 (slow_cold) to 6.76 dBm, 5.98 dBm at tt | 3.44 (slow_cold) to 7.55 dBm (fast), 6.03 dBm at tt |
-| icp1db at tt | -7.82 dBm | above -6.08 dBm (bench), -5.85 dBm (hand-run copy) |
-| two-tone IIP3 at tt, transistors and model | +2.76 and +2.66 dBm | +2.92 and +2.43 dBm |
+| iip3_model | 1.76 (slow_cold) to 6.76 dBm, 5.98 dBm at tt | 3.44 (slow_cold) to 7.67 dBm (fast), 6.03 dBm at tt |
+| icp1db at tt | -7.82 dBm | above -6.08 dBm (bench), -5.69 dBm (hand-run copy with the steps from -8 dBm) |
+| two-tone IIP3 at tt, transistors and model | +2.76 and +2.66 dBm | +2.77 and +2.44 dBm |
 | input loss at 20 MHz (tia_in_loss_db), model | -2.52 dB at tt | -1.74 (fast) to -2.89 dB (slow), -2.34 dB at tt |
-| input impedance at 20 MHz, stab | 22.6 (fast) to 42.4 ohm (slow) | 21.6 (fast) to 39.4 ohm (slow) |
-| tia_pm, cmfb_pm, shift_pm | 60.86, 61.19, 71.72 deg | 62.89 (fast), 69.0 (fast), 59.34 deg (slow_cold) |
+| input impedance at 20 MHz, stab | 22.6 (fast) to 42.4 ohm (slow) | 21.6 (fast) to 39.7 ohm (slow) |
+| tia_pm, cmfb_pm, shift_pm | 60.86, 61.19, 71.72 deg | 62.92 (fast), 68.57 (fast), 64.51 deg (slow_cold); 67.24, 83.86, 67.04 deg at the crossing |
 | tail, pair (stab), pair (chain), pair at the crossing | 0.144, 0.132, 0.117, 0.131 V | 0.144, 0.132, 0.117, 0.131 V |
-| startup | 257 ns (slow_cold) | 224 ns (slow) |
-| tia_recover | 110 to 139 ns | 71 to 158 ns (slow_cold) |
+| startup | 257 ns (slow_cold) | 216 ns (slow) |
+| tia_recover | 110 to 139 ns | 78 to 171 ns (slow_cold) |
 | s11 at fast, 2.40 GHz | -11.85 dB | -11.80 dB |
-| lo_isolation, lo_leak_h2, tt, two samples | 46.8 dB, -40.4 dBm over ten | 52.4 dB, -44.1 dBm |
+| lo_isolation, lo_leak_h2, tt, two samples (before the servo's capacitor changed) | 46.8 dB, -40.4 dBm over ten | 52.4 dB, -44.1 dBm |
