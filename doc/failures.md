@@ -574,10 +574,10 @@ Each entry says what failed, its cause and its fix.
   A hand-run copy of the same run's deck with the fine steps from -8 dBm gave -5.69 dBm
   (the model gives -5.98 dBm). The bench's steps must move up to measure it.
 - Figures before and after the rework. Before: the CI check of e6e90fa that the README
-  records, and scratch `signoff sim` of stab, model and tia_recover on cddbc6c for the tia_out_share,
-  power at tt, input impedance, recovery and the model's figures at tt. After: scratch
-  `signoff sim` on the worktree of this change at tt, slow, fast and slow_cold, and at the
-  fast, 85 C, 1.08 V crossing for stab.
+  records, and scratch `signoff sim` of stab, model and tia_recover on cddbc6c for the
+  output share, power at tt, input impedance, recovery and the model's figures at tt.
+  After: scratch `signoff sim` on the worktree of this change at tt, slow, fast and
+  slow_cold, and at the fast, 85 C, 1.08 V crossing for stab.
 
 | figure | before | after |
 |---|---|---|
