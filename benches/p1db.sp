@@ -11,10 +11,10 @@ odimix p1db: gain over RF power steps with the LO running, for the input compres
 
 * RF STEPS
 * A small-signal reference at -30 dBm available power, then five 1 dB steps from
-* fine_first, which hold the compression point at tt (-7.8 dBm) 1.8 dB or more from
+* fine_first, which hold the compression point at tt (about -5.0 dBm) about 2 dB from
 * either end; the post-processing fails when it lies outside them. The EMF steps 5 ns
 * ahead of each window, so the IF settles inside the guard.
-.param fine_first=-10
+.param fine_first=-7
 .param p1={sqrt(8*50*1e-3*pwr(10, -30/10))}
 .param p2={sqrt(8*50*1e-3*pwr(10, fine_first/10))}
 .param p3={sqrt(8*50*1e-3*pwr(10, (fine_first+1)/10))}

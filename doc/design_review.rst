@@ -66,7 +66,7 @@ the run that made each, are in Design failures.
    C3,"The amplifier's input impedance at 20 MHz was 30 to 55 ohm, which the plan took to
    cost up to 8.7 dB of gain",medium,"Partly fixed by a wider pair and output stage. The
    gain is measured, not budgeted, and holds. Restated by F2","the gain rows;
-   ``stab.tia_in_loss_db``, which replaces the stretch row ``tia_zin``"
+   ``model.tia_in_loss_db``, which replaced the stretch row ``tia_zin``"
    C4,"Calibration ended 1 to 3 LSB high, because RD, left near VDD by reset or a weak
    trial, could not fall below VRD within half a cycle",high,"A 1 um NMOS equalises RD to
    VRD from the decision until the next code has settled","rows ``cal_code_error``,
@@ -160,8 +160,8 @@ the run that made each, are in Design failures.
    F2,"The noise is set by the input pair's 4.76 mS at slow_cold, and 4.8 ohm of input
    impedance needs a loop gain near 80 at 20 MHz",medium,"The current that F1 frees goes
    to the pair. The input is judged by the IF current it loses on its real source","row
-   ``nf_ssb_estimate`` at every corner; ``stab.tia_in_loss_db``, which replaces the
-   stretch row ``tia_zin``"
+   ``nf_ssb_estimate`` at every corner; ``model.tia_in_loss_db``, printed, which replaced
+   the stretch row ``tia_zin``"
    F3,"The attempts on the LO skew under mismatch never lengthened the main devices of
    stages 1 and 2",high,"Out of reach withdrawn while levers remain: longer stages 1 to 3,
    split instances, coupled sides, a balance trim","row ``lo_skew_mismatch`` over ten

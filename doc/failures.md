@@ -702,6 +702,12 @@ Each entry says what failed, its cause and its fix.
 | s11 at fast, 2.40 GHz | -11.85 dB | -11.80 dB |
 | lo_isolation, lo_leak_h2, tt, two samples (before the servo's capacitor changed) | 46.8 dB, -40.4 dBm over ten | 52.4 dB, -44.1 dBm |
 
+- After the IF amplifier's rework the p1db bench found the gain only 0.84 dB down at its
+  last fine step, -6.08 dBm, and failed, because the compression point had moved above its
+  steps. The fine steps now start at -7 dBm. `signoff sim` of `p1db` at tt on the merged
+  design (IF amplifier and LO chain reworked): icp1db -4.99 dBm, with the steps at -7 to
+  -3 dBm 0.40, 0.52, 0.97, 1.61 and 2.35 dB under the -30 dBm reference of 17.04 dB.
+
 ## Run time
 
 The benches were shortened in three rounds, each with its figures before and after.
