@@ -60,7 +60,9 @@ def main():
         f"The range is the span of LO powers around {REFERENCE_DBM} dBm over which the gain stays within "
         f"{WINDOW_DB:g} dB of its value at {REFERENCE_DBM} dBm, on the grid below.",
         "A range that reaches an end of the grid may extend beyond it. A blank cell is a run that",
-        "failed or printed no gain. Gains under the gain row's 10 dB make `signoff sim` exit with 1.",
+        "failed or printed no gain. `signoff sim` exits with 1 when any row of the chain bench misses at",
+        "a point of the sweep, also a row that the specification sets at tt alone (power), which the",
+        "sweep runs at every corner.",
         "",
         "| corner | " + " | ".join(f"{power:+d} dBm" for power in POWERS_DBM) + " | range |",
         "|---" * (len(POWERS_DBM) + 2) + "|",

@@ -20,8 +20,8 @@ RFIN ─[rf_match]─ RF ─┬─ M1 ─ MDP ─┬─ Cd ─ VSS            �
                          gates     └──────────────── INN ─┤     ├─ IFN
 LOP ─[lo_buffer]─ final inv ─ Cc ─ GP ─ Rg ─ VBG          └─────┘
 LON ─[lo_buffer]─ final inv ─ Cc ─ GN ─ Rg ─ VBG       VICM VRD VOCM ← [vref]
-CLK START RST_N ─ sar_cal ─ code ─┬─ gate string ─ VBG
-      ▲ cmp                       └─ replica string ─ VBR ─ M3 (replica)
+CLK START RST_N ─ sar_cal ─ select ┬─ gate string ─ VBG
+      ▲ cmp                         └─ replica string ─ VBR ─ M3 (replica)
       └────── [comparator] ◄── replica drain RD against VRD
 ```
 

@@ -708,6 +708,14 @@ Each entry says what failed, its cause and its fix.
   design (IF amplifier and LO chain reworked): icp1db -4.99 dBm, with the steps at -7 to
   -3 dBm 0.40, 0.52, 0.97, 1.61 and 2.35 dB under the -30 dBm reference of 17.04 dB.
 
+- The two-buffer bench's I/Q delay reached 7.89 ps in sample 10 of ten at tt (5 ps row).
+  In hand runs on that sample, halving the kit's per-instance length offset took it to
+  3.94 ps and removing it to 1.68 ps, and with no mismatch in either buffer it was 0.33
+  ps. That offset has a fixed sigma an instance, about 1.5 % of drive at 0.13 um, so wider
+  stages did not help, and longer later stages took the chains to 6.8 to 7.0 mW. The
+  three attempts are in `doc/attempts/lo_iq_delay_*.md`, and the row stands out of reach.
+  For the quadrature pair the plan's I/Q width trim is the remaining step.
+
 ## Run time
 
 The benches were shortened in three rounds, each with its figures before and after.
