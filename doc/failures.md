@@ -716,6 +716,30 @@ Each entry says what failed, its cause and its fix.
   three attempts are in `doc/attempts/lo_iq_delay_*.md`, and the row stands out of reach.
   For the quadrature pair the plan's I/Q width trim is the remaining step.
 
+- The five-stage LO chain, which switched fully from -6 dBm at every corner, lowered the
+  transistors' two-tone IIP3 at tt by about 2 dB, and its third-order products no longer
+  grew 3 dB a dB. In the CI check on a clean clone of 3ee2a59 the two-tone run gave +0.82
+  dBm at -20 dBm a tone and +1.71 dBm at -17 dBm, so the goals `iip3_power_error_db` (0.90
+  dB against 0.3) and `iip3_model_error_db` (2.30 dB against 1, the model at +3.12 dBm)
+  failed. Scratch `signoff sim` runs of `two_tone` at tt and -20 dBm on that commit, with
+  one cell swapped at a time:
+
+  | LO chain and IF amplifier | IIP3 at -20 dBm | product at 20 and 50 MHz |
+  |---|---|---|
+  | five stages, reworked amplifier | +0.82 dBm | -55.4 and -57.9 dBV |
+  | the same at reltol 3e-4 and 1e-4 | +0.35 and -0.09 dBm | -54.5 and -57.3, -53.6 and -56.7 dBV |
+  | the same with the schematic core | -0.18 dBm | -53.4 and -57.4 dBV |
+  | five stages, the DIP driver 1.5 times wider | +0.62 dBm | -55.0 and -59.1 dBV |
+  | five stages, the amplifier of cddbc6c | +0.62 dBm | |
+  | three stages (cddbc6c), reworked amplifier | +2.77 dBm (+2.89 at -17 dBm) | -61.2 and -60.3 dBV |
+
+  The products of the five-stage chain are real, not the tolerance's, and not the drawn
+  core's coupling, but their cause was not found. The three-stage chain of cddbc6c is
+  back, and the rows it misses (`lo_duty_m6dbm` and `lo_swing_m6dbm` at slow and
+  slow_cold, `lo_iq_delay`) are in `signoff/pending`. The same runs priced the chain: an
+  s11 run at tt cost 173 CPU s with both blocks of cddbc6c, 186 s with the reworked
+  amplifier, and 212 to 215 s with the five-stage chain.
+
 ## Run time
 
 The benches were shortened in three rounds, each with its figures before and after.
