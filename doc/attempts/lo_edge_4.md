@@ -1,5 +1,9 @@
 # lo_edge, attempt 4: re-tapered chains at the chains' power
 
+This attempt was made on a five-stage chain that was later not kept, because it lowered the
+two-tone IIP3 by about 2 dB (`doc/failures.md`). Where this file says "committed chain", it
+means that five-stage chain; the committed chain is again the three-stage one of cddbc6c.
+
 The chain was re-tapered with more and smaller stages between stage 1 and the final
 inverter, with the chains' supply held near the 4.5 mW of the `lo_power` row. Hand runs
 of the `lo_buffer` deck with each scratch cell on the extracted core of cddbc6c,

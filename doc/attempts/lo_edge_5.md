@@ -1,5 +1,9 @@
 # lo_edge, attempt 5: DIP's own edge separated from the final inverter's
 
+This attempt was made on a five-stage chain that was later not kept, because it lowered the
+two-tone IIP3 by about 2 dB (`doc/failures.md`). Where this file says "committed chain", it
+means that five-stage chain; the committed chain is again the three-stage one of cddbc6c.
+
 DIP and DIN were driven by ideal sources with 10 ps edges (0 to 100 %), so that the edge
 at DRVP is the final inverter's own, on its real load. Hand runs of the `lo_buffer` deck
 with the sources in place of the chain, on the extracted core of cddbc6c, 2026-12-24.

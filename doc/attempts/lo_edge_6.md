@@ -1,5 +1,9 @@
 # lo_edge, attempt 6: the DIP driver sized for the edge
 
+This attempt was made on a five-stage chain that was later not kept, because it lowered the
+two-tone IIP3 by about 2 dB (`doc/failures.md`). Where this file says "committed chain", it
+means that five-stage chain; the committed chain is again the three-stage one of cddbc6c.
+
 In the four-stage chain of attempt 4 (8/20, 4/10, 8/20 ahead of the DIP driver), the DIP
 driver was sized up and down. Hand runs of the `lo_buffer` deck on the extracted core of
 cddbc6c, 2026-12-24.

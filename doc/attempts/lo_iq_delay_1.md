@@ -1,5 +1,9 @@
 # lo_iq_delay, attempt 1: stages 1 and 2 at twice the width
 
+This attempt was made on a five-stage chain that was later not kept, because it lowered the
+two-tone IIP3 by about 2 dB (`doc/failures.md`). Where this file says "committed chain", it
+means that five-stage chain; the committed chain is again the three-stage one of cddbc6c.
+
 Stage 1 at 15/33 um and stage 2 at 7/17.5 um, both at 0.13 um, so that the fan-out of
 stage 1 into stage 2 stays at 0.5. The idle offset devices and dummy gates of stage 2 were
 doubled with it (0.5 and 0.3 um), and the input coupling went to 400 fF (16.4 um square) to

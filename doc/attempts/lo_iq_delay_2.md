@@ -1,5 +1,9 @@
 # lo_iq_delay, attempt 2: stages 2 to 5 at twice the length
 
+This attempt was made on a five-stage chain that was later not kept, because it lowered the
+two-tone IIP3 by about 2 dB (`doc/failures.md`). Where this file says "committed chain", it
+means that five-stage chain; the committed chain is again the three-stage one of cddbc6c.
+
 Stages 2 to 5 at 0.26 um with their widths doubled (7/17.5, 6/15, 9/22 and 27/68 um, the
 idle offset devices and dummy gates at 0.5 and 0.3 um), so that each stage keeps its drive
 and its length draw is half as large a part of its length. Stage 1 stays at 0.13 um for its

@@ -1,5 +1,9 @@
 # lo_iq_delay, attempt 3: one instance a finger
 
+This attempt was made on a five-stage chain that was later not kept, because it lowered the
+two-tone IIP3 by about 2 dB (`doc/failures.md`). Where this file says "committed chain", it
+means that five-stage chain; the committed chain is again the three-stage one of cddbc6c.
+
 Attempt 1 found that the fixed length draw of each instance, which does not shrink with
 area, sets most of the delay difference. The kit draws it once for an instance of many
 fingers, while the extraction of a drawn cell lists every finger as its own device (as the

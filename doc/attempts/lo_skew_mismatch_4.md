@@ -1,5 +1,9 @@
 # lo_skew_mismatch, attempt 4: the two sides coupled
 
+This attempt was made on a five-stage chain that was later not kept, because it lowered the
+two-tone IIP3 by about 2 dB (`doc/failures.md`). Where this file says "committed chain", it
+means that five-stage chain; the committed chain is again the three-stage one of cddbc6c.
+
 Weak cross-coupled inverters (1/2.5 um, 0.13 um) between the two sides pull the P and N
 crossings together. Hand runs of the `lo_buffer` deck on the extracted core of cddbc6c,
 2026-12-24, first on a four-stage chain (8/20, 4/10, 8/20, 15/44 um), whose skew in ten

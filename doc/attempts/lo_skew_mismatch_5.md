@@ -1,5 +1,9 @@
 # lo_skew_mismatch, attempt 5: stages 2 and 3 at twice the length
 
+This attempt was made on a five-stage chain that was later not kept, because it lowered the
+two-tone IIP3 by about 2 dB (`doc/failures.md`). Where this file says "committed chain", it
+means that five-stage chain; the committed chain is again the three-stage one of cddbc6c.
+
 The committed five-stage chain with stages 2 and 3 at 0.26 um and twice their widths
 (7/17.5 and 6/15 um, the idle offset devices with them), stage 1 at its short length. Hand
 runs of the `lo_buffer` deck on the extracted core of cddbc6c, ten samples at tt on the

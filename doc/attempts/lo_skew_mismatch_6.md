@@ -1,5 +1,9 @@
 # lo_skew_mismatch, attempt 6: split instances, then the balance trim
 
+This attempt was made on a five-stage chain that was later not kept, because it lowered the
+two-tone IIP3 by about 2 dB (`doc/failures.md`). Where this file says "committed chain", it
+means that five-stage chain; the committed chain is again the three-stage one of cddbc6c.
+
 Every stage of the committed five-stage chain written as two instances of half the width,
 so that each half draws its own length and threshold offsets. Hand runs of the `lo_buffer`
 deck on the extracted core of cddbc6c, ten samples at tt on the seeds of `signoff sim`,
