@@ -1,6 +1,6 @@
 # Gain over LO input power
 
-Conversion gain of the chain bench at each corner and LO power (make lo-range on 5742045, `make lo-range`).
+Conversion gain of the chain bench at each corner and LO power (make lo-range on 83ac4a1, `make lo-range`).
 The range is the span of LO powers around 0 dBm over which the gain stays within 1 dB of its value at 0 dBm, on the grid below.
 A range that reaches an end of the grid may extend beyond it. A blank cell is a run that
 failed or printed no gain. `signoff sim` exits with 1 when any row of the chain bench misses at
@@ -9,9 +9,9 @@ sweep runs at every corner.
 
 | corner | -8 dBm | -6 dBm | -4 dBm | -2 dBm | +0 dBm | +3 dBm | range |
 |---|---|---|---|---|---|---|---|
-| tt | 17.05 | 17.04 | 17.02 | 17.00 | 16.99 | 16.97 | -8 to +3 dBm |
-| slow | 16.44 | 16.52 | 16.57 | 16.57 | 16.56 | 16.52 | -8 to +3 dBm |
-| fast | 17.21 | 17.21 | 17.22 | 17.22 | 17.23 | 17.23 | -8 to +3 dBm |
-| slow_cold | 17.20 | 17.60 | 17.72 | 17.78 | 17.78 | 17.74 | -8 to +3 dBm |
+| tt | 17.42 | 17.43 | 17.43 | 17.42 | 17.41 | 17.39 | -8 to +3 dBm |
+| slow | 9.26 | 16.52 | 16.87 | 16.90 | 16.90 | 16.89 | -6 to +3 dBm |
+| fast | 17.44 | 17.43 | 17.43 | 17.42 | 17.42 | 17.41 | -8 to +3 dBm |
+| slow_cold | -22.01 | -14.46 | 14.54 | 17.98 | 17.97 | 17.96 | -2 to +3 dBm |
 
 `signoff sim` exited with 1.
