@@ -165,11 +165,11 @@ the run that made each, are in Design failures.
    F3,"The attempts on the LO skew under mismatch never lengthened the main devices of
    stages 1 and 2",high,"Out of reach withdrawn while levers remain: longer stages 1 to 3,
    split instances, coupled sides, a balance trim","row ``lo_skew_mismatch`` over ten
-   samples, out of reach only after three attempts with those levers"
+   samples, still missed and in ``signoff/pending``"
    F4,"The quadrature plan's delay budget counted two chains, not four, so I minus Q delay
    exceeds 5 ps in about 14 % of draws",high,"Each chain's delay sigma at most 1 ps under
    mismatch, or else an I/Q width trim","row ``lo_iq_delay`` (at most 5 ps in each of ten
-   samples); the quadrature pair's D row, not built yet"
+   samples), missed and in ``signoff/pending``; the quadrature pair's D row, not built yet"
    F5,"The quadrature configuration's power, 20.6 mW against 20 mW, was spent before any
    noise work",high,"F1's current, and LO chains sized by their edges (G1)","rows
    ``lo_power`` (at most 4.5 mW at tt) and ``power``; the quadrature configuration's power
@@ -178,22 +178,22 @@ the run that made each, are in Design failures.
    need an edge budget",medium,"Superseded by G1","row ``lo_power`` with ``lo_edge`` kept;
    the quadrature pulse bench, not built yet"
    F7,"The attempts on ``lo_edge`` widened stage 3 and the finals only, and no re-tapered
-   chain was tried",medium,"Judged again on the reworked chain","row ``lo_edge``, with
-   attempts on the reworked chain that include a re-tapered chain at the same power"
+   chain was tried",medium,"Judged again on the reworked chain","row ``lo_edge``, still
+   missed and in ``signoff/pending``, with attempts that include a re-tapered chain"
    G1,"LO chains tapered to 3 mW give edges near 100 ps at slow, as long as a 25 %
    pulse",high,"The finals are sized by the edge at the gates, and the chains may take 4.5
    mW at tt","rows ``lo_power`` and ``lo_edge``"
    G2,"Longer early LO stages cost gain, and at slow_cold neither chain tried switches at
    -6 dBm",high,"Stage 1 keeps its short length, and every matching attempt reports the
    chain at -6 dBm at slow_cold","rows ``lo_duty_m6dbm`` and ``lo_swing_m6dbm`` at every
-   corner; ``make lo-range``"
+   corner, missed at slow and slow_cold and in ``signoff/pending``; ``make lo-range``"
    G3,"The skew row judges dP - dN, while image rejection needs dP + dN",high,"A bench of
    two lo_buffer instances on one LO judges the delay difference itself","row
-   ``lo_iq_delay``"
+   ``lo_iq_delay``, missed and in ``signoff/pending``"
    G4,"The CPU budget did not close: over 14,400 CPU seconds with the quadrature
    configuration, more than 120 minutes on 2 cores",high,"About 6,500 CPU seconds for
    today's configurations and 4,500 for the pair's, each run cheaper","the CPU seconds
-   that ``.ci/run`` prints (about 6,500)"
+   that ``.ci/run`` prints, 7575 on 4025fde, over the aim and in ``signoff/pending``"
    G5,"With the offset gate string the RF node floats while the LO is idle, with a time
    constant of up to 7 us",medium,"About 20 kohm of rppd from RF to VICM","the quadrature
    pair's start-up row, not built yet"

@@ -975,6 +975,10 @@ The checks on the way, each on a clean clone:
 - e6e90fa, after the one-hot select lines (325 PSP transistors against 423): 869 s and
   6427 CPU s, the core SIGNOFF PASS, and odimix SIGNOFF OPEN with only its two
   out-of-reach LO rows failing.
+- CI check on a clean clone of 4025fde (three-stage LO chain, reworked IF amplifier,
+  shorter leak window, lo_pair and the -6 dBm runs): 1043 s and 7575 CPU s (947 s over 8
+  cores, 3787 s over 2). The check on a clean clone of 3ee2a59, with the five-stage chain,
+  took 1326 s and 9721 CPU s.
 
 ## Figures of the design review findings
 
