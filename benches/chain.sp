@@ -16,6 +16,8 @@ odimix chain: calibration from START with the LO idle, then LO and RF, gain over
 + v(xdut.coarse0) v(xdut.coarse1) v(xdut.coarse2) v(xdut.coarse3) v(xdut.rd) v(xdut.vicm) v(xdut.vrd)
 + v(xdut.gp) v(xdut.gn) v(xdut.xtia.tail) v(xdut.xtia.s1n) v(xdut.xtia.s1p)
 + @n.xdut.xtia.xm1.nsg13_lv_pmos[vdss] @n.xdut.xtia.xm10.nsg13_lv_pmos[vdss] @n.xdut.xtia.xm11.nsg13_lv_pmos[vdss]
++ @n.xdut.xtia.xm20.nsg13_lv_nmos[ids] @n.xdut.xtia.xm21.nsg13_lv_nmos[ids]
++ @n.xdut.xtia.xm2.nsg13_lv_pmos[ids] @n.xdut.xtia.xm3.nsg13_lv_pmos[ids]
 
 .control
 * ngspice lowers trtol to 1 for XSPICE devices, which doubles the run time and
@@ -42,6 +44,16 @@ meas tran pair_n_low min pair_margin_n from=$&win_start to=$&win_stop
 meas tran pair_p_low min pair_margin_p from=$&win_start to=$&win_stop
 let pair_headroom_v = pair_n_low * (pair_n_low le pair_p_low) + pair_p_low * (pair_n_low gt pair_p_low)
 print pair_headroom_v
+* The IF amplifier's output devices against their loop-set PMOS sources, averaged over the
+* window, the lesser side.
+meas tran out_p avg @n.xdut.xtia.xm20.nsg13_lv_nmos[ids] from=$&win_start to=$&win_stop
+meas tran out_n avg @n.xdut.xtia.xm21.nsg13_lv_nmos[ids] from=$&win_start to=$&win_stop
+meas tran source_p avg @n.xdut.xtia.xm2.nsg13_lv_pmos[ids] from=$&win_start to=$&win_stop
+meas tran source_n avg @n.xdut.xtia.xm3.nsg13_lv_pmos[ids] from=$&win_start to=$&win_stop
+let share_p = abs(out_p/source_p)
+let share_n = abs(out_n/source_n)
+let tia_out_share = share_p * (share_p le share_n) + share_n * (share_p gt share_n)
+print tia_out_share
 * The switch gates' extremes: the trough sets the off state, the peak the on-resistance.
 meas tran gp_low min v(xdut.gp) from=$&win_start to=$&win_stop
 meas tran gn_low min v(xdut.gn) from=$&win_start to=$&win_stop

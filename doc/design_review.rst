@@ -155,7 +155,8 @@ the run that made each, are in Design failures.
    corner"
    F1,"At slow_cold the output devices take 0.535 mA of their 1.77 mA source, the
    common-mode pull-down the rest",high,"Common-mode loop on the PMOS sources, output
-   current by a replica ratio","rows ``tia_out_share`` at every corner and
+   current by a replica ratio","rows ``tia_out_share`` and ``tia_out_share_lo`` (the
+   chain's window with the LO running) at every corner and
    ``tia_out_share_hot_low`` at the crossing; ``iip3_model`` and ``icp1db``"
    F2,"The noise is set by the input pair's 4.76 mS at slow_cold, and 4.8 ohm of input
    impedance needs a loop gain near 80 at 20 MHz",medium,"The current that F1 frees goes
