@@ -194,7 +194,7 @@ the run that made each, are in Design failures.
    G4,"The CPU budget did not close: over 14,400 CPU seconds with the quadrature
    configuration, more than 120 minutes on 2 cores",high,"About 6,500 CPU seconds for
    today's configurations and 4,500 for the pair's, each run cheaper","the CPU seconds
-   that ``.ci/run`` prints, 7575 on 4025fde, over the aim and in ``signoff/pending``"
+   that ``.ci/run`` prints, 7254 on d25b1f5, over the aim and in ``signoff/pending``"
    G5,"With the offset gate string the RF node floats while the LO is idle, with a time
    constant of up to 7 us",medium,"About 20 kohm of rppd from RF to VICM","the quadrature
    pair's start-up row, not built yet"

@@ -31,8 +31,8 @@ delay under mismatch, and the chain with a -6 dBm LO at slow and slow_cold).
 The switch pair, the replica and the final LO inverters are drawn (`layout/core.py`), and
 every bench runs on the extracted core; the other blocks are simulated from their
 schematics, as the specification has only the core drawn. Every figure below comes from
-the CI check of 2026-12-24 on a clean clone of 4025fde (`.ci/run`, `signoff run` of both
-configurations). Worst is the worst value over the corners or mismatch samples that the
+the CI check of 2026-12-24 on a clean clone of d25b1f5 (`.ci/run`, `signoff run` of both
+configurations), whose design is the one submitted. Worst is the worst value over the corners or mismatch samples that the
 row names. `doc/datasheet.md` holds the same figures with their margins and the curves.
 
 | row | limit | worst | where | status |
@@ -57,6 +57,7 @@ row names. `doc/datasheet.md` holds the same figures with their margins and the 
 | tia_pair_headroom_lo, chain window with the LO running | at least 0.1 V | 0.117 V | slow | met |
 | tia_pair_headroom_hot_low, fast at 85 C and 1.08 V | at least 0.1 V | 0.131 V | the crossing | met |
 | tia_out_share, output devices' share of their loop-set source | at least 0.8 | 0.898 | fast | met |
+| tia_out_share_lo, the same over the chain's window with the LO running | at least 0.8 | 0.895 | fast | met |
 | tia_out_share_hot_low, the same at fast, 85 C and 1.08 V | at least 0.8 | 0.989 | the crossing | met |
 | mismatch_reach, devices without a draw of their own | 0 | 0 | two samples | met |
 | lo_edge, final LO edges | at most 30 ps | 49.5 ps (33.0 ps at tt) | slow | missed, pending |
@@ -122,7 +123,7 @@ its reset test in Icarus, and the stock OpenROAD flow at 50 MHz with no routing 
 The gain stays within 1 dB of its 0 dBm value from -8 to +3 dBm of LO power at tt and
 fast, from -6 dBm at slow and from -2 dBm at slow_cold, where the LO chain stops
 switching fully below -2 dBm: 3.4 dB down at -4 dBm, and no longer a mixer at -6 dBm
-(`doc/lo_range.md`, `make lo-range` on 83ac4a1, whose design is that of 4025fde).
+(`doc/lo_range.md`, `make lo-range` on 83ac4a1, whose cells are those of d25b1f5).
 
 Four planted faults are caught by the faults checks of the two `signoff run`s:
 `replica_gate_on_gp` (layout, LVS), `comparator_inputs_swapped` (circuit,
@@ -149,8 +150,8 @@ The second passes the tests: the measurement tests with pytest, then the whole s
 
 `make test` is what CI runs (`.ci/run`): it builds the drawn core's GDS, runs
 `signoff/core.toml` and `signoff/odimix.toml`, and prints `signoff/pending`, the wall time
-of each bench run and the CPU seconds of its runs. The check named above took 1043 s and
-7575 CPU seconds, over the aim of about 6,500, which `signoff/pending` lists. The CPU time
+of each bench run and the CPU seconds of its runs. The check named above took 1004 s and
+7254 CPU seconds, over the aim of about 6,500, which `signoff/pending` lists. The CPU time
 of earlier CI runs, and of each bench before and after it was shortened, is in
 `doc/failures.md`.
 

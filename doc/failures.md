@@ -978,7 +978,8 @@ The checks on the way, each on a clean clone:
 - CI check on a clean clone of 4025fde (three-stage LO chain, reworked IF amplifier,
   shorter leak window, lo_pair and the -6 dBm runs): 1043 s and 7575 CPU s (947 s over 8
   cores, 3787 s over 2). The check on a clean clone of 3ee2a59, with the five-stage chain,
-  took 1326 s and 9721 CPU s.
+  took 1326 s and 9721 CPU s. The check of d25b1f5, which adds the output share to the
+  chain, took 1004 s and 7254 CPU s with every figure as before.
 
 ## Figures of the design review findings
 
