@@ -92,7 +92,7 @@ lo-range: cosim layout
 
 # BENCHES AND TESTS
 
-.PHONY: chain test pytest signoff crossings
+.PHONY: chain test pytest signoff crossings gain-crossings
 
 chain: cosim
 	signoff sim signoff/odimix.toml chain --corner tt
@@ -114,5 +114,9 @@ signoff: cosim layout
 # Outside CI: the crossings of process, supply and passives that the four corners leave out
 crossings: cosim layout
 	signoff run crossings/crossings.toml -j 8
+
+# Outside CI: the chain at the twelve crossings of process, supply and temperature
+gain-crossings: cosim layout
+	signoff run crossings/gain.toml -j 8
 
 test: pytest signoff
