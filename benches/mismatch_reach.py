@@ -25,7 +25,10 @@ DRAWS = {
     "sg13_lv_nmos": ("nsg13_lv_nmos", "delvto"),
     "sg13_lv_pmos": ("nsg13_lv_pmos", "delvto"),
     "rppd": ("nr1", "nsmm_rsh"),
+    "rsil": ("nr1", "nsmm_rsh"),
 }
+# A resistor's sample is a number of standard deviations about 1
+CENTRED_ON_ONE = ("rppd", "rsil")
 
 
 class ReachError(Exception):
@@ -132,7 +135,7 @@ def main():
     for block in BLOCKS:
         for device, model, multiplier in devices(cells, block, f"x{block}"):
             counted += 1
-            nominal = 1.0 if model == "rppd" else 0.0
+            nominal = 1.0 if model in CENTRED_ON_ONE else 0.0
             if device not in draws:
                 unreached.append(f"{device}: no sample read")
             elif draws[device] == nominal:

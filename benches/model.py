@@ -540,10 +540,10 @@ TIA_NOISE_GROUPS = {
     "pair": ["xm10", "xm11"],
     "loads": (["xm12", "xm13", "xr10", "xr11", "xm5"]
               + [f"xr{n}" for n in (*range(120, 126), *range(130, 136))]),
-    "rf": ["xr30", "xr31", "xr32", "xr33"],
+    "rf": ["xr30", "xr31", "xr32", "xr33", "xr30s", "xr31s", "xr32s", "xr33s"],
     "sinks": ["xm60", "xm61"] + [f"xr{n}" for n in range(100, 108)],
     "common_mode": (["xm4", "xm6", "xr40", "xr41", "xm40", "xm41", "xm42", "xm43"]
-                    + [f"xr{n}" for n in range(50, 82)]
+                    + [f"xr{n}" for n in range(50, 82)] + [f"xr{n}s" for n in range(50, 82)]
                     + ["xm55", "xm56", "xm57", "xm58", "xm59"]
                     + [f"xr{n}" for n in range(90, 96)]),
 }

@@ -70,11 +70,18 @@ xr21 S1N ZN VSS rppd w=1.5u l=4.0u b=0
 xc21 ZN OUTN cap_cmim w=40u l=40u
 
 * FEEDBACK
-xr30 OUTP INP VSS rppd w=2u l=6u b=0  ; Rf is two 810 ohm units in parallel, the unit of the replica and the sinks
-xr31 OUTP INP VSS rppd w=2u l=6u b=0
+* Each Rf unit is 620 ohm of rppd and 190 ohm of rsil in series. The rsil's +3100 ppm/K
+* lifts Rf by 10 % from -40 to 85 C, against 1.5 % for rppd alone, which offsets most of
+* the gain that the switches and the amplifier's input lose when hot.
+xr30 OUTP FP1 VSS rppd w=2u l=4.5u b=0  ; Rf is two 810 ohm units in parallel, the unit of the replica
+xr30s FP1 INP VSS rsil w=1u l=27u b=0  ; a quarter of the unit, for the temperature coefficient
+xr31 OUTP FP2 VSS rppd w=2u l=4.5u b=0
+xr31s FP2 INP VSS rsil w=1u l=27u b=0
 xc30 OUTP INP cap_cmim w=25u l=25u  ; Cf 0.94 pF, under a fifth of Cd
-xr32 OUTN INN VSS rppd w=2u l=6u b=0
-xr33 OUTN INN VSS rppd w=2u l=6u b=0
+xr32 OUTN FN1 VSS rppd w=2u l=4.5u b=0
+xr32s FN1 INN VSS rsil w=1u l=27u b=0
+xr33 OUTN FN2 VSS rppd w=2u l=4.5u b=0
+xr33s FN2 INN VSS rsil w=1u l=27u b=0
 xc31 OUTN INN cap_cmim w=25u l=25u
 
 * COMMON-MODE FEEDBACK
@@ -92,38 +99,70 @@ xc42 CMO VSS cap_cmim w=38.3u l=38.3u  ; 2.2 pF, dominant pole of the common-mod
 * The replica strings start at the outputs rather than at VOCM, so the sinks
 * follow the actual output common mode and the inputs settle on VICM even
 * when the CMFB leaves an offset.
-xr50 OUTP p1 VSS rppd w=2u l=6u b=0  ; 16 Rf units a side, 1/32 of the sink current
-xr51 p1 p2 VSS rppd w=2u l=6u b=0
-xr52 p2 p3 VSS rppd w=2u l=6u b=0
-xr53 p3 p4 VSS rppd w=2u l=6u b=0
-xr54 p4 p5 VSS rppd w=2u l=6u b=0
-xr55 p5 p6 VSS rppd w=2u l=6u b=0
-xr56 p6 p7 VSS rppd w=2u l=6u b=0
-xr57 p7 p8 VSS rppd w=2u l=6u b=0
-xr58 p8 p9 VSS rppd w=2u l=6u b=0
-xr59 p9 p10 VSS rppd w=2u l=6u b=0
-xr60 p10 p11 VSS rppd w=2u l=6u b=0
-xr61 p11 p12 VSS rppd w=2u l=6u b=0
-xr62 p12 p13 VSS rppd w=2u l=6u b=0
-xr63 p13 p14 VSS rppd w=2u l=6u b=0
-xr64 p14 p15 VSS rppd w=2u l=6u b=0
-xr65 p15 BOT VSS rppd w=2u l=6u b=0
-xr66 OUTN q1 VSS rppd w=2u l=6u b=0
-xr67 q1 q2 VSS rppd w=2u l=6u b=0
-xr68 q2 q3 VSS rppd w=2u l=6u b=0
-xr69 q3 q4 VSS rppd w=2u l=6u b=0
-xr70 q4 q5 VSS rppd w=2u l=6u b=0
-xr71 q5 q6 VSS rppd w=2u l=6u b=0
-xr72 q6 q7 VSS rppd w=2u l=6u b=0
-xr73 q7 q8 VSS rppd w=2u l=6u b=0
-xr74 q8 q9 VSS rppd w=2u l=6u b=0
-xr75 q9 q10 VSS rppd w=2u l=6u b=0
-xr76 q10 q11 VSS rppd w=2u l=6u b=0
-xr77 q11 q12 VSS rppd w=2u l=6u b=0
-xr78 q12 q13 VSS rppd w=2u l=6u b=0
-xr79 q13 q14 VSS rppd w=2u l=6u b=0
-xr80 q14 q15 VSS rppd w=2u l=6u b=0
-xr81 q15 BOT VSS rppd w=2u l=6u b=0
+xr50 OUTP p1s VSS rppd w=2u l=4.5u b=0  ; 16 Rf units a side, rppd and rsil as in Rf, 1/32 of the sink current
+xr50s p1s p1 VSS rsil w=1u l=27u b=0
+xr51 p1 p2s VSS rppd w=2u l=4.5u b=0
+xr51s p2s p2 VSS rsil w=1u l=27u b=0
+xr52 p2 p3s VSS rppd w=2u l=4.5u b=0
+xr52s p3s p3 VSS rsil w=1u l=27u b=0
+xr53 p3 p4s VSS rppd w=2u l=4.5u b=0
+xr53s p4s p4 VSS rsil w=1u l=27u b=0
+xr54 p4 p5s VSS rppd w=2u l=4.5u b=0
+xr54s p5s p5 VSS rsil w=1u l=27u b=0
+xr55 p5 p6s VSS rppd w=2u l=4.5u b=0
+xr55s p6s p6 VSS rsil w=1u l=27u b=0
+xr56 p6 p7s VSS rppd w=2u l=4.5u b=0
+xr56s p7s p7 VSS rsil w=1u l=27u b=0
+xr57 p7 p8s VSS rppd w=2u l=4.5u b=0
+xr57s p8s p8 VSS rsil w=1u l=27u b=0
+xr58 p8 p9s VSS rppd w=2u l=4.5u b=0
+xr58s p9s p9 VSS rsil w=1u l=27u b=0
+xr59 p9 p10s VSS rppd w=2u l=4.5u b=0
+xr59s p10s p10 VSS rsil w=1u l=27u b=0
+xr60 p10 p11s VSS rppd w=2u l=4.5u b=0
+xr60s p11s p11 VSS rsil w=1u l=27u b=0
+xr61 p11 p12s VSS rppd w=2u l=4.5u b=0
+xr61s p12s p12 VSS rsil w=1u l=27u b=0
+xr62 p12 p13s VSS rppd w=2u l=4.5u b=0
+xr62s p13s p13 VSS rsil w=1u l=27u b=0
+xr63 p13 p14s VSS rppd w=2u l=4.5u b=0
+xr63s p14s p14 VSS rsil w=1u l=27u b=0
+xr64 p14 p15s VSS rppd w=2u l=4.5u b=0
+xr64s p15s p15 VSS rsil w=1u l=27u b=0
+xr65 p15 p16s VSS rppd w=2u l=4.5u b=0
+xr65s p16s BOT VSS rsil w=1u l=27u b=0
+xr66 OUTN q1s VSS rppd w=2u l=4.5u b=0
+xr66s q1s q1 VSS rsil w=1u l=27u b=0
+xr67 q1 q2s VSS rppd w=2u l=4.5u b=0
+xr67s q2s q2 VSS rsil w=1u l=27u b=0
+xr68 q2 q3s VSS rppd w=2u l=4.5u b=0
+xr68s q3s q3 VSS rsil w=1u l=27u b=0
+xr69 q3 q4s VSS rppd w=2u l=4.5u b=0
+xr69s q4s q4 VSS rsil w=1u l=27u b=0
+xr70 q4 q5s VSS rppd w=2u l=4.5u b=0
+xr70s q5s q5 VSS rsil w=1u l=27u b=0
+xr71 q5 q6s VSS rppd w=2u l=4.5u b=0
+xr71s q6s q6 VSS rsil w=1u l=27u b=0
+xr72 q6 q7s VSS rppd w=2u l=4.5u b=0
+xr72s q7s q7 VSS rsil w=1u l=27u b=0
+xr73 q7 q8s VSS rppd w=2u l=4.5u b=0
+xr73s q8s q8 VSS rsil w=1u l=27u b=0
+xr74 q8 q9s VSS rppd w=2u l=4.5u b=0
+xr74s q9s q9 VSS rsil w=1u l=27u b=0
+xr75 q9 q10s VSS rppd w=2u l=4.5u b=0
+xr75s q10s q10 VSS rsil w=1u l=27u b=0
+xr76 q10 q11s VSS rppd w=2u l=4.5u b=0
+xr76s q11s q11 VSS rsil w=1u l=27u b=0
+xr77 q11 q12s VSS rppd w=2u l=4.5u b=0
+xr77s q12s q12 VSS rsil w=1u l=27u b=0
+xr78 q12 q13s VSS rppd w=2u l=4.5u b=0
+xr78s q13s q13 VSS rsil w=1u l=27u b=0
+xr79 q13 q14s VSS rppd w=2u l=4.5u b=0
+xr79s q14s q14 VSS rsil w=1u l=27u b=0
+xr80 q14 q15s VSS rppd w=2u l=4.5u b=0
+xr80s q15s q15 VSS rsil w=1u l=27u b=0
+xr81 q15 q16s VSS rppd w=2u l=4.5u b=0
+xr81s q16s BOT VSS rsil w=1u l=27u b=0
 xm55 BD BOT BTAIL BTAIL sg13_lv_pmos w=10u l=1u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
 xm56 SG VICM BTAIL BTAIL sg13_lv_pmos w=10u l=1u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
 xm57 BD BD BS1 VSS sg13_lv_nmos w=1.6u l=0.26u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u  ; copies the replica sink, so SG sits at the load level

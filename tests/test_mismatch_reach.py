@@ -52,3 +52,14 @@ def test_capacitors_and_commented_devices_are_not_counted():
     models = [model for _, model, _ in mismatch_reach.devices(cells, "block", "x")]
     assert "cap_cmim" not in models
     assert "sg13_lv_pmos" not in models
+
+
+def test_silicided_poly_resistors_are_counted():
+    cells = mismatch_reach.subcircuits("""
+.subckt unit a b vss
+xr1 a m vss rppd w=2u l=4.5u b=0
+xr1s m b vss rsil w=1u l=27u b=0
+.ends unit
+""")
+    found = mismatch_reach.devices(cells, "unit", "x")
+    assert [(path, model) for path, model, _ in found] == [("x.xr1", "rppd"), ("x.xr1s", "rsil")]

@@ -47,6 +47,17 @@ def test_groups_add_their_devices():
     assert psd["outside"] == pytest.approx(0.25e-18, rel=1e-9)
 
 
+
+def test_rsil_segments_count_with_their_units():
+    densities = dict(DENSITIES)
+    densities["onoise_n.xtia.xr30s.nr1"] = 2e-9
+    densities["onoise_n.xtia.xr55s.nr1"] = 0.3e-9
+    psd = model.noise_groups(printed_noise(densities))
+    assert psd["rf"] == pytest.approx(6.25e-18, rel=1e-9)
+    assert psd["common_mode"] == pytest.approx(0.14e-18, rel=1e-9)
+    assert psd["tia_other"] == pytest.approx(0.64e-18, rel=1e-9)
+
+
 def test_pair_and_loads_are_not_swapped():
     densities = dict(DENSITIES)
     densities["onoise_n.xtia.xm12.nsg13_lv_nmos"] = 6e-9
