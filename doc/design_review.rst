@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
 worked concrete cases through it by hand (R1 to R8). A second reading of the plan and the
 specification added S1. The first cut was then read and its block benches run (C1 to
 C8). Closing the corners and drawing the core gave D1 to D8, and the crossings outside
-the four corners X1 to X3. A review of the drawn and modelled mixer gave E1 to E5 and the
+the four corners X1 to X4. A review of the drawn and modelled mixer gave E1 to E5 and the
 lesser points L1 to L4. The reworked mixer was read again with the stab bench's device
 currents at slow_cold and at the fast, 85 C, 1.08 V crossing and the lo_buffer bench
 under ten seeds (F1 to F7), and a second reviewer checked the plan built on those fixes
@@ -122,6 +122,9 @@ the run that made each, are in Design failures.
    ``lo_edge``"
    X3,"Fast transistors with slow passives at 1.2 V and 25 C held every row",medium,"None
    needed","``make crossings``"
+   X4,"At slow_cold and 1.32 V the gain was 18.75 dB, at fast, 85 C and 1.08 V 15.65
+   dB",medium,"Rf units a quarter rsil, which rises when hot","rows
+   ``gain_fast_hot_low``, ``gain_slow_cold_high``; goal ``gain_spread_db``"
    E1,"The pair's headroom row took the DC state of ``stab``, while the chain's window
    with the LO running gave 0.0876 V at slow",high,"The pair's wells on VDD, and every
    PMOS source at half its former density","row ``tia_pair_headroom_lo`` at every corner,

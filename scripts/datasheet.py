@@ -229,14 +229,24 @@ def save(fig, folder, name):
     return path
 
 
+# The crossings of supply and temperature that hold the gain's extremes, from their own rows
+GAIN_CROSSINGS = [("gain_fast_hot_low", "fast\n85 C, 1.08 V"), ("gain_slow_cold_high", "slow_cold\n1.32 V")]
+
+
 def plot_gain(records, values, rows, folder):
     fig, axis = figure()
     x = np.arange(len(CORNERS))
     transistor = dict(values["gain"])
     axis.bar(x - 0.18, [transistor[c] for c in CORNERS], 0.36, label="transistors, extracted core")
     axis.bar(x + 0.18, [float(records[c]["gain"]) for c in CORNERS], 0.36, label="model")
+    crossings = len(CORNERS) + np.arange(len(GAIN_CROSSINGS))
+    for position, (row, _) in zip(crossings, GAIN_CROSSINGS):
+        if len(values.get(row, [])) != 1:
+            raise DatasheetError(f"row {row} needs exactly one figure")
+        axis.bar(position - 0.18, values[row][0][1], 0.36, color="C0")
     axis.axhline(limit(rows, "gain", "min"), color="k", linewidth=0.8, linestyle="--", label="limit")
-    axis.set_xticks(x, CORNERS)
+    axis.set_xticks(np.concatenate([x, crossings]), CORNERS + [label for _, label in GAIN_CROSSINGS],
+                    fontsize=7)
     axis.set_ylabel("conversion gain (dB)")
     axis.set_ylim(0, 22)
     axis.legend(fontsize=7, loc="lower right")
@@ -385,7 +395,7 @@ def main():
         raise DatasheetError(f"no model record under mismatch in {args.samples}: run make model-samples")
 
     plots = [
-        (plot_gain(records, values, rows, args.plots), "Conversion gain at each corner"),
+        (plot_gain(records, values, rows, args.plots), "Conversion gain at each corner and at the two crossings of supply and temperature that hold its extremes"),
         (plot_s11(records, values, rows, args.plots), "Input reflection: the model's curve and the transistor bench's points"),
         (plot_compression(records, values, args.plots), "Gain over RF power from the model, with the transistor bench's compression point at tt"),
         (plot_two_tone(records, args.plots), "Two-tone test at tt from the model, 1 MHz apart"),

@@ -165,7 +165,9 @@ the last runs, each named beside its figures.
 
 `make crossings` runs, outside CI, each block's shortest bench at the crossings that the
 four corners leave out (fast and hot at low supply, and the passives at the opposite
-extreme to the transistors), and `make core-png` renders the drawn core.
+extreme to the transistors). `make gain-crossings` runs the chain, outside CI, at the
+twelve crossings of process, supply and temperature, each process with its own corner's
+passives. `make core-png` renders the drawn core.
 
 The project needs the machine's `signoff` command, which judges every row of the
 specification at every corner. Only a run whose last line is SIGNOFF PASS is signed
@@ -201,7 +203,7 @@ pytest, make and g++.
 | `tests/` | pytest tests of `measure.py`, of the stability bench's loop-gain code, of the model's equations on cases with known answers and of the mismatch reach; `tests/sar/` holds the logic's testbenches |
 | `signoff/` | the sign-off configurations (`odimix.toml` for the whole circuit, `core.toml` for the drawn core alone), the locked limits and the pending list |
 | `layout/` | `core.py`, the KLayout script that draws the core (`make layout` writes `build/gds/core.gds`) |
-| `crossings/` | the configuration of the crossings outside the four corners (`make crossings`, outside CI) |
+| `crossings/` | the configurations of the crossings outside the four corners (`make crossings` and `make gain-crossings`, outside CI) |
 | `scripts/` | set-up, bench wall times, `core_png.py`, which renders the drawn core (`make core-png`), `datasheet.py`, which writes the datasheet's results and curves, and `lo_range.py`, the gain over LO power (`make lo-range`) |
 | `tests/faults/` | the planted faults, each a patch that says it is a deliberate test bug |
 | `doc/` | the datasheet and its curves, the gain over LO power, the design review table, the log of design failures and the picture of the drawn core |

@@ -105,6 +105,25 @@ clean clone of d25b1f5). The model carries only the gate-to-RF charge of each sw
 and which path the transistor bench adds was not looked into, so the leakage row is
 judged on the transistor bench alone.
 
+## Gain over supply and temperature
+
+The conversion gain in dB at the twelve crossings of process, supply and temperature,
+each process with its own corner's passives, from `make gain-crossings` on 94cb8e2 (the
+chain, with the core extracted):
+
+| process and passives | -40 C, 1.08 V | -40 C, 1.32 V | 85 C, 1.08 V | 85 C, 1.32 V |
+|---|---|---|---|---|
+| tt, typical | 17.05 | 17.83 | 16.68 | 17.53 |
+| ss, wcs | 17.67 | 18.44 | 17.24 | 18.10 |
+| ff, bcs | 16.25 | 16.99 | 15.89 | 16.67 |
+
+The gain spans 15.89 to 18.44 dB, 2.56 dB against the 3 dB of the specification. Each
+feedback resistor is a quarter rsil, whose rise with temperature makes up most of the
+gain that the switches and the amplifier's input lose when hot. The supply moves the gain
+by about 0.8 dB, because the LO swing at the gates follows VDD. Most of the rest comes
+from the passives, because the gain follows the absolute value of Rf against the 50 ohm
+source.
+
 ## LO drive and leakage
 
 The gain stays within 1 dB of its value at 0 dBm LO over the LO powers below, from

@@ -740,6 +740,42 @@ Each entry says what failed, its cause and its fix.
   s11 run at tt cost 173 CPU s with both blocks of cddbc6c, 186 s with the reworked
   amplifier, and 212 to 215 s with the five-stage chain.
 
+- The conversion gain spread 3.09 dB across every corner against 3 dB, once the locked
+  rows added slow_cold at 1.32 V (18.75 dB) and fast at 85 C and 1.08 V (15.65 dB). The
+  four named corners spanned only 1.11 dB. Three shifts added at those two crossings: the
+  passives 1.4 dB (rppd's Rf against the fixed 50 ohm source), temperature about 1.0 dB
+  (the switches' on-resistance and the amplifier's input impedance rise when hot, while
+  rppd rises by 1.5 % from -40 to 85 C), and supply about 0.8 dB (the LO swing at the
+  gates follows VDD). The Rf unit is now a quarter rsil, whose +3100 ppm/K lifts Rf by
+  10 % over the range, and the level-shift replica strings use the same unit. The gain at
+  25 C and 1.2 V is unchanged. Chain gains in dB at the twelve crossings, each process
+  with its own corner's passives (scratch `signoff sim` of `crossings/gain.toml` on
+  d5bff2b before, `make gain-crossings` on 94cb8e2 after):
+
+  | crossing | before | after |
+  |---|---|---|
+  | tt, -40 C, 1.08 V | 17.41 | 17.05 |
+  | tt, -40 C, 1.32 V | 18.19 | 17.83 |
+  | tt, 85 C, 1.08 V | 16.39 | 16.68 |
+  | tt, 85 C, 1.32 V | 17.24 | 17.53 |
+  | ss, wcs, -40 C, 1.08 V (slow_cold) | 17.97 | 17.67 |
+  | ss, wcs, -40 C, 1.32 V | 18.75 | 18.44 |
+  | ss, wcs, 85 C, 1.08 V (slow) | 16.90 | 17.24 |
+  | ss, wcs, 85 C, 1.32 V | 17.76 | 18.10 |
+  | ff, bcs, -40 C, 1.08 V | 16.69 | 16.25 |
+  | ff, bcs, -40 C, 1.32 V (fast) | 17.42 | 16.99 |
+  | ff, bcs, 85 C, 1.08 V | 15.65 | 15.89 |
+  | ff, bcs, 85 C, 1.32 V | 16.44 | 16.67 |
+  | spread | 3.09 | 2.56 |
+
+  The extremes stay at the two crossings that the locked rows hold. The same cell in
+  scratch `signoff sim` runs at the four corners and the fast, 85 C, 1.08 V crossing gave
+  tia_pm 62.37 deg at fast (62.92 before), shift_pm 61.19 deg at slow_cold (64.51),
+  tia_out_share 0.870 at fast (0.898) and the headrooms as before. The model gave
+  nf_ssb_estimate 12.92 to 15.71 dB (12.84 to 15.78), iip3_model 3.62 to 7.75 dBm (3.44
+  to 7.67) and model_gain_error 0.067 to 0.158 dB, and the two-tone IIP3 at tt was +3.03
+  and +2.98 dBm (+2.77 and +2.89), so no listed miss grew.
+
 ## Run time
 
 The benches were shortened in three rounds, each with its figures before and after.
