@@ -34,6 +34,8 @@ schematics, as the specification has only the core drawn. Every figure below com
 the CI check of 2026-12-24 on a clean clone of d25b1f5 (`.ci/run`, `signoff run` of both
 configurations), whose design is the one submitted. Worst is the worst value over the corners or mismatch samples that the
 row names. `doc/datasheet.md` holds the same figures with their margins and the curves.
+Conversion gain is |V(IFP) - V(IFN)| at the IF over the available voltage of the 50 ohm RF
+source (half its EMF), with 10 kohm and 2 pF across IFP and IFN.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
