@@ -248,8 +248,8 @@ def plot_gain(records, values, rows, folder):
     axis.set_xticks(np.concatenate([x, crossings]), CORNERS + [label for _, label in GAIN_CROSSINGS],
                     fontsize=7)
     axis.set_ylabel("conversion gain (dB)")
-    axis.set_ylim(0, 22)
-    axis.legend(fontsize=7, loc="lower right")
+    axis.set_ylim(0, 25)
+    axis.legend(fontsize=7, loc="upper center", ncol=3)
     return save(fig, folder, "gain_corners.png")
 
 

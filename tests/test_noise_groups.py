@@ -47,7 +47,6 @@ def test_groups_add_their_devices():
     assert psd["outside"] == pytest.approx(0.25e-18, rel=1e-9)
 
 
-
 def test_rsil_segments_count_with_their_units():
     densities = dict(DENSITIES)
     densities["onoise_n.xtia.xr30s.nr1"] = 2e-9

@@ -31,7 +31,7 @@ delay under mismatch, and the chain with a -6 dBm LO at slow and slow_cold).
 The switch pair, the replica and the final LO inverters are drawn (`layout/core.py`), and
 every bench runs on the extracted core; the other blocks are simulated from their
 schematics, as the specification has only the core drawn. Every figure below comes from
-the CI check of 2026-12-24 on a clean clone of d25b1f5 (`.ci/run`, `signoff run` of both
+the CI check of 2026-12-25 on a clean clone of dc7f675 (`.ci/run`, `signoff run` of both
 configurations), whose design is the one submitted. Worst is the worst value over the corners or mismatch samples that the
 row names. `doc/datasheet.md` holds the same figures with their margins and the curves.
 Conversion gain is |V(IFP) - V(IFN)| at the IF over the available voltage of the 50 ohm RF
@@ -40,27 +40,29 @@ source (half its EMF), with 10 kohm and 2 pF across IFP and IFN.
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | function_tt, conversion gain at typical | at least 10 dB | 17.4 dB | tt | met |
-| gain, every corner, extracted core | at least 10 dB | 16.9 dB | slow | met |
-| gain spread over the corners | at most 3 dB | 1.1 dB | 16.9 to 18.0 dB | met |
+| gain, every corner, extracted core | at least 10 dB | 17.0 dB | fast | met |
+| gain_fast_hot_low, fast at 85 C and 1.08 V | at least 10 dB | 15.9 dB | the crossing | met |
+| gain_slow_cold_high, slow_cold at 1.32 V | at least 10 dB | 18.4 dB | the crossing | met |
+| gain spread across the four corners and the two crossings (goal) | at most 3 dB | 2.56 dB | 15.9 to 18.4 dB | met |
 | calibration | at most 8 cycles | 6 cycles | every corner | met |
 | cal_code_error, final code against the DC crossing | within 1 LSB | 0 LSB | every corner | met |
-| cal_code_error_mismatch | within 1 LSB | +1 LSB (0 to +1 over ten) | tt, sample 9 of ten | met |
+| cal_code_error_mismatch | within 1 LSB | -1 LSB (-1 to 0 over ten) | tt, sample 7 of ten | met |
 | power, LO running | at most 10 mW | 9.19 mW | tt | met |
-| icp1db, input compression, 1 dB steps | at least -10 dBm | -5.7 dBm | tt | met |
-| lo_isolation, 0 dBm LO, no trim, extracted core | at least 30 dB | 47.2 dB | tt, ten samples | met |
+| icp1db, input compression, 1 dB steps | at least -10 dBm | -5.9 dBm | tt | met |
+| lo_isolation, 0 dBm LO, no trim, extracted core | at least 30 dB | 47.1 dB | tt, ten samples | met |
 | lo_leak_h2, second LO harmonic at RFIN | at most -35 dBm | -40.4 dBm | tt, ten samples | met |
 | s11, 2.40 to 2.48 GHz | at most -10 dB | -11.8 dB | fast, 2.40 GHz | met |
-| tia_pm, differential loop | at least 55 deg | 62.9 deg | fast | met |
+| tia_pm, differential loop | at least 55 deg | 62.4 deg | fast | met |
 | cmfb_pm, common-mode loop | at least 55 deg | 68.6 deg | fast | met |
-| shift_pm, level-shift servo | at least 55 deg | 64.5 deg | slow_cold | met |
-| startup, supply ramp to every node settled | at most 1000 ns | 216 ns | slow | met |
-| tia_recover, outputs released from VDD | at most 500 ns | 171 ns | slow_cold | met |
+| shift_pm, level-shift servo | at least 55 deg | 61.2 deg | slow_cold | met |
+| startup, supply ramp to every node settled | at most 1000 ns | 218 ns | slow | met |
+| tia_recover, outputs released from VDD | at most 500 ns | 164 ns | slow_cold | met |
 | tia_tail_headroom, tia_pair_headroom (stab) | at least 0.1 V | 0.144 V, 0.132 V | slow_cold, slow | met |
-| tia_pair_headroom_lo, chain window with the LO running | at least 0.1 V | 0.117 V | slow | met |
+| tia_pair_headroom_lo, chain window with the LO running | at least 0.1 V | 0.116 V | slow | met |
 | tia_pair_headroom_hot_low, fast at 85 C and 1.08 V | at least 0.1 V | 0.131 V | the crossing | met |
-| tia_out_share, output devices' share of their loop-set source | at least 0.8 | 0.898 | fast | met |
-| tia_out_share_lo, the same over the chain's window with the LO running | at least 0.8 | 0.895 | fast | met |
-| tia_out_share_hot_low, the same at fast, 85 C and 1.08 V | at least 0.8 | 0.989 | the crossing | met |
+| tia_out_share, output devices' share of their loop-set source | at least 0.8 | 0.870 | fast | met |
+| tia_out_share_lo, the same over the chain's window with the LO running | at least 0.8 | 0.868 | fast | met |
+| tia_out_share_hot_low, the same at fast, 85 C and 1.08 V | at least 0.8 | 1.00 | the crossing | met |
 | mismatch_reach, devices without a draw of their own | 0 | 0 | two samples | met |
 | lo_edge, final LO edges | at most 30 ps | 49.5 ps (33.0 ps at tt) | slow | missed, pending |
 | lo_duty, lo_skew, nominal | 48 to 52 %, at most 2 ps | 51.8 %, 1.86 ps | slow, fast | met |
@@ -72,13 +74,13 @@ source (half its EMF), with 10 kohm and 2 pF across IFP and IFN.
 | lo_idle, lo_idle_mismatch, idle over running LO current | at most 1 | 0.60, 0.46 | fast, tt sample 4 | met |
 | model_gain_error, model against transistors | at most 1 dB | 0.16 dB | fast | met |
 | model_gain_tt, the model's gain from its small-signal blocks | at least 10 dB | 17.5 dB | tt | met |
-| iip3_model, from the model (stretch) | at least 5 dBm | 3.44 dBm | slow_cold | missed, gates nothing |
-| nf_ssb_estimate, from the model, an estimate from .noise (stretch) | at most 14 dB | 15.8 dB (12.8 dB at fast) | slow | missed, gates nothing |
-| iip3_two_tone, transistors at tt, -20 dBm a tone (stretch) | at least 5 dBm | +2.77 dBm | tt | missed, gates nothing |
-| iip3_two_tone_m17, the same at -17 dBm a tone (stretch) | at least 5 dBm | +2.89 dBm | tt | missed, gates nothing |
-| iip3_power_error_db, the two tone powers' intercepts (goal) | at most 0.3 dB | 0.12 dB | tt | met |
-| iip3_model_tt, the model at the two-tone run's tones (stretch) | at least 5 dBm | +2.44 dBm | tt | missed, gates nothing |
-| iip3_model_error_db, model against the two-tone run (goal) | at most 1 dB | 0.33 dB | tt | met |
+| iip3_model, from the model (stretch) | at least 5 dBm | 3.62 dBm | slow_cold | missed, gates nothing |
+| nf_ssb_estimate, from the model, an estimate from .noise (stretch) | at most 14 dB | 15.7 dB (12.9 dB at fast) | slow | missed, gates nothing |
+| iip3_two_tone, transistors at tt, -20 dBm a tone (stretch) | at least 5 dBm | +3.03 dBm | tt | missed, gates nothing |
+| iip3_two_tone_m17, the same at -17 dBm a tone (stretch) | at least 5 dBm | +2.98 dBm | tt | missed, gates nothing |
+| iip3_power_error_db, the two tone powers' intercepts (goal) | at most 0.3 dB | 0.05 dB | tt | met |
+| iip3_model_tt, the model at the two-tone run's tones (stretch) | at least 5 dBm | +2.43 dBm | tt | missed, gates nothing |
+| iip3_model_error_db, model against the two-tone run (goal) | at most 1 dB | 0.60 dB | tt | met |
 | sar_bench, failed checks of the logic's testbench | 0 | 0 | | met |
 | sar_cycles, start to done | at most 8 cycles | 6 cycles | every threshold code | met |
 | sar_reset, unknown outputs after reset in Icarus | 0 | 0 | | met |
@@ -86,12 +88,16 @@ source (half its EMF), with 10 kohm and 2 pF across IFP and IFN.
 | flow_setup_slack, flow_hold_slack, slow and fast with 5 % derate | at least 0 ns | 0.85 ns, 0.120 ns | slow, fast | met |
 
 The IF amplifier's common-mode loop sets its PMOS output sources, and a replica of the
-output devices gives those sources half their current, so the output devices carry 0.90
-to 1.13 of their source's current at every corner. The freed current went to the input
-pair. The model's noise figure estimate is 12.8 to 15.8 dB over the corners and its IIP3
-3.4 to 7.7 dBm. The IF current lost into the amplifier's input on its real source, which
-the model prints, is -1.7 dB at fast to -2.9 dB at slow (-2.3 dB at tt). The transistors'
-two-tone IIP3 at tt is +2.77 dBm at -20 dBm a tone and +2.89 dBm at -17 dBm, on tones at
+output devices gives those sources half their current, so the output devices carry 0.87
+to 1.11 of their source's current at every corner. The freed current went to the input
+pair. Each feedback resistor unit is a quarter rsil, whose rise with temperature makes up
+most of the gain that the switches and the amplifier's input lose when hot, so the gain
+spans 15.9 to 18.4 dB over the twelve crossings of process, supply and temperature
+(`doc/datasheet.md`). The model's noise figure estimate is 12.9 to 15.7 dB over the
+corners and its IIP3 3.6 to 7.8 dBm. The IF current lost into the amplifier's input on its
+real source, which the model prints, is -1.7 dB at fast to -3.0 dB at slow (-2.3 dB at
+tt). The transistors' two-tone IIP3 at tt is +3.03 dBm at -20 dBm a tone and +2.98 dBm at
+-17 dBm, on tones at
 2.45 and 2.46 GHz whose third-order products (20 and 50 MHz IF) lie clear of every
 second-order line. The two intercepts agree within 0.3 dB (goal `iip3_power_error_db`),
 which shows the products clear of the error that the deck's tolerance leaves on their
@@ -113,8 +119,8 @@ every corner. It carries what CI can't run on transistors. It takes the IF ampli
 nonlinear paths, the input pair and the output stage, each between network functions from
 AC sweeps of the amplifier, with their terms from tones at 20 and 50 MHz, because the
 amplifier's loop gain falls over the IF band. Its compression point at tt is -6.0 dBm
-against the transistor bench's -5.7 dBm, and its IIP3 at the two-tone run's tones +2.44
-dBm against the transistors' +2.77 dBm. With the amplifier before its rework, part of that
+against the transistor bench's -5.9 dBm, and its IIP3 at the two-tone run's tones +2.43
+dBm against the transistors' +3.03 dBm. With the amplifier before its rework, part of that
 agreement was two errors cancelling: against the amplifier's own two-tone products the
 model read 2.1 dB high at 20 MHz and 1.3 dB low at 50 MHz, because the tones' 10 MHz beat
 reaches the output common mode, for which the model has no path (`doc/failures.md`). That
@@ -125,7 +131,8 @@ its reset test in Icarus, and the stock OpenROAD flow at 50 MHz with no routing 
 The gain stays within 1 dB of its 0 dBm value from -8 to +3 dBm of LO power at tt and
 fast, from -6 dBm at slow and from -2 dBm at slow_cold, where the LO chain stops
 switching fully below -2 dBm: 3.4 dB down at -4 dBm, and no longer a mixer at -6 dBm
-(`doc/lo_range.md`, `make lo-range` on 83ac4a1, whose cells are those of d25b1f5).
+(`doc/lo_range.md`, `make lo-range` on 83ac4a1, whose cells are those of dc7f675 but for
+the IF amplifier's Rf, then all rppd).
 
 Four planted faults are caught by the faults checks of the two `signoff run`s:
 `replica_gate_on_gp` (layout, LVS), `comparator_inputs_swapped` (circuit,
@@ -152,8 +159,8 @@ The second passes the tests: the measurement tests with pytest, then the whole s
 
 `make test` is what CI runs (`.ci/run`): it builds the drawn core's GDS, runs
 `signoff/core.toml` and `signoff/odimix.toml`, and prints `signoff/pending`, the wall time
-of each bench run and the CPU seconds of its runs. The check named above took 1004 s and
-7254 CPU seconds, over the aim of about 6,500, which `signoff/pending` lists. The CPU time
+of each bench run and the CPU seconds of its runs. The check named above took 2047 s and
+15226 CPU seconds, over the aim of about 6,500, which `signoff/pending` lists. The CPU time
 of earlier CI runs, and of each bench before and after it was shortened, is in
 `doc/failures.md`.
 

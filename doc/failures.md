@@ -1016,6 +1016,12 @@ The checks on the way, each on a clean clone:
   cores, 3787 s over 2). The check on a clean clone of 3ee2a59, with the five-stage chain,
   took 1326 s and 9721 CPU s. The check of d25b1f5, which adds the output share to the
   chain, took 1004 s and 7254 CPU s with every figure as before.
+- CI check on a clean clone of dc7f675 (Rf units a quarter rsil, and two more chain runs
+  for the locked gain rows at the crossings): 2047 s and 15226 CPU s (1903 s over 8
+  cores, 7613 s over 2). The machine was slower than at the checks above: the comparator
+  bench at tt, which nothing changed, took 48.9 CPU s alone (`signoff sim` on dc7f675)
+  against 28 to 35 s before, and 57 to 74 s of wall time a run inside the check. The two
+  new chain runs took 450 and 456 s of wall time.
 
 ## Figures of the design review findings
 
