@@ -71,7 +71,7 @@ xc21 ZN OUTN cap_cmim w=40u l=40u
 
 * FEEDBACK
 * Each Rf unit is 620 ohm of rppd and 190 ohm of rsil in series. The rsil's +3100 ppm/K
-* lifts Rf by 10 % from -40 to 85 C, against 1.5 % for rppd alone, which offsets most of
+* lifts Rf by 11 % from -40 to 85 C, against 1.5 % for rppd alone, which offsets most of
 * the gain that the switches and the amplifier's input lose when hot.
 xr30 OUTP FP1 VSS rppd w=2u l=4.5u b=0  ; Rf is two 810 ohm units in parallel, the unit of the replica
 xr30s FP1 INP VSS rsil w=1u l=27u b=0  ; a quarter of the unit, for the temperature coefficient

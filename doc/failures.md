@@ -747,7 +747,7 @@ Each entry says what failed, its cause and its fix.
   (the switches' on-resistance and the amplifier's input impedance rise when hot, while
   rppd rises by 1.5 % from -40 to 85 C), and supply about 0.8 dB (the LO swing at the
   gates follows VDD). The Rf unit is now a quarter rsil, whose +3100 ppm/K lifts Rf by
-  10 % over the range, and the level-shift replica strings use the same unit. The gain at
+  11 % over the range, and the level-shift replica strings use the same unit. The gain at
   25 C and 1.2 V is unchanged. Chain gains in dB at the twelve crossings, each process
   with its own corner's passives (scratch `signoff sim` of `crossings/gain.toml` on
   d5bff2b before, `make gain-crossings` on 94cb8e2 after):
