@@ -93,10 +93,10 @@ to 1.11 of their source's current at every corner. The freed current went to the
 pair. Each feedback resistor unit is a quarter rsil, whose rise with temperature makes up
 most of the gain that the switches and the amplifier's input lose when hot, so the gain
 spans 15.9 to 18.4 dB over the twelve crossings of process, supply and temperature
-(`doc/datasheet.md`). The model's noise figure estimate is 12.9 to 15.7 dB over the
-corners and its IIP3 3.6 to 7.8 dBm. The IF current lost into the amplifier's input on its
-real source, which the model prints, is -1.7 dB at fast to -3.0 dB at slow (-2.3 dB at
-tt). The transistors' two-tone IIP3 at tt is +3.03 dBm at -20 dBm a tone and +2.98 dBm at
+(`make gain-crossings` on 94cb8e2, `doc/datasheet.md`). The model's noise figure
+estimate is 12.9 to 15.7 dB over the corners and its IIP3 3.6 to 7.8 dBm. The IF current
+lost into the amplifier's input on its real source, which the model prints, is -1.7 dB at
+fast to -3.0 dB at slow (-2.3 dB at tt). The transistors' two-tone IIP3 at tt is +3.03 dBm at -20 dBm a tone and +2.98 dBm at
 -17 dBm, on tones at
 2.45 and 2.46 GHz whose third-order products (20 and 50 MHz IF) lie clear of every
 second-order line. The two intercepts agree within 0.3 dB (goal `iip3_power_error_db`),

@@ -749,8 +749,8 @@ Each entry says what failed, its cause and its fix.
   gates follows VDD). The Rf unit is now a quarter rsil, whose +3100 ppm/K lifts Rf by
   11 % over the range, and the level-shift replica strings use the same unit. The gain at
   25 C and 1.2 V is unchanged. Chain gains in dB at the twelve crossings, each process
-  with its own corner's passives (scratch `signoff sim` of `crossings/gain.toml` on
-  d5bff2b before, `make gain-crossings` on 94cb8e2 after):
+  with its own corner's passives (scratch `signoff sim` of `crossings/gain.toml` on the
+  cells of 2ba2ee5 before, `make gain-crossings` on 94cb8e2 after):
 
   | crossing | before | after |
   |---|---|---|
