@@ -31,7 +31,7 @@ delay under mismatch, and the chain with a -6 dBm LO at slow and slow_cold).
 The switch pair, the replica and the final LO inverters are drawn (`layout/core.py`), and
 every bench runs on the extracted core; the other blocks are simulated from their
 schematics, as the specification has only the core drawn. Every figure below comes from
-the CI check of 2026-12-25 on a clean clone of dc7f675 (`.ci/run`, `signoff run` of both
+the CI check of 2026-12-25 on a clean clone of 4512ed7 (`.ci/run`, `signoff run` of both
 configurations), whose design is the one submitted. Worst is the worst value over the corners or mismatch samples that the
 row names. `doc/datasheet.md` holds the same figures with their margins and the curves.
 Conversion gain is |V(IFP) - V(IFN)| at the IF over the available voltage of the 50 ohm RF
@@ -131,7 +131,7 @@ its reset test in Icarus, and the stock OpenROAD flow at 50 MHz with no routing 
 The gain stays within 1 dB of its 0 dBm value from -8 to +3 dBm of LO power at tt and
 fast, from -6 dBm at slow and from -2 dBm at slow_cold, where the LO chain stops
 switching fully below -2 dBm: 3.4 dB down at -4 dBm, and no longer a mixer at -6 dBm
-(`doc/lo_range.md`, `make lo-range` on 83ac4a1, whose cells are those of dc7f675 but for
+(`doc/lo_range.md`, `make lo-range` on 83ac4a1, whose cells are those of 4512ed7 but for
 the IF amplifier's Rf, then all rppd).
 
 Four planted faults are caught by the faults checks of the two `signoff run`s:
@@ -159,8 +159,8 @@ The second passes the tests: the measurement tests with pytest, then the whole s
 
 `make test` is what CI runs (`.ci/run`): it builds the drawn core's GDS, runs
 `signoff/core.toml` and `signoff/odimix.toml`, and prints `signoff/pending`, the wall time
-of each bench run and the CPU seconds of its runs. The check named above took 2047 s and
-15226 CPU seconds, over the aim of about 6,500, which `signoff/pending` lists. The CPU time
+of each bench run and the CPU seconds of its runs. The check named above took 1838 s and
+13621 CPU seconds, over the aim of about 6,500, which `signoff/pending` lists. The CPU time
 of earlier CI runs, and of each bench before and after it was shortened, is in
 `doc/failures.md`.
 

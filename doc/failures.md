@@ -1022,6 +1022,8 @@ The checks on the way, each on a clean clone:
   bench at tt, which nothing changed, took 48.9 CPU s alone (`signoff sim` on dc7f675)
   against 28 to 35 s before, and 57 to 74 s of wall time a run inside the check. The two
   new chain runs took 450 and 456 s of wall time.
+- CI check on a clean clone of 4512ed7, whose circuits differ from dc7f675 in one comment:
+  1838 s and 13621 CPU s (1703 s over 8 cores, 6811 s over 2), every figure as on dc7f675.
 
 ## Figures of the design review findings
 
